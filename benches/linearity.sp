@@ -1,0 +1,28 @@
+linearity: records from -1 % to +1 % at 150 uA
+* ------------------------------------------------------------------------------
+* linearity.sp  whole meter, five imbalances at 150 uA
+* ------------------------------------------------------------------------------
+
+.include $ROOT/cells/meter.sp
+.include $ROOT/benches/stimulator.inc
+.include $ROOT/benches/dac.inc
+
+Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
+
+* --- records ------------------------------------------------------------------
+* -1, -0.5, 0, +0.5 and +1 % at 150 uA.
+* The values step 400 us before each record's first flag.
+Vamplitude  amplitude    0          pwl(0 150u 7.701m 150u 7.702m 150u 15.701m 150u 15.702m 150u 23.701m 150u 23.702m 150u 31.701m 150u 31.702m 150u)
+Vimbalance  imbalance    0          pwl(0 -0.01 7.701m -0.01 7.702m -0.005 15.701m -0.005 15.702m 0 23.701m 0 23.702m 0.005 31.701m 0.005 31.702m 0.01)
+
+.option method=gear reltol=1e-4
+.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5u 39.65m uic
+wrdata linearity.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
+.endc
+
+.end

@@ -1,0 +1,28 @@
+scale: +1 % and -1 % records at 15 and 150 uA
+* ------------------------------------------------------------------------------
+* scale.sp  whole meter, gain at both ends of the range
+* ------------------------------------------------------------------------------
+
+.include $ROOT/cells/meter.sp
+.include $ROOT/benches/stimulator.inc
+.include $ROOT/benches/dac.inc
+
+Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
+
+* --- records ------------------------------------------------------------------
+* +1 % and -1 % at 15 uA, then at 150 uA.
+* The values step 400 us before each record's first flag.
+Vamplitude  amplitude    0          pwl(0 15u 7.701m 15u 7.702m 15u 15.701m 15u 15.702m 150u 23.701m 150u 23.702m 150u)
+Vimbalance  imbalance    0          pwl(0 0.01 7.701m 0.01 7.702m -0.01 15.701m -0.01 15.702m 0.01 23.701m 0.01 23.702m -0.01)
+
+.option method=gear reltol=1e-4
+.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5u 31.65m uic
+wrdata scale.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
+.endc
+
+.end

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------
+* copy.sp  1:1000 sink copy under a regulated cascode
+* ------------------------------------------------------------------------------
+
+.subckt copy ICPY SNKG VXS VXC GCC VREFX PARK PARKB VDD VSS
+
+* --- copy and cascode ---------------------------------------------------------
+XMCPY  VXC    SNKG   VSS    VSS  sg13_hv_nmos w=10u  l=1u          $ one sink unit
+XMCC   ICPY   GC     VXC    VXC  sg13_hv_nmos w=4u   l=1u          $ own well, as MCS
+XWC    VXC    VDD    VSS         isolbox      w=8u   l=7u           $ MCC well
+
+* --- cascode gate switch ------------------------------------------------------
+XMGN   GCC    PARKB  GC     VSS  sg13_hv_nmos w=1u   l=0.5u
+XMGP   GCC    PARK   GC     VDD  sg13_hv_pmos w=1u   l=0.5u
+XMGK   GC     PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u
+
+* --- compensation -------------------------------------------------------------
+XCC    GC     VSS                cap_cmim     w=14u  l=14u          $ unity gain under the VXC pole
+
+* --- clamps -------------------------------------------------------------------
+XMKS   VXS    PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u         $ matched pair
+XMKC   VXC    PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u
+
+* --- estimated wire loads -----------------------------------------------------
+CWI    ICPY   VSS    50f                                            $ line to the integrator
+CWX    VXC    VSS    40f
+
+.ends copy

@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* fdota.sp  fully differential folded-cascode OTA, PMOS input
+* ------------------------------------------------------------------------------
+
+* VCMC steers half of each folding sink. VCMR is the gate voltage at which that
+* half carries its nominal current, the reference of the switched-capacitor
+* CMFB. It comes from a cascoded sink unit whose drain sits at the folding-node
+* level, and it also drives the fixed half, so the CMFB settles with VCMC within
+* a few millivolts of VCMR.
+
+.subckt fdota INP INN OUTP OUTN VCMC IBIAS VDD VSS VCMR
+
+* --- bias ---------------------------------------------------------------------
+XMNB    IBIAS  IBIAS  VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=4   $ 1 uA diode, IC about 1
+XMPR    VCMR   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=1   $ 0.25 uA
+XMNRC   VCMR   VCN    SINKR  VSS    sg13_hv_nmos  w=4u   l=1u   m=1
+XMNR    SINKR  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1   $ sink unit at the folding-node drain level
+XMNP    VBP    IBIAS  VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=2
+XMPB    VBP    VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2   $ 0.5 uA diode
+XMPN    VCN    VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=1
+XMNCB   VCN    VCN    VSS    VSS    sg13_hv_nmos  w=1u   l=16u  m=1   $ long diode, sinks 0.25 V below it
+XMNCP   VCP    IBIAS  VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1
+XMPCB   VCP    VCP    VDD    VDD    sg13_hv_pmos  w=1u   l=16u  m=1   $ long diode
+
+* --- input pair ---------------------------------------------------------------
+XMPT    TAIL   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=8   $ 2 uA tail
+XMP1    FOLDN  INP    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   m=1   $ weak inversion at 1 uA
+XMP2    FOLDP  INN    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   m=1
+
+* --- folding sinks ------------------------------------------------------------
+XMNFN   FOLDN  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3   $ fixed 0.75 uA
+XMNKN   FOLDN  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3   $ CMFB 0.75 uA
+XMNFP   FOLDP  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3
+XMNKP   FOLDP  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3
+
+* --- cascodes and output ------------------------------------------------------
+XMNON   OUTN   VCN    FOLDN  VSS    sg13_hv_nmos  w=8u   l=1u   m=1
+XMNOP   OUTP   VCN    FOLDP  VSS    sg13_hv_nmos  w=8u   l=1u   m=1
+XMPON   OUTN   VCP    TOPN   VDD    sg13_hv_pmos  w=12u  l=1u   m=1
+XMPOP   OUTP   VCP    TOPP   VDD    sg13_hv_pmos  w=12u  l=1u   m=1
+XMPSN   TOPN   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2   $ 0.5 uA
+XMPSP   TOPP   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2
+
+.ends fdota
