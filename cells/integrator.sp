@@ -19,9 +19,9 @@ XMPK    ICPY   PARKB  VRST   VDD    sg13_hv_pmos  w=1u   l=0.5u      $ ICPY near
 * --- reset --------------------------------------------------------------------
 * The off PMOS keep their gate 0.08 VDD above VRST, so they stay reverse-biased
 * on CA and CB.
-XMSA    CA     RSTB   VRST   VDD    sg13_hv_pmos  w=1u   l=1u        $ long for low leakage at 70 C
-XMSB    CB     RSTB   VRST   VDD    sg13_hv_pmos  w=1u   l=1u
-XMSAB   CA     RSTB   CB     VDD    sg13_hv_pmos  w=1u   l=1u        $ equalizes CA and CB
+XMSA    CA     RSTB   VRST   VDD    sg13_hv_pmos  w=2u   l=0.5u
+XMSB    CB     RSTB   VRST   VDD    sg13_hv_pmos  w=2u   l=0.5u
+XMSAB   CA     RSTB   CB     VDD    sg13_hv_pmos  w=2u   l=0.5u      $ equalizes CA and CB
 
 * --- estimated wire loads -----------------------------------------------------
 CWA     CA     VSS    100f

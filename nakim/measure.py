@@ -130,6 +130,24 @@ def records(table, vddd, count):
     return found
 
 
+def worst_park_error(table, vddd):
+    """Largest distance of ICPY from VRST just before any phase flag rises (V).
+
+    ICPY must be parked on VRST between phases, so every phase starts from
+    the same node voltage.
+    """
+    time = table["time"]
+    starts = np.concatenate([rising_edges(time, table[flag], vddd / 2) for flag in ("cath", "anod")])
+    if len(starts) == 0:
+        raise MeasureError("no phase flag")
+    before = starts - 0.5e-6
+    before = before[before > time[0]]
+    if len(before) == 0:
+        raise MeasureError("no phase starts after the run's first point")
+    gap = np.interp(before, time, table["icpy"]) - np.interp(before, time, table["vrst"])
+    return float(np.max(np.abs(gap)))
+
+
 def strobe_count(table, vddd):
     return len(rising_edges(table["time"], table["valid"], vddd / 2))
 

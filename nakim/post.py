@@ -26,10 +26,15 @@ def supply(name):
     return float(value)
 
 
-def run(folder, name, count, vddd):
+# The chain bench adds the copy output and the reset level
+PARK = {"v(xmeter.icpy)": "icpy", "v(xmeter.vrst)": "vrst"}
+
+
+def run(folder, name, count, vddd, extra=None):
     """The records of a deck's one transient, and the table they came from."""
-    table = measure.read_table(os.path.join(folder, f"{name}.txt"), list(COLUMNS))
-    table = {COLUMNS[column]: values for column, values in table.items()}
+    columns = {**COLUMNS, **(extra or {})}
+    table = measure.read_table(os.path.join(folder, f"{name}.txt"), list(columns))
+    table = {columns[column]: values for column, values in table.items()}
     return measure.records(table, vddd, count), table
 
 
@@ -45,8 +50,9 @@ def show_record(name, one):
 # --- benches ------------------------------------------------------------------
 
 def chain(folder, vdd, vddd):
-    (positive, negative), table = run(folder, "chain", 2, vddd)
+    (positive, negative), table = run(folder, "chain", 2, vddd, PARK)
     show("valid_count", measure.strobe_count(table, vddd))
+    show("park_error_mv", measure.worst_park_error(table, vddd) * 1e3)
     show_record("pos", positive)
     show_record("neg", negative)
     show("gain_mv_per_nc", measure.gain_mv_per_nc(positive, negative))

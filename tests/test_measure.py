@@ -47,10 +47,10 @@ def synthetic_table(records=((150e-6, 148.5e-6, 1.9, 1.4),), strobes=1):
     return {"time": time, "valid": valid, "outp": outp, "outn": outn, "iel": current, "cath": cath, "anod": anod}
 
 
-def write_table(path, table):
+def write_table(path, table, columns=post.COLUMNS):
     with open(path, "w") as handle:
-        handle.write(" ".join(post.COLUMNS) + "\n")
-        for row in zip(*(table[name] for name in post.COLUMNS.values())):
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*(table[name] for name in columns.values())):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -160,8 +160,26 @@ def test_missing_file_fails():
         measure.read_table(os.path.join(CASES, "no_such_table.txt"), list(post.COLUMNS))
 
 
+def with_park(table, parked=3.04, early=None):
+    """ICPY on VRST between phases, optionally off by early at one phase start."""
+    table["vrst"] = np.full_like(table["time"], 3.04)
+    table["icpy"] = np.full_like(table["time"], parked)
+    if early is not None:
+        table["icpy"][(table["time"] > 2.640e-3) & (table["time"] < 2.651e-3)] = early
+    return table
+
+
+def test_park_error_known_answer():
+    table = with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.01)
+    assert measure.worst_park_error(table, VDDD) == pytest.approx(0.03, abs=1e-9)
+    table = with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.07)
+    assert measure.worst_park_error(table, VDDD) == pytest.approx(0.03, abs=1e-9)
+    assert measure.worst_park_error(with_park(synthetic_table()), VDDD) == pytest.approx(0, abs=1e-12)
+
+
 def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "chain.txt", synthetic_table((POSITIVE, NEGATIVE)))
+    write_table(tmp_path / "chain.txt", with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.035),
+                {**post.COLUMNS, **post.PARK})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
@@ -170,10 +188,11 @@ def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
     assert float(figures["gain_mv_per_nc"]) == pytest.approx(1000 / 6, rel=0.015)
     assert float(figures["valid_count"]) == 2
     assert float(figures["cm_error_mv"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["park_error_mv"]) == pytest.approx(5, rel=1e-6)
 
 
 def test_chain_post_with_one_record_fails(tmp_path, monkeypatch):
-    write_table(tmp_path / "chain.txt", synthetic_table())
+    write_table(tmp_path / "chain.txt", with_park(synthetic_table()), {**post.COLUMNS, **post.PARK})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
