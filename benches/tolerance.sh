@@ -1,22 +1,27 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# tolerance.sh  residual record at reltol and at half of it
+# tolerance.sh  residual records at reltol and at half of it
 # ------------------------------------------------------------------------------
-# The residual bench runs once through signoff at the configured reltol, and
-# its deck is then run again by ngspice with reltol halved.  Both post runs
-# print the balanced reading, and ngspice's own CPU time is reported.
+# signoff writes the residual deck at typical with no mismatch.  ngspice then
+# runs it twice, as written and with reltol halved, each under time(1), and
+# the post step prints both balanced readings.
 set -euo pipefail
 out=build/tolerance
 rm -rf "$out"
-signoff sim signoff/nakim.toml residual --corner typical --out "$out/base" >/dev/null
-base=$(dirname "$(find "$out/base" -name run.sp -path '*residual/typical*')")
-half="$out/half"
-cp -r "$base" "$half"
-sed -i 's/reltol=1e-4/reltol=5e-5/g' "$half/run.sp"
-grep -q 'reltol=5e-5' "$half/run.sp" || { echo "error: reltol not found in the deck" >&2; exit 1; }
-(cd "$half" && ngspice -b run.sp > run.log 2>&1)
-for run in "$base" "$half"; do
-  echo "--- $(basename "$run" | sed 's/typical/reltol 1e-4/;s/half/reltol 5e-5/')"
-  grep -h "CPU time\|Total analysis time\|analysis time" "$run/run.log" | tail -2 || true
-  SIGNOFF_DIR="$run" SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 python3 -m nakim.post residual
+signoff sim signoff/nakim.toml residual --corner typical --samples 0 --out "$out/signoff" >/dev/null || true
+deck=$(find "$out/signoff" -name run.sp -path '*residual/typical/*')
+[ -f "$deck" ] || { echo "error: signoff wrote no residual deck" >&2; exit 1; }
+
+for run in base half; do
+  mkdir -p "$out/$run"
+  cp "$(dirname "$deck")"/* "$out/$run/"
+done
+sed -i 's/reltol=1e-4/reltol=5e-5/g' "$out/half/run.sp"
+grep -q 'reltol=5e-5' "$out/half/run.sp" || { echo "error: reltol not found in the deck" >&2; exit 1; }
+
+for run in base half; do
+  (cd "$out/$run" && /usr/bin/time -f "cpu_seconds = %U" ngspice -b run.sp > run.log 2> time.log)
+  echo "--- $run"
+  tail -1 "$out/$run/time.log"
+  SIGNOFF_DIR="$out/$run" SIGNOFF_VDD=3.3 SIGNOFF_VDDD=1.2 python3 -m nakim.post residual
 done

@@ -110,3 +110,53 @@ part stands in ``signoff/pending``.
      - low
      - The start-up circuit senses the reference current.
      - ``startup`` bench with 1 us, 10 us and 1 ms ramps, every corner (now).
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave four more cases. The
+table below gives how each stands in the design and which run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 32 30
+
+   * - No.
+     - Case
+     - Fix or status
+     - Covered by
+   * - C1
+     - With the clamps closed between phases, an AMP_S offset of 3 mV turns
+       MCS on until the clamp switch drops the offset, so about 0.3 uA flows
+       from the electrode into VREFX, unseen (3.8 % of a 15 uA pulse).
+     - Fixed. While PARK is high the gates of MCS and MCC are cut from their
+       amplifiers by transmission gates and tied to VREFX, and their
+       compensation capacitors park with them.
+     - ``clamp_offset`` bench and the row ``clamp_offset_charge`` (at most
+       0.01 % of a 15 uA pulse), every corner.
+   * - C2
+     - The lowest capacitor level leaves out the copy ratio's own 6 % sigma.
+       A +3 sigma copy at 150 uA, ss, 0 C, 3.0 V with capacitors 10 % low and
+       5 % imbalance drives CA to about 0.67 V, below the follower's range.
+     - Still open. The fix (about 1200 sink units a copy unit with Ci
+       rescaled, or more headroom) changes the sink and the gain, and waits
+       for the corner work.
+     - Listed in ``signoff/pending`` as ``case-copy-ratio-headroom``, with the
+       150 uA crossing run that must show it.
+   * - C3
+     - A route that opens on the rising edge after the flag leaves no time to
+       park ICPY in the 50 us interphase, so the second phase starts from the
+       first capacitor's voltage (0.1 % of pulse charge, not cancelled).
+     - Fixed. The route opens on the falling clock edge after the flag falls,
+       and stdcell non-overlap logic closes the park and the clamps right
+       after it, held until the next flag rises.
+     - ``chain`` bench and the row ``park_before_phase`` (ICPY within 10 mV of
+       VRST before every phase), every corner.
+   * - C4
+     - Rows required on the extracted netlist could pass on the schematic, and
+       the drawn core would have no DRC or LVS.
+     - Not built yet. The drawn core gets its own configuration of kind
+       analog, and its ``layout`` key makes the ratio, linearity and scale
+       benches simulate the extracted netlist.
+     - Listed in ``signoff/pending`` under ``drawn-core`` and the rows'
+       extracted items.
