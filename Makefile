@@ -8,7 +8,7 @@ IVFLAGS  := -g2012 -Wall
 
 BUILD    := build
 
-.PHONY: all seq seq-demo setup chain test clean
+.PHONY: all seq seq-demo setup chain test tolerance clean
 
 all: seq
 
@@ -38,6 +38,10 @@ setup:
 # The whole chain at typical: +1 % and -1 % records at 150 uA and the gain
 chain: seq
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical
+
+# CPU time of a record, and the balanced reading at reltol and at half of it
+tolerance: seq
+	bash benches/tolerance.sh
 
 # The project's own tests, then every check of the configuration
 test: setup seq

@@ -96,7 +96,9 @@ part stands in ``signoff/pending``.
      - medium
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
-     - README run table (CPU time of one record and CI wall time).
+     - README run table: 200 s of CPU a record at reltol = 1e-4, where
+       halving reltol moves a balanced 15 uA record by 0.0004 % of the pulse
+       charge, and 34 min of CI wall time (now).
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium

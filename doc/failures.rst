@@ -71,16 +71,62 @@ were seen in schematic simulations.
    a start collapsed at low VDD. The sink is now an always-on chain of four
    0.15 um / 100 um sg13_hv NMOS, about 0.19 uA.
 
-3 Whole chain
+3 Readout path
+==============
+
+3.1 A failed operating point drained CA by about 40 pA
+   The summing nodes and VCMC have no DC path, so the operating point fell
+   back to a transient one and left a gmin shunt on every node, the inner
+   nodes of the cap_cmim units included. The readout bench gives the
+   floating nodes starting values, and the whole-chain benches start from
+   power-up with no operating point at all.
+
+3.2 Gain 14 % low (144 mV/nC)
+   ICPY floated through the interphase at the first capacitor's end voltage
+   and shared that charge onto the second capacitor. ICPY is now parked on
+   VRST between the two phases of a pair, and the gain is 167 mV/nC.
+
+3.3 Output common mode 37 mV off and slow to settle
+   The refresh capacitor was equal to the CMFB capacitor, so each refresh
+   only halved the error; it is now four times larger. The fixed sinks and
+   the VCMR diode sat at different drain voltages; a cascoded replica now
+   sets VCMR and drives the fixed sinks. Channel charge of the VCMC switch
+   moved the common mode by 21 mV a pair; the switches are half size with a
+   dummy on AZB.
+
+3.4 Open-loop OTA railing between CI and AZ
+   The OTA rails while Ci floats, and closing the loop kicked the summing
+   nodes and the floating Cs plates by about 1 V, enough to forward-bias
+   junctions. A 4 pF ballast on each summing node divides the kick.
+
+3.5 Stability bench lost its operating point at the fast corner
+   The 1 TOhm DC paths across Ci lost to pA leakage at 70 C. The bench uses
+   10 GOhm (a pole near 16 Hz, far below the 130 kHz crossover) and nodesets.
+
+3.6 Small reset switches broke the slow corner
+   1 um / 1 um reset PMOS, chosen for low leakage, gave a 21 mV balanced
+   residual and 5.3 % flatness at the slow corner, with CA sagging while CB
+   discharged. The cause was not found; it moved with the simulator's
+   tolerances and was not DC leakage. The switches are back at
+   2 um / 0.5 um, and the leakage on CA at 70 C stays above its 1.4 pA
+   budget (1.7 pA at 1.54 V, 4.2 pA at 1.0 V, about 0.003 % of pulse charge
+   at 150 uA).
+
+3.7 Timestep too small in the isolbox diodes
+   The n = 100 reverse-leakage diodes of isolbox stopped the solver at the
+   first autozero after a railed start. Starting values on the outputs and Cs
+   plates avoid it in the readout bench.
+
+4 Whole chain
 =============
 
-3.1 No operating point for the whole meter
+4.1 No operating point for the whole meter
    ngspice's operating point of the whole meter failed with a timestep too
    small, even after gmin and source stepping. Every whole-chain run now
    starts from power-up (tran uic) with a 5 us supply ramp, and RSTN is held
    low for 60 us.
 
-3.2 Second run of a deck lost the sequencer
+4.2 Second run of a deck lost the sequencer
    After ``reset`` and a second ``tran`` in one deck, d_cosim started with no
    inputs or outputs (mismatched co-simulator counts 4/0 and 11/0), and the
    run stopped. Each deck now runs one transient with its records back to

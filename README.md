@@ -90,7 +90,23 @@ the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
 in `signoff/pending` with its reason and best figure.
 
-RUN_TIME
+The table below gives the run time. A record is 8 ms of the whole chain, and
+its CPU time was measured by `make tolerance` (benches/tolerance.sh), which
+runs the residual deck at typical with no mismatch (a balanced and a +1 %
+record at 15 uA) once at the configured reltol = 1e-4 and once at half of it.
+Halving reltol moved the balanced reading from 0.2155 mV to 0.2101 mV, which
+is 32 fC at the measured 166.7 mV/nC, or 0.0004 % of the 7.5 nC pulse charge,
+inside the 0.005 % that the tolerance must hold. The CI figure is the wall time
+of `.ci/run` in a fresh clone with an empty HOME on this machine's 8 cores,
+while the reltol study ran beside it on one core.
+
+| run | time |
+|---|---|
+| one record at reltol = 1e-4 (gear), CPU | 200 s |
+| one record at reltol = 5e-5, CPU | 231 s |
+| whole `.ci/run` (nine benches at up to three corners, 16 mismatch samples), wall | 34 min |
+| longest single run (linearity, 5 records, slow corner), wall | 19 min |
+| one residual sample (2 records), wall | 8.6 min |
 
 ## 5 Interface rule
 
