@@ -8,7 +8,7 @@ IVFLAGS  := -g2012 -Wall
 
 BUILD    := build
 
-.PHONY: all seq seq-demo setup chain test tolerance clean
+.PHONY: all seq seq-demo setup chain record-plot test tolerance clean
 
 all: seq
 
@@ -38,6 +38,10 @@ setup:
 # The whole chain at typical: +1 % and -1 % records at 150 uA and the gain
 chain: seq
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical
+
+# doc/record.png from the chain run at typical (needs matplotlib)
+record-plot: chain
+	PYTHONPATH=. $(PYTHON) doc/plot_record.py build/signoff/nakim.sim.chain/spec/chain/typical/chain.txt doc/record.png
 
 # CPU time of a record, and the balanced reading at reltol and at half of it
 tolerance: seq

@@ -16,13 +16,13 @@ Vamplitude  amplitude    0          pwl(0 150u 7.701m 150u 7.702m 150u)
 Vimbalance  imbalance    0          pwl(0 0.01 7.701m 0.01 7.702m -0.01)
 
 .option method=gear reltol=1e-4
-.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(xmeter.icpy) v(xmeter.vrst)
+.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(xmeter.icpy) v(xmeter.vrst) v(xmeter.ca) v(xmeter.cb) v(snkd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5u 15.65m uic
-wrdata chain.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(xmeter.icpy) v(xmeter.vrst)
+wrdata chain.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(xmeter.icpy) v(xmeter.vrst) v(xmeter.ca) v(xmeter.cb) v(snkd)
 .endc
 
 .end

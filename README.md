@@ -65,6 +65,16 @@ gives a figure in percent, and a phase margin is in degrees.
 | supply_power | supply power over a pair at 150 uA (uW) | at most 130 | 64.9 | | | power |
 | residual_15u | balanced record at 15 uA, 16 mismatch samples | within 0.1 % of pulse charge | mean -0.0033 %, sigma 0.0136 %, mean and three sigma from -0.046 to 0.039 % | | | residual |
 
+The plot below shows the first record of the chain bench at typical
+(schematic, `signoff sim signoff/nakim.toml chain --corner typical`, drawn by
+`make record-plot` with doc/plot_record.py). CA takes the cathodic phase of
+pairs 1 and 4 and CB that of pairs 2 and 3, so the order is 0, 1, 1, 0, and the
+reading grows by one pair's share after each transfer. At each reversal of the
+bench's H-bridge SNKD rises to the rail plus the electrode's stored voltage
+(about 4.3 V at 150 uA) for about 1 us, until the sink conducts.
+
+![One record at +1 % and 150 uA](doc/record.png)
+
 ## 3 Getting started
 
 Two commands on a fresh machine of this kind, from the project's root. The
@@ -127,7 +137,7 @@ The repository is laid out as below.
 | `nakim/` | measurement code that turns the whole-chain tables into figures |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review's result and the design failures |
+| `doc/` | the design review's result, the design failures, and the record plot with its generator |
 
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
 over one record.
