@@ -17,7 +17,7 @@ Vimbalance  imbalance    0          0
 * The stimulus flows from the bench rail through the sink to VSS, so VDD and
 * VDDD carry the meter's own current alone.
 .control
-tran 0.5u 2.15m uic
+tran 5u 2.15m uic
 let supply = -v(vdd)*i(vsupply) - v(vddd)*i(vlogic)
 meas tran mean_power avg supply from=101u to=2.101m
 let supply_uw = mean_power*1e6

@@ -21,7 +21,7 @@ Vimbalance  imbalance    0          pwl(0 0 7.701m 0 7.702m 0.01)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5u 15.65m uic
+tran 5u 15.65m uic
 wrdata residual.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 .endc
 

@@ -22,7 +22,7 @@ XMP2   N2     N1     VDD    VDD    sg13_hv_pmos w=0.5u  l=1u     ng=1
 
 * Both outputs are taken from N2, so OUT and OUTB move together. A switch then
 * turns on up to 0.5 ns after the other lines turn off, never before, and the
-* sequencer's 3 ns break-before-make gaps survive the shift.
+* sequencer's break-before-make gaps survive the shift.
 XMN3   OUTB   N2     VSS    VSS    sg13_hv_nmos w=1u    l=0.45u  ng=1
 XMP3   OUTB   N2     VDD    VDD    sg13_hv_pmos w=2u    l=0.45u  ng=1
 XMN4   OUT    OUTB   VSS    VSS    sg13_hv_nmos w=1u    l=0.45u  ng=1

@@ -41,34 +41,24 @@ xbvalid VALID valid_q VDDD VSS sg13g2_buf_4
 * --- route non-overlap --------------------------------------------------------
 
 * Each of RTA, RTB and PARK may close only when the delayed copies of the
-* other two show them open, and it opens at once with its request. Eight delay
-* cells give a gap of about 3 ns at every corner.
-xdrta1  rta_d1  RTA     VDDD VSS sg13g2_dlygate4sd3_1
-xdrta2  rta_d2  rta_d1  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta3  rta_d3  rta_d2  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta4  rta_d4  rta_d3  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta5  rta_d5  rta_d4  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta6  rta_d6  rta_d5  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta7  rta_d7  rta_d6  VDDD VSS sg13g2_dlygate4sd3_1
-xdrta8  rta_d   rta_d7  VDDD VSS sg13g2_dlygate4sd3_1
+* other two show them open, and it opens at once with its request. The delay
+* is an RC between two inverters rather than a chain of delay cells, because
+* such a chain long enough for the gap took more than half of the simulation
+* time of a whole-chain run.
+xirta   rta_n   RTA     VDDD VSS sg13g2_inv_1
+XRrta   rta_n   rta_rc  VSS      rhigh     w=0.5u l=20u       $ 59 kOhm
+XCrta   rta_rc  VSS              cap_cmim  w=7u   l=7u        $ 74 fF, 4.4 ns
+xorta   rta_d   rta_rc  VDDD VSS sg13g2_inv_1
 
-xdrtb1  rtb_d1  RTB     VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb2  rtb_d2  rtb_d1  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb3  rtb_d3  rtb_d2  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb4  rtb_d4  rtb_d3  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb5  rtb_d5  rtb_d4  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb6  rtb_d6  rtb_d5  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb7  rtb_d7  rtb_d6  VDDD VSS sg13g2_dlygate4sd3_1
-xdrtb8  rtb_d   rtb_d7  VDDD VSS sg13g2_dlygate4sd3_1
+xirtb   rtb_n   RTB     VDDD VSS sg13g2_inv_1
+XRrtb   rtb_n   rtb_rc  VSS      rhigh     w=0.5u l=20u
+XCrtb   rtb_rc  VSS              cap_cmim  w=7u   l=7u
+xortb   rtb_d   rtb_rc  VDDD VSS sg13g2_inv_1
 
-xdpark1 park_d1 PARK    VDDD VSS sg13g2_dlygate4sd3_1
-xdpark2 park_d2 park_d1 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark3 park_d3 park_d2 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark4 park_d4 park_d3 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark5 park_d5 park_d4 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark6 park_d6 park_d5 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark7 park_d7 park_d6 VDDD VSS sg13g2_dlygate4sd3_1
-xdpark8 park_d  park_d7 VDDD VSS sg13g2_dlygate4sd3_1
+xipark  park_n  PARK    VDDD VSS sg13g2_inv_1
+XRpark  park_n  park_rc VSS      rhigh     w=0.5u l=20u
+XCpark  park_rc VSS              cap_cmim  w=7u   l=7u
+xopark  park_d  park_rc VDDD VSS sg13g2_inv_1
 
 xnrta   rta_ok  rtb_d   park_d  VDDD VSS sg13g2_nor2_1
 xnrtb   rtb_ok  rta_d   park_d  VDDD VSS sg13g2_nor2_1

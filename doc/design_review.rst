@@ -37,10 +37,11 @@ part stands in ``signoff/pending``.
        to 10 % of the reading.
      - high
      - Every hand-over is break-before-make by at least half a clock in the
-       sequencer, with stdcell non-overlap logic between the routes and the
-       park.
-     - ``chain`` and ``scale`` benches at every corner (now). The logic
-       bench's check on conflicting controls is *later*.
+       sequencer, with stdcell non-overlap logic and RC delays between the
+       routes and the park.
+     - ``chain`` and ``scale`` benches, and the ``nonoverlap`` bench with row
+       ``break_before_make`` at the switch gates, at every corner (now). The
+       logic bench's check on conflicting controls is *later*.
    * - R3
      - After RSTN or a discard the first record integrates from undefined CA
        and CB and reads about 25 % low.
@@ -96,9 +97,11 @@ part stands in ``signoff/pending``.
      - medium
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
-     - README run table: 200 s of CPU a record at reltol = 1e-4, where
+     - README run table: 82 s of CPU a record at reltol = 1e-4, where
        halving reltol moves a balanced 15 uA record by 0.0004 % of the pulse
-       charge, and 34 min of CI wall time (now).
+       charge, and 13 min of ``signoff run`` on 8 cores (now). The record took
+       200 s before the route non-overlap lost its delay cells
+       (Nakim design failures, entry 4.3).
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium

@@ -60,7 +60,8 @@ were seen in schematic simulations.
 
 2.3 Break-before-make gap of 1 ns
    Two sg13g2_dlygate4sd3_1 give about 0.3 ns each at 1.2 V. Eight in each
-   feedback line give 2.5 to 4.3 ns over the corners.
+   feedback line gave 2.5 to 4.3 ns over the corners. That chain was later
+   replaced by an RC delay (entry 4.3).
 
 2.4 Reference and mirrors over budget
    The first cut drew 8.4 uA at typical. A longer resistor (220 um instead of
@@ -131,3 +132,16 @@ were seen in schematic simulations.
    inputs or outputs (mismatched co-simulator counts 4/0 and 11/0), and the
    run stopped. Each deck now runs one transient with its records back to
    back, the DAC current and imbalance stepped between records.
+
+4.3 Sign-off too slow for CI
+   One CI run of ``.ci/run`` failed its spec check after 101 min, while the
+   same commit passed in 34 min on an idle machine with 8 cores. Only the end
+   of that log was kept, so the rows that failed are not known. Its length
+   fits every whole-chain run reaching its time-out on a machine about three
+   times slower or busier. A record took 200 to 260 s of CPU. More than half
+   of it went to the 24 delay cells of the route non-overlap, whose edges
+   rippled through eight cells in series at steps of a few picoseconds. Each
+   delay line is now one rhigh resistor and one cap_cmim between two
+   inverters (2.7 to 6.5 ns, row ``break_before_make``), and the whole-chain
+   decks let the step grow to 5 us between events. A record now takes 82 s
+   of CPU and the readings moved by less than 0.001 % of pulse charge.

@@ -32,9 +32,10 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 
 The table below gives every row of the specification that has a bench now,
 with the rows that the design adds for itself (`park_before_phase`,
-`clamp_offset_charge`). Every figure comes from the schematic, because no block
-is drawn yet, and from one run of `signoff run signoff/nakim.toml` on the
-design as committed, through the bench named in the last column. The rows that
+`clamp_offset_charge`, `break_before_make`). Every figure comes from the
+schematic, because no block is drawn yet, and from one run of `signoff run
+signoff/nakim.toml` on the design as committed, through the bench named in the
+last column. The rows that
 the specification holds on the extracted netlist (copy ratio, linearity, gain
 flatness) are therefore met on the schematic only. Rows that are not met or not
 built yet are listed in `signoff/pending`.
@@ -48,8 +49,8 @@ gives a figure in percent, and a phase margin is in degrees.
 |---|---|---|---|---|---|---|
 | copy_ratio_15u | ratio drift, 15 uA, SNKD 1.0 to 3.5 V | at most 0.1 % | 8.6e-07 | 1.1e-06 | 6.3e-07 | ratio |
 | copy_ratio_150u | ratio drift, 150 uA, SNKD 1.0 to 3.5 V | at most 0.1 % | 1.2e-07 | 1.5e-07 | 7.7e-08 | ratio |
-| linearity_150u | deviation from a line, -1 to +1 % at 150 uA | at most 2 % of the 1 % reading | 0.0388 | 0.0129 | 0.0648 | linearity |
-| gain_flatness | change of reading per nC, 15 to 150 uA | at most 5 % | 0.189 | 0.192 | 0.119 | scale |
+| linearity_150u | deviation from a line, -1 to +1 % at 150 uA | at most 2 % of the 1 % reading | 0.0361 | 0.0102 | 0.0736 | linearity |
+| gain_flatness | change of reading per nC, 15 to 150 uA | at most 5 % | 0.155 | 0.165 | 0.150 | scale |
 | pm_sink_15u | sink loop phase margin, 15 uA | at least 50 degrees | 77.1 | 79.9 | 74.9 | stability |
 | pm_sink_150u | sink loop phase margin, 150 uA | at least 50 degrees | 68.9 | 74 | 63.3 | stability |
 | pm_copy_15u | copy loop phase margin, 15 uA | at least 50 degrees | 73 | 78.7 | 63.5 | stability |
@@ -61,9 +62,10 @@ gives a figure in percent, and a phase margin is in degrees.
 | valid_strobe | VALID strobes in two records | exactly 2 | 2 | 2 | 2 | chain |
 | park_before_phase | ICPY from VRST before each phase (mV) | at most 10 | 3e-07 | 1.8e-07 | 1.4e-05 | chain |
 | clamp_offset_charge | charge drawn by a 3 mV AMP_S offset while clamped | at most 0.01 % of pulse charge | 0 | 0 | 0 | clamp_offset |
+| break_before_make | route and park hand-over gap at the switch gates (ns) | at least 1 | 4.3 | 6.5 | 2.7 | nonoverlap |
 | reference_startup | reference start-up after 1 us, 10 us and 1 ms ramps (us) | at most 50 | 0.71, 0.019, 0 | 0.72, 0.047, 0 | 0.75, 0, 0 | startup |
 | supply_power | supply power over a pair at 150 uA (uW) | at most 130 | 64.9 | | | power |
-| residual_15u | balanced record at 15 uA, 16 mismatch samples | within 0.1 % of pulse charge | mean -0.0033 %, sigma 0.0136 %, mean and three sigma from -0.046 to 0.039 % | | | residual |
+| residual_15u | balanced record at 15 uA, 16 mismatch samples | within 0.1 % of pulse charge | mean -0.0033 %, sigma 0.0142 %, mean and three sigma from -0.046 to 0.039 % | | | residual |
 
 The plot below shows the first record of the chain bench at typical
 (schematic, `signoff sim signoff/nakim.toml chain --corner typical`, drawn by
@@ -103,20 +105,23 @@ in `signoff/pending` with its reason and best figure.
 The table below gives the run time. A record is 8 ms of the whole chain, and
 its CPU time was measured by `make tolerance` (benches/tolerance.sh), which
 runs the residual deck at typical with no mismatch (a balanced and a +1 %
-record at 15 uA) once at the configured reltol = 1e-4 and once at half of it.
-Halving reltol moved the balanced reading from 0.2155 mV to 0.2101 mV, which
-is 32 fC at the measured 166.7 mV/nC, or 0.0004 % of the 7.5 nC pulse charge,
-inside the 0.005 % that the tolerance must hold. The CI figure is the wall time
-of `.ci/run` in a fresh clone with an empty HOME on this machine's 8 cores,
-while the reltol study ran beside it on one core.
+record at 15 uA) three times side by side: as configured (reltol = 1e-4, gear,
+largest step 5 us), with reltol halved, and with the largest step cut to
+0.5 us. Halving reltol moved the balanced reading from 0.2262 mV to 0.2211 mV,
+which is 30 fC at the measured 167.1 mV/nC, or 0.0004 % of the 7.5 nC pulse
+charge, inside the 0.005 % that the tolerance must hold. The shorter step
+moved it to 0.2173 mV (0.0007 %). The wall times come from one `signoff run
+signoff/nakim.toml` on this machine's 8 cores. Its runs add up to 97 min of
+one core each, so on 2 cores the same run needs about 50 min.
 
 | run | time |
 |---|---|
-| one record at reltol = 1e-4 (gear), CPU | 200 s |
-| one record at reltol = 5e-5, CPU | 231 s |
-| whole `.ci/run` (nine benches at up to three corners, 16 mismatch samples), wall | 34 min |
-| longest single run (linearity, 5 records, slow corner), wall | 19 min |
-| one residual sample (2 records), wall | 8.6 min |
+| one record as configured, CPU | 82 s |
+| one record at reltol = 5e-5, CPU | 98 s |
+| one record with a 0.5 us largest step, CPU | 107 s |
+| `signoff run` (ten benches at up to three corners, 16 mismatch samples), wall | 13.2 min |
+| longest single run (linearity, 5 records, typical corner), wall | 7.3 min |
+| one residual sample (2 records), wall | 3.0 min |
 
 ## 5 Interface rule
 
