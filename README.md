@@ -35,10 +35,9 @@ with the rows that the design adds for itself (`park_before_phase`,
 `clamp_offset_charge`, `break_before_make`). Every figure comes from the
 schematic, because no block is drawn yet, and from one run of `signoff run
 signoff/nakim.toml` on the design as committed, through the bench named in the
-last column. The rows that
-the specification holds on the extracted netlist (copy ratio, linearity, gain
-flatness) are therefore met on the schematic only. Rows that are not met or not
-built yet are listed in `signoff/pending`.
+last column. The rows that the specification holds on the extracted netlist
+(copy ratio, linearity, gain flatness) are therefore met on the schematic only.
+Rows that are not met or not built yet are listed in `signoff/pending`.
 
 At typical the first record after reset (+1 % at 150 uA, 2.80 nC of net
 imbalance measured at the electrode) reads +472.5 mV, the next record (-1 %,
