@@ -34,6 +34,7 @@ IBC1   VDD    IBC1   1u
 RS1    RAIL1  SNKD1  10k
 XSNK1  SNKD1  SNKG1  VXS1   GCS1   VREFX1 PARK PARKB VDD 0 sink
 XCPY1  CAP1   SNKG1  VXS1   VXC1   GCC1   VREFX1 PARK PARKB VDD 0 copy
+XCW1   VXC1   VDD    0      copywell
 VBRK1  INN1   VXS1   dc 0 ac 1
 VAMP1  VDD    VDDA1  0
 XAMS1  GCS1   VREFX1 INN1   IBS1   VDDA1  0      rcamp
@@ -48,6 +49,7 @@ IBC2   VDD    IBC2   1u
 RS2    RAIL1  SNKD2  10k
 XSNK2  SNKD2  SNKG2  VXS2   GCS2   VREFX2 PARK PARKB VDD 0 sink
 XCPY2  CAP1   SNKG2  VXS2   VXC2   GCC2   VREFX2 PARK PARKB VDD 0 copy
+XCW2   VXC2   VDD    0      copywell
 VBRK2  INN2   VXC2   dc 0 ac 1
 XAMS2  GCS2   VREFX2 VXS2   IBS2   VDD    0      rcamp
 XAMC2  GCC2   VXS2   INN2   IBC2   VDD    0      rcamp
@@ -61,6 +63,7 @@ IBC3   VDD    IBC3   1u
 RS3    RAIL2  SNKD3  10k
 XSNK3  SNKD3  SNKG3  VXS3   GCS3   VREFX3 PARK PARKB VDD 0 sink
 XCPY3  CAP2   SNKG3  VXS3   VXC3   GCC3   VREFX3 PARK PARKB VDD 0 copy
+XCW3   VXC3   VDD    0      copywell
 VBRK3  INN3   VXS3   dc 0 ac 1
 XAMS3  GCS3   VREFX3 INN3   IBS3   VDD    0      rcamp
 XAMC3  GCC3   VXS3   VXC3   IBC3   VDD    0      rcamp
@@ -74,6 +77,7 @@ IBC4   VDD    IBC4   1u
 RS4    RAIL2  SNKD4  10k
 XSNK4  SNKD4  SNKG4  VXS4   GCS4   VREFX4 PARK PARKB VDD 0 sink
 XCPY4  CAP2   SNKG4  VXS4   VXC4   GCC4   VREFX4 PARK PARKB VDD 0 copy
+XCW4   VXC4   VDD    0      copywell
 VBRK4  INN4   VXC4   dc 0 ac 1
 XAMS4  GCS4   VREFX4 VXS4   IBS4   VDD    0      rcamp
 XAMC4  GCC4   VXS4   INN4   IBC4   VDD    0      rcamp

@@ -6,13 +6,13 @@
 
 * --- copy and cascode ---------------------------------------------------------
 XMCPY  VXC    SNKG   VSS    VSS  sg13_hv_nmos w=10u  l=1u          $ one sink unit
-XMCC   ICPY   GC     VXC    VXC  sg13_hv_nmos w=4u   l=1u          $ own well, as MCS
-XWC    VXC    VDD    VSS         isolbox      w=8u   l=7u           $ MCC well
+XMCC   ICPY   GC     VXC    VXC  sg13_hv_nmos w=4u   l=1u          $ own well (copywell), as MCS
 
 * --- cascode gate switch ------------------------------------------------------
+* Parked on VSS like the sink's cascode, so both phases start alike.
 XMGN   GCC    PARKB  GC     VSS  sg13_hv_nmos w=1u   l=0.5u
 XMGP   GCC    PARK   GC     VDD  sg13_hv_pmos w=1u   l=0.5u
-XMGK   GC     PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u
+XMGK   GC     PARK   VSS    VSS  sg13_hv_nmos w=1u   l=0.5u
 
 * --- compensation -------------------------------------------------------------
 XCC    GC     VSS                cap_cmim     w=14u  l=14u          $ unity gain under the VXC pole

@@ -14,6 +14,7 @@ Xbias       VBP IAMPS IAMPC IFOLA IFOLB IOTA VREFX VOCM VRST VDD VSS  bias
 Xsink       SNKD SNKG VXS GCS VREFX PARK PARKB VDD VSS              sink
 Xamp_sink   GCS VREFX VXS IAMPS VDD VSS                             rcamp
 Xcopy       ICPY SNKG VXS VXC GCC VREFX PARK PARKB VDD VSS          copy
+Xcopywell   VXC VDD VSS                                             copywell
 Xamp_copy   GCC VXS VXC IAMPC VDD VSS                               rcamp
 
 * --- integrator and followers -----------------------------------------------------

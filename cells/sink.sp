@@ -13,11 +13,12 @@ XMCS   SNKD   GS     VXS    VXS  sg13_hv_nmos w=10u  l=0.5u m=40   $ gate under 
 XWS    VXS    VDD    VSS         isolbox      w=55u  l=16u          $ MCS well
 
 * --- cascode gate switch ------------------------------------------------------
-* Between phases the cascode gate is parked on VREFX, because an amplifier
-* offset would otherwise draw electrode current through the VXS clamp.
+* Between phases the cascode gate is parked on VSS, below its clamped source,
+* because an amplifier offset or the cascode's own subthreshold current would
+* otherwise draw electrode charge through the VXS clamp, unseen.
 XMGN   GCS    PARKB  GS     VSS  sg13_hv_nmos w=2u   l=0.5u
 XMGP   GCS    PARK   GS     VDD  sg13_hv_pmos w=2u   l=0.5u
-XMGK   GS     PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u
+XMGK   GS     PARK   VSS    VSS  sg13_hv_nmos w=1u   l=0.5u
 
 * --- compensation -------------------------------------------------------------
 * The capacitor sits on the parked side of the switch, so every phase starts
