@@ -8,9 +8,9 @@ IVFLAGS  := -g2012 -Wall
 
 BUILD    := build
 
-.PHONY: all seq seq-demo setup chain record-plot test tolerance clean
+.PHONY: all seq seq-demo setup layout layout-plot lvs-copy chain record-plot test tolerance clean
 
-all: seq
+all: seq layout
 
 # --- sequencer ----------------------------------------------------------------
 
@@ -26,6 +26,19 @@ $(BUILD)/sequencer_demo.vvp: rtl/sequencer.sv rtl/sequencer_demo_tb.sv | $(BUILD
 seq-demo: $(BUILD)/sequencer_demo.vvp
 	$(VVP) -n $<
 
+# --- layout -------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+LAYOUT     := $(BUILD)/layout
+
+# The drawn core, from source; no GDS is committed
+layout: | $(BUILD)
+	$(PYTHON_EXE) layout/core.py $(LAYOUT)
+
+# doc/layout.png from the drawn core (needs klayout.lay)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/layout.png
+
 # --- benches ------------------------------------------------------------------
 
 PYTHON  ?= python3
@@ -35,8 +48,11 @@ CONFIG  := signoff/nakim.toml
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# Every configuration in signoff/, the locked limits aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 # The whole chain at typical: +1 % and -1 % records at 150 uA and the gain
-chain: seq
+chain: setup seq layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical
 
 # doc/record.png from the chain run at typical (needs matplotlib)
@@ -47,10 +63,15 @@ record-plot: chain
 tolerance: seq
 	bash benches/tolerance.sh
 
-# The project's own tests, then every check of the configuration
-test: setup seq
+# The kit's own LVS of the copy with its isolated well
+lvs-copy: layout
+	bash layout/lvs_copy.sh
+
+# The project's own tests, then every check of every configuration
+test: setup seq layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	bash layout/lvs_copy.sh
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # --- housekeeping -------------------------------------------------------------
 
@@ -59,3 +80,50 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_demo.vvp
+
+# --- crossings and mismatch records, outside CI ----------------------------------
+
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_low,ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := ratio stability startup nonoverlap clamp_offset overvoltage copy_alone integrator_alone capbank_alone chain
+OFFSET_METER     := $(BUILD)/offset/meter.sp
+JOBS             ?= 5
+
+.PHONY: crossings mismatch
+
+# signoff sim exits 1 for a missed row, which the tables record, and 2 for a failed run
+
+# Block benches and the chain at the crossings, and case C2 over mismatch, into doc/crossings.md
+crossings: setup seq layout
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	    --out $(BUILD)/crossings -j $(JOBS) || [ $$? -eq 1 ] || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) headroom --corner ss_passives_low --samples 16 \
+	    --out $(BUILD)/headroom -j $(JOBS) || [ $$? -eq 1 ] || status=1; \
+	$(PYTHON) crossings/table.py $(BUILD)/crossings $(BUILD)/headroom doc/crossings.md \
+	    --benches "$(CROSSING_BENCHES)" --corners $(CROSSING_CORNERS) || status=1; \
+	exit $$status
+
+# The top cell with 10 mV in series with the accumulator OTA's INP, for the offset bench
+$(OFFSET_METER): cells/meter.sp
+	mkdir -p $(@D)
+	sed -e '1i * deliberate test copy: 10 mV in series with the accumulator OTA input, from make mismatch' \
+	    -e 's/^Xota\( *\)SUMP /Xota\1SUMP_OFFSET /' \
+	    -e '/^Xota /a Vota_offset SUMP_OFFSET SUMP 10m' $< > $@.tmp
+	grep -q '^Xota *SUMP_OFFSET ' $@.tmp && grep -q '^Vota_offset SUMP_OFFSET SUMP 10m$$' $@.tmp
+	mv $@.tmp $@
+
+# Copy ratio spread, balanced record at 70 C, OTA offset and late gate records, into doc/mismatch.md
+mismatch: setup seq layout $(OFFSET_METER)
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) ratio_spread --corner typical --samples 30 \
+	    --out $(BUILD)/mismatch/ratio -j $(JOBS) || [ $$? -eq 1 ] || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) residual --corner fast,ff_hot_low --samples 0 \
+	    --out $(BUILD)/mismatch/residual -j 2 & residual=$$!; \
+	$(SIGNOFF) sim $(CROSSINGS) chain offset late_gate --corner typical \
+	    --out $(BUILD)/mismatch/records -j 3 & records=$$!; \
+	wait $$residual || [ $$? -eq 1 ] || status=1; \
+	wait $$records || [ $$? -eq 1 ] || status=1; \
+	$(PYTHON) crossings/mismatch.py $(BUILD)/mismatch/ratio $(BUILD)/mismatch/residual \
+	    $(BUILD)/mismatch/records doc/mismatch.md || status=1; \
+	exit $$status

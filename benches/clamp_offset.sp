@@ -7,7 +7,7 @@ clamp_offset: electrode charge through the parked sink with an AMP_S offset
 
 * Two parked stages, one with 3 mV in series with AMP_S's INP, in the sign
 * that raises GCS. The charge each draws from its rail over a 950 us gap is
-* compared with a 15 uA, 500 us pulse (7.5 nC).
+* compared with a 15 uA, 500 us pulse (7.5 nC) by nakim.post.
 
 * --- supplies and references --------------------------------------------------
 VDD    VDD    0      {vdd}
@@ -47,17 +47,12 @@ XAMS2  GCS2   INP2   VXS2   IBS2   VDD    0      rcamp
 XAMC2  GCC2   VXS2   VXC2   IBC2   VDD    0      rcamp
 
 .control
-save i(vrl1) i(vrl2) v(gcs1) v(gcs2) v(xsnk1.gs) v(xsnk2.gs)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save i(vrl1) i(vrl2)
 tran 1u 950u
-
-* --- charge over the gap ------------------------------------------------------
-meas tran q_without integ i(vrl1) from=0 to=950u
-meas tran q_with integ i(vrl2) from=0 to=950u
-let pulse = 15u*500u
-let excess = (q_without - q_with)/pulse*100
-let leak = -q_without/pulse*100
-echo "clamp_offset_charge_pct = $&excess"
-echo "parked_charge_pct = $&leak"
+wrdata clamp_offset.txt i(vrl1) i(vrl2)
 .endc
 
 .end

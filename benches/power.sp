@@ -8,20 +8,20 @@ power: supply power over one pair at 150 uA
 .include $ROOT/benches/dac.inc
 
 Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
+Xnext  outp outn 0 next_stage
 
 Vamplitude  amplitude    0          150u
 Vimbalance  imbalance    0          0
 .option method=gear reltol=1e-4
-.save v(vdd) v(vddd) i(vsupply) i(vlogic)
+.save v(vdd) v(vddd) i(vsupply) i(vlogic) v(cath)
 
 * The stimulus flows from the bench rail through the sink to VSS, so VDD and
 * VDDD carry the meter's own current alone.
 .control
-tran 5u 2.15m uic
-let supply = -v(vdd)*i(vsupply) - v(vddd)*i(vlogic)
-meas tran mean_power avg supply from=101u to=2.101m
-let supply_uw = mean_power*1e6
-echo "supply_uw = $&supply_uw"
+set wr_singlescale
+set wr_vecnames
+tran 5u 2.65m uic
+wrdata power.txt v(vdd) v(vddd) i(vsupply) i(vlogic) v(cath)
 .endc
 
 .end

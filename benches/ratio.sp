@@ -47,24 +47,11 @@ XAMC2  GCC2   VXS2   VXC2   IBC2   VDD    0      rcamp
 
 .control
 save i(vsd1) i(vcp1) i(vsd2) i(vcp2)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
 dc vdrain 1.0 3.5 0.05
-
-* --- ratio over the sweep -----------------------------------------------------
-let ratio1 = i(vcp1)/i(vsd1)
-let ratio2 = i(vcp2)/i(vsd2)
-let drift1 = (vecmax(ratio1) - vecmin(ratio1))/mean(ratio1)*100
-let drift2 = (vecmax(ratio2) - vecmin(ratio2))/mean(ratio2)*100
-let middle = 25
-let mid1 = ratio1[middle]
-let mid2 = ratio2[middle]
-let isnk1 = i(vsd1)[middle]
-let isnk2 = i(vsd2)[middle]
-echo "drift_15u_pct = $&drift1"
-echo "drift_150u_pct = $&drift2"
-echo "ratio_15u = $&mid1"
-echo "ratio_150u = $&mid2"
-echo "isink_15u_a = $&isnk1"
-echo "isink_150u_a = $&isnk2"
+wrdata ratio.txt i(vsd1) i(vcp1) i(vsd2) i(vcp2)
 .endc
 
 .end

@@ -33,11 +33,11 @@ Xcap    ca cb 0  capbank
 Xfa     ca fa ifa vddf 0  follower
 Xfb     cb fb ifb vddf 0  follower
 Xacc    fa fb sump sumn outp outn vocm smpd smpdb smpx smpxb az azb ci cib trf trfb
-+       ars arsb vdda 0 vcmc vcmr  accumulator
++       ars arsb rst rstb vdda 0 vcmc vcmr  accumulator
 Xota    sump sumn outp outn vcmc iota vdda 0 vcmr  fdota
 cextra  cb     0      {cextra}                                       $ capacitor mismatch case
-clp     outp   0      1p                                             $ next stage
-cln     outn   0      1p
+clp     outp   0      2p                                             $ next stage
+cln     outn   0      2p
 
 * --- copy current -------------------------------------------------------------------
 * Cathodic phase then anodic phase of each pair, 1 us edges. The order bits of

@@ -8,12 +8,15 @@ scale: +1 % and -1 % records at 15 and 150 uA
 .include $ROOT/benches/dac.inc
 
 Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
+Xnext  outp outn 0 next_stage
 
 * --- records ------------------------------------------------------------------
 * +1 % and -1 % at 15 uA, then at 150 uA.
 * The values step 400 us before each record's first flag.
-Vamplitude  amplitude    0          pwl(0 15u 7.701m 15u 7.702m 15u 15.701m 15u 15.702m 150u 23.701m 150u 23.702m 150u)
-Vimbalance  imbalance    0          pwl(0 0.01 7.701m 0.01 7.702m -0.01 15.701m -0.01 15.702m 0.01 23.701m 0.01 23.702m -0.01)
+Vamplitude  amplitude    0          pwl(0 15u {tfirst+15.6m} 15u {tfirst+15.601m} 150u)
+Vimbalance  imbalance    0          pwl(0 0.01 {tfirst+7.6m} 0.01 {tfirst+7.601m} -0.01
++                                   {tfirst+15.6m} -0.01 {tfirst+15.601m} 0.01
++                                   {tfirst+23.6m} 0.01 {tfirst+23.601m} -0.01)
 
 .option method=gear reltol=1e-4
 .save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
@@ -21,7 +24,7 @@ Vimbalance  imbalance    0          pwl(0 0.01 7.701m 0.01 7.702m -0.01 15.701m 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5u 31.65m uic
+tran 5u 32.15m uic
 wrdata scale.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 .endc
 

@@ -73,40 +73,11 @@ CRST3  VRST3  0      1p
 * --- run ----------------------------------------------------------------------
 
 .control
-save i(VIAS1) i(VIAS2) i(VIAS3) i(VDD1)
+save v(vdd1) v(vdd2) v(vdd3) i(vias1) i(vias2) i(vias3) i(vdd1)
+set wr_singlescale
+set wr_vecnames
 tran 20n 1.205m 0 200n
-let stop = length(time) - 1
-let iout1 = i(VIAS1)
-let iout2 = i(VIAS2)
-let iout3 = i(VIAS3)
-let iref_ua = iout1[stop] * 1e6
-let isupply_ua = -i(VDD1)[stop] * 1e6
-echo "iref_ua = $&iref_ua"
-echo "isupply_ua = $&isupply_ua"
-
-* A copy whose final current is under 0.2 uA never started, and a copy whose
-* current never settles leaves t_last at 1 s. Either reports about 1e6 us.
-let ramp_end = vector(3)
-let ramp_end[0] = 6u
-let ramp_end[1] = 15u
-let ramp_end[2] = 1.005m
-let k = 1
-while k <= 3
-  let current = iout{$&k}
-  let final = current[stop]
-  let t_start_us = 1e6
-  if final > 0.2u
-    let error = abs(current / final - 1)
-    let t_last = 1
-    meas tran t_last when error=0.02 cross=last
-    let t_start_us = (t_last - ramp_end[k - 1]) * 1e6
-    if t_start_us < 0
-      let t_start_us = 0
-    end
-  end
-  echo "t_start_us = $&t_start_us"
-  let k = k + 1
-end
+wrdata startup.txt v(vdd1) v(vdd2) v(vdd3) i(vias1) i(vias2) i(vias3) i(vdd1)
 .endc
 
 .end

@@ -6,7 +6,7 @@
 * CLK rises at multiples of 50 us; the flags change 1 us after a rising edge
 .param tperiod   = 50u
 .param treset    = 60u
-.param tfirst    = 101u
+.param tfirst    = 601u
 .param tphase    = 500u
 .param tgap      = 50u
 .param tpair     = 2m
@@ -15,7 +15,8 @@
 * --- supplies -------------------------------------------------------------------
 * Every run starts from power-up (tran uic), because the whole meter has no
 * operating point that ngspice finds from a cold guess.  RSTN is held low
-* until the reference and the loops have settled.
+* until the reference and the loops have settled, and the sequencer then
+* holds its reset for ten clocks before the first flag.
 .param tramp     = 5u
 Vsupply     vdd_source   0          pwl(0 0 {tramp} {vdd})
 Rsupply     vdd_source   vdd        1
@@ -36,11 +37,16 @@ Ranodic     anod_source  anod       1k
 * The deck sets the phase current and the imbalance of each record as the
 * voltages of nodes amplitude (1 V per A) and imbalance, stepped between pairs.
 * The DAC output follows each flag 200 ns late with 0.5 us edges; the anodic
-* phase carries (1 - imbalance) of the cathodic current.
-Vcath_shape cath_shape   0          pulse(0 1 {tfirst+200n} 500n 500n {tphase-1u} {tpair})
-Vanod_shape anod_shape   0          pulse(0 1 {tfirst+tphase+tgap+200n} 500n 500n {tphase-1u} {tpair})
+* phase carries (1 - imbalance) of the cathodic current. tlate holds the DAC
+* current and its gate release that much longer after each flag falls; it is
+* zero, as the interface rule asks, except in a deck that shows the rule.
+.param tlate     = 0
+Vcath_shape cath_shape   0          pulse(0 1 {tfirst+200n} 500n 500n {tphase-1u+tlate} {tpair})
+Vanod_shape anod_shape   0          pulse(0 1 {tfirst+tphase+tgap+200n} 500n 500n {tphase-1u+tlate} {tpair})
+Vcath_hold  cath_hold    0          pulse(0 1 {tfirst} 10n 10n {tphase-10n+tlate} {tpair})
+Vanod_hold  anod_hold    0          pulse(0 1 {tfirst+tphase+tgap} 10n 10n {tphase-10n+tlate} {tpair})
 Bdac        0            idac       i = v(amplitude)/10*(v(cath_shape) + (1 - v(imbalance))*v(anod_shape))
-Bdacoff     dac_off      0          v = (v(cath_source) < {vddd/2} && v(anod_source) < {vddd/2}) ? 1 : 0
+Bdacoff     dac_off      0          v = (v(cath_hold) < 0.5 && v(anod_hold) < 0.5) ? 1 : 0
 Xdac        snkg         idac       dac_off      0            dac
 
 * --- H-bridge on a fixed 3.6 V rail ------------------------------------------------
@@ -62,3 +68,10 @@ Vel         el1          el1_sense  0
 Rs          el1_sense    electrode  10k
 Cw          electrode    el2        100n
 Rw          electrode    el2        1meg
+
+* --- next stage ------------------------------------------------------------------
+* The reading is taken by a sampling input of about 2 pF on each output.
+.subckt next_stage OUTP OUTN VSS
+XCP         OUTP         VSS        cap_cmim     w=36.5u l=36.5u
+XCN         OUTN         VSS        cap_cmim     w=36.5u l=36.5u
+.ends next_stage

@@ -6,10 +6,13 @@
 * so CSA (on FA after SMPD) feeds OUTP through CIP on SUMN. VCMC drives the
 * OTA's common-mode control input, and VCMR is the OTA's reference for it.
 * The CMFB capacitors CR are refreshed between VOCM and VCMR while CI is on,
-* and shared with CC while AZ is on.
+* and shared with CC while AZ is on. Through the hold after reset or a
+* discard, where both RST and ARS are on, CC and CR are set directly to
+* VOCM - VCMR, so the first transfer after the hold already has its common
+* mode.
 
 .subckt accumulator FA FB SUMP SUMN OUTP OUTN VOCM SMPD SMPDB SMPX SMPXB
-+ AZ AZB CI CIB TRF TRFB ARS ARSB VDD VSS VCMC VCMR
++ AZ AZB CI CIB TRF TRFB ARS ARSB RST RSTB VDD VSS VCMC VCMR
 
 * --- sampling capacitors -----------------------------------------------------
 XCSA    SUMN   CSAL   cap_cmim  w=73.03u l=73.03u                    $ 8.01 pF, top plate on the summing node
@@ -74,6 +77,22 @@ XMFPON  CRPO   CI     VOCM   VSS    sg13_hv_nmos  w=1u   l=0.5u
 XMFPOP  CRPO   CIB    VOCM   VDD    sg13_hv_pmos  w=1u   l=0.5u
 XMFNON  CRNO   CI     VOCM   VSS    sg13_hv_nmos  w=1u   l=0.5u
 XMFNOP  CRNO   CIB    VOCM   VDD    sg13_hv_pmos  w=1u   l=0.5u
+
+* --- common-mode preset -------------------------------------------------------
+* Two switches in series, on RST and on ARS, so the preset acts in the hold
+* alone and never at a record's first sampling, whose kick would drag VOCM
+* and be stored. AZ is on through the hold, so the OTA sits in unity feedback
+* and the outputs only take its common-mode current error.
+XMPVC1  VCMC   RST    PVC    VSS    sg13_hv_nmos  w=0.5u l=0.5u
+XMPVC2  PVC    ARS    VCMR   VSS    sg13_hv_nmos  w=0.5u l=0.5u
+XMPPN1  OUTP   RST    PPO    VSS    sg13_hv_nmos  w=1u   l=0.5u
+XMPPP1  OUTP   RSTB   PPO    VDD    sg13_hv_pmos  w=1u   l=0.5u
+XMPPN2  PPO    ARS    VOCM   VSS    sg13_hv_nmos  w=1u   l=0.5u
+XMPPP2  PPO    ARSB   VOCM   VDD    sg13_hv_pmos  w=1u   l=0.5u
+XMPNN1  OUTN   RST    PNO    VSS    sg13_hv_nmos  w=1u   l=0.5u
+XMPNP1  OUTN   RSTB   PNO    VDD    sg13_hv_pmos  w=1u   l=0.5u
+XMPNN2  PNO    ARS    VOCM   VSS    sg13_hv_nmos  w=1u   l=0.5u
+XMPNP2  PNO    ARSB   VOCM   VDD    sg13_hv_pmos  w=1u   l=0.5u
 
 * --- estimated wire loads -----------------------------------------------------
 CWSP    SUMP   VSS    50f

@@ -21,8 +21,4 @@ XCC    GC     VSS                cap_cmim     w=14u  l=14u          $ unity gain
 XMKS   VXS    PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u         $ matched pair
 XMKC   VXC    PARK   VREFX  VSS  sg13_hv_nmos w=1u   l=0.5u
 
-* --- estimated wire loads -----------------------------------------------------
-CWI    ICPY   VSS    50f                                            $ line to the integrator
-CWX    VXC    VSS    40f
-
 .ends copy

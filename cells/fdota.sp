@@ -18,14 +18,16 @@ XMNR    SINKR  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1   $ sink uni
 XMNP    VBP    IBIAS  VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=2
 XMPB    VBP    VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2   $ 0.5 uA diode
 XMPN    VCN    VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=1
-XMNCB   VCN    VCN    VSS    VSS    sg13_hv_nmos  w=1u   l=16u  m=1   $ long diode, sinks 0.25 V below it
+XMNCB1  VCN    VCN    NCB    VSS    sg13_hv_nmos  w=1u   l=8u   m=1   $ long diode in two, sinks 0.25 V below it
+XMNCB2  NCB    VCN    VSS    VSS    sg13_hv_nmos  w=1u   l=8u   m=1
 XMNCP   VCP    IBIAS  VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1
-XMPCB   VCP    VCP    VDD    VDD    sg13_hv_pmos  w=1u   l=16u  m=1   $ long diode
+XMPCB1  VCP    VCP    PCB    VDD    sg13_hv_pmos  w=1u   l=8u   m=1   $ long diode in two
+XMPCB2  PCB    VCP    VDD    VDD    sg13_hv_pmos  w=1u   l=8u   m=1
 
 * --- input pair ---------------------------------------------------------------
 XMPT    TAIL   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=8   $ 2 uA tail
-XMP1    FOLDN  INP    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   m=1   $ weak inversion at 1 uA
-XMP2    FOLDP  INN    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   m=1
+XMP1    FOLDN  INP    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4  $ weak inversion at 1 uA
+XMP2    FOLDP  INN    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4
 
 * --- folding sinks ------------------------------------------------------------
 XMNFN   FOLDN  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3   $ fixed 0.75 uA
@@ -36,8 +38,8 @@ XMNKP   FOLDP  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3
 * --- cascodes and output ------------------------------------------------------
 XMNON   OUTN   VCN    FOLDN  VSS    sg13_hv_nmos  w=8u   l=1u   m=1
 XMNOP   OUTP   VCN    FOLDP  VSS    sg13_hv_nmos  w=8u   l=1u   m=1
-XMPON   OUTN   VCP    TOPN   VDD    sg13_hv_pmos  w=12u  l=1u   m=1
-XMPOP   OUTP   VCP    TOPP   VDD    sg13_hv_pmos  w=12u  l=1u   m=1
+XMPON   OUTN   VCP    TOPN   VDD    sg13_hv_pmos  w=12u  l=1u   ng=2
+XMPOP   OUTP   VCP    TOPP   VDD    sg13_hv_pmos  w=12u  l=1u   ng=2
 XMPSN   TOPN   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2   $ 0.5 uA
 XMPSP   TOPP   VBP    VDD    VDD    sg13_hv_pmos  w=6u   l=2u   m=2
 

@@ -23,9 +23,4 @@ XMSA    CA     RSTB   VRST   VDD    sg13_hv_pmos  w=2u   l=0.5u
 XMSB    CB     RSTB   VRST   VDD    sg13_hv_pmos  w=2u   l=0.5u
 XMSAB   CA     RSTB   CB     VDD    sg13_hv_pmos  w=2u   l=0.5u      $ equalizes CA and CB
 
-* --- estimated wire loads -----------------------------------------------------
-CWA     CA     VSS    100f
-CWB     CB     VSS    100f
-CWI     ICPY   VSS    50f
-
 .ends integrator

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py  waveform measurements of the whole-chain benches
+# measure.py  waveform measurements of the benches
 # ------------------------------------------------------------------------------
 """Readings, charges and figures taken from ngspice wrdata tables."""
 
@@ -15,8 +15,8 @@ class MeasureError(Exception):
 
 # --- tables -------------------------------------------------------------------
 
-def read_table(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path):
+    """Header names and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -25,23 +25,48 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {error.strerror}") from error
     if not header or not rows:
         raise MeasureError(f"{path}: empty table")
-    names = [name.lower() for name in header]
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed line ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {len(header)} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return [name.lower() for name in header], data
+
+
+def read_table(path, columns):
+    """Real columns of a wrdata table, the first of them its increasing scale."""
+    names, data = load(path)
     table = {}
     for column in columns:
         if column.lower() not in names:
-            raise MeasureError(f"{path}: no column {column} (has {' '.join(header)})")
+            raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
         table[column] = data[:, names.index(column.lower())]
-    time = table[columns[0]]
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time does not increase")
+    scale = table[columns[0]]
+    if len(scale) < 2 or np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: {columns[0]} does not increase")
+    return table
+
+
+def read_complex_table(path, scale, columns):
+    """The real scale and complex columns of a wrdata table of an AC analysis.
+
+    wrdata writes a complex vector as two columns under the same name, its
+    real part first.
+    """
+    names, data = load(path)
+    if scale.lower() not in names:
+        raise MeasureError(f"{path}: no column {scale}")
+    table = {scale: data[:, names.index(scale.lower())]}
+    for column in columns:
+        where = [index for index, name in enumerate(names) if name == column.lower()]
+        if len(where) != 2 or where[1] != where[0] + 1:
+            raise MeasureError(f"{path}: no complex column {column}")
+        table[column] = data[:, where[0]] + 1j * data[:, where[1]]
+    if np.any(np.diff(table[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return table
 
 
@@ -84,9 +109,14 @@ class Record:
     strobes: int          # VALID strobes within the record
     net_charge: float     # cathodic minus anodic charge over the record (C)
     pulse_charge: float   # charge of the record's first cathodic phase (C)
+    start: float = 0.0    # first cathodic flag (s)
+    valid: float = 0.0    # rise of the record's VALID strobe (s)
 
 
 PAIRS = 4
+LEAD = 1e-6         # charge window before the first cathodic flag
+CLOCK = 50e-6       # charge window after the last anodic flag
+SETTLED = 0.5e-6    # levels are read this long before the edge that ends them
 
 
 def records(table, vddd, count):
@@ -112,8 +142,8 @@ def records(table, vddd, count):
     found = []
     for index in range(count):
         first = index * PAIRS
-        start = cathodic[first] - 1e-6
-        stop = anodic_end[first + PAIRS - 1] + 50e-6
+        start = cathodic[first] - LEAD
+        stop = anodic_end[first + PAIRS - 1] + CLOCK
         following = cathodic[first + PAIRS] if len(cathodic) > first + PAIRS else time[-1]
         strobes = valid[(valid > stop) & (valid < following)]
         if len(strobes) == 0:
@@ -126,7 +156,8 @@ def records(table, vddd, count):
         outn = value_at(time, table["outn"], middle)
         net = -integrate(time, table["iel"], start, stop)
         pulse = -integrate(time, table["iel"], start, cathodic_end[first] + 25e-6)
-        found.append(Record(outp - outn, 0.5 * (outp + outn), len(strobes), net, pulse))
+        found.append(Record(outp - outn, 0.5 * (outp + outn), len(strobes), net, pulse,
+                            cathodic[first], strobes[0]))
     return found
 
 
@@ -140,7 +171,7 @@ def worst_park_error(table, vddd):
     starts = np.concatenate([rising_edges(time, table[flag], vddd / 2) for flag in ("cath", "anod")])
     if len(starts) == 0:
         raise MeasureError("no phase flag")
-    before = starts - 0.5e-6
+    before = starts - SETTLED
     before = before[before > time[0]]
     if len(before) == 0:
         raise MeasureError("no phase starts after the run's first point")
@@ -148,11 +179,34 @@ def worst_park_error(table, vddd):
     return float(np.max(np.abs(gap)))
 
 
+def worst_transfer_common_mode(table, first, vdd):
+    """Largest distance of the output common mode from VDD/2 before each transfer of a record (V).
+
+    TRF is at VDD levels, and the level is read just before each of its
+    falls, when the charge of the transfer has settled on the outputs.
+    Exactly four transfers lie between the record's start and its VALID.
+    """
+    time = table["time"]
+    ends = falling_edges(time, table["trf"], vdd / 2)
+    ends = ends[(ends > first.start) & (ends < first.valid)]
+    if len(ends) != PAIRS:
+        raise MeasureError(f"{len(ends)} transfers in the first record, {PAIRS} expected")
+    common = 0.5 * (np.interp(ends - SETTLED, time, table["outp"]) + np.interp(ends - SETTLED, time, table["outn"]))
+    return float(np.max(np.abs(common - vdd / 2)))
+
+
+def reset_error(table, first):
+    """Largest distance of CA and CB from VRST just before a record's first flag (V)."""
+    instant = first.start - SETTLED
+    vrst = value_at(table["time"], table["vrst"], instant)
+    return max(abs(value_at(table["time"], table[plate], instant) - vrst) for plate in ("ca", "cb"))
+
+
 def strobe_count(table, vddd):
     return len(rising_edges(table["time"], table["valid"], vddd / 2))
 
 
-# --- figures ------------------------------------------------------------------
+# --- figures of the whole chain -----------------------------------------------
 
 def gain_mv_per_nc(positive, negative):
     """Reading per nC of net imbalance from two records of opposite sign."""
@@ -169,17 +223,24 @@ def worst_common_mode_error(records, vdd):
     return max(abs(one.common_mode - vdd / 2) for one in records)
 
 
-def straight_line_deviation_pct(charges, readings, full_scale_index):
-    """Largest distance from the least-squares line, as a share of the reading at full scale."""
+def straight_line(charges, readings):
+    """Slope and offset of the least-squares line through the records."""
     charges = np.asarray(charges, dtype=float)
     readings = np.asarray(readings, dtype=float)
     if len(charges) < 3 or len(charges) != len(readings):
         raise MeasureError("a straight-line fit needs three or more records")
     slope, offset = np.polyfit(charges, readings, 1)
+    return float(slope), float(offset)
+
+
+def straight_line_deviation_pct(charges, readings, full_scale_index):
+    """Largest distance from the least-squares line, as a share of the reading at full scale."""
+    slope, offset = straight_line(charges, readings)
+    charges = np.asarray(charges, dtype=float)
     scale = abs(slope * charges[full_scale_index])
     if scale == 0:
         raise MeasureError("the full-scale record reads zero")
-    return float(np.max(np.abs(readings - (slope * charges + offset))) / scale * 100)
+    return float(np.max(np.abs(np.asarray(readings) - (slope * charges + offset))) / scale * 100)
 
 
 def change_pct(first, second):
@@ -189,19 +250,84 @@ def change_pct(first, second):
     return abs(first / second - 1) * 100
 
 
-def residual_pct(balanced, calibration, gain_per_coulomb=None):
-    """Error of a balanced record in percent of four pulse charges.
+def charge_error_pct(record, gain_per_coulomb):
+    """A record's reading turned into charge, less its net charge, in percent of four pulse charges."""
+    if gain_per_coulomb == 0 or not math.isfinite(gain_per_coulomb):
+        raise MeasureError("no gain to convert the reading")
+    if record.pulse_charge <= 0:
+        raise MeasureError("the record has no cathodic pulse")
+    error = record.reading / gain_per_coulomb - record.net_charge
+    return error / (PAIRS * record.pulse_charge) * 100
 
-    The gain comes from the calibration record against the balanced one, so
-    the meter's own offset does not enter it.  The residual is the reading
-    turned into charge, less the true net charge of the balanced record.
+
+# The design gain of the architecture, 167 mV/nC
+NOMINAL_GAIN = 0.167 / 1e-9
+
+
+def residual_pct(balanced, gain_per_coulomb=NOMINAL_GAIN):
+    """Error of a balanced record in percent of four pulse charges, at the nominal gain.
+
+    The user trims the stimulator with the same nominal gain, so this is the
+    error left at the electrode.  A gain error of x % moves the figure by
+    x % of itself.
     """
-    if gain_per_coulomb is None:
-        charge = calibration.net_charge - balanced.net_charge
-        if abs(charge) < 1e-15:
-            raise MeasureError("the calibration record carries no net charge")
-        gain_per_coulomb = (calibration.reading - balanced.reading) / charge
-    if gain_per_coulomb == 0:
-        raise MeasureError("zero gain")
-    error = balanced.reading / gain_per_coulomb - balanced.net_charge
-    return error / (4 * balanced.pulse_charge) * 100
+    return charge_error_pct(balanced, gain_per_coulomb)
+
+
+# --- block benches ------------------------------------------------------------
+
+START_FLOOR = 0.2e-6   # a final current below this never started (A)
+START_BAND = 0.02      # settled within 2 % of the final current
+START_HOLD = 50e-6     # the final current must hold this long before the run ends
+START_FLAT = 0.002     # and move by less than 0.2 % of itself over that span
+
+
+def settle_time(time, current, ramp_end):
+    """Time from ramp_end until current stays within 2 % of its final value (s).
+
+    The final value is the last point.  A current under 0.2 uA there never
+    started, and one that still moves over the last 50 us has no final
+    value; both fail.  A current settled before the ramp ends reads zero.
+    """
+    final = current[-1]
+    if final < START_FLOOR:
+        raise MeasureError(f"final current {final * 1e6:.3g} uA: the reference never started")
+    tail = current[time >= time[-1] - START_HOLD]
+    if time[-1] - time[0] < START_HOLD or len(tail) < 2:
+        raise MeasureError("the run is shorter than the settling hold")
+    if (tail.max() - tail.min()) > START_FLAT * final:
+        raise MeasureError(f"the current still moves by {(tail.max() - tail.min()) / final * 100:.2g} % at the end of the run")
+    error = np.abs(current / final - 1) - START_BAND
+    outside = np.nonzero(error > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    instant = time[last] + error[last] / (error[last] - error[last + 1]) * (time[last + 1] - time[last])
+    return max(0.0, float(instant - ramp_end))
+
+
+def ramp_end(time, supply):
+    """First instant at which a supply ramp reaches its final level."""
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError("the supply never rises")
+    reached = np.nonzero(supply >= final * (1 - 1e-6))[0]
+    return float(time[reached[0]])
+
+
+def drift_pct(ratio):
+    """Span of a ratio over a sweep, (max - min) / mean, in percent."""
+    ratio = np.asarray(ratio, dtype=float)
+    if len(ratio) < 3 or not np.all(np.isfinite(ratio)):
+        raise MeasureError("a drift needs three or more finite points")
+    mean = ratio.mean()
+    if mean <= 0 or np.any(ratio <= 0):
+        raise MeasureError("the ratio changes sign over the sweep")
+    return float((ratio.max() - ratio.min()) / mean * 100)
+
+
+def largest_difference(pairs):
+    """Largest of first - second over the run, over every (first, second) pair of waveforms (V)."""
+    if not pairs:
+        raise MeasureError("no device")
+    return max(float(np.max(first - second)) for first, second in pairs)

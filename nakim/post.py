@@ -1,20 +1,27 @@
 # ------------------------------------------------------------------------------
-# post.py  figures of the whole-chain benches from their tables
+# post.py  figures of the benches from their tables
 # ------------------------------------------------------------------------------
 """Run after a deck as `python3 -m nakim.post BENCH`, in the project root.
 
-Each deck writes one wrdata table of its transient into its run folder
-($SIGNOFF_DIR), and this prints the bench's figures as `name = value`.
+Each deck writes wrdata tables into its run folder ($SIGNOFF_DIR), and this
+prints the bench's figures as `name = value`.  A figure that cannot be taken
+ends the run with an error, and then no figure is printed.
 """
 
 import os
 import sys
 
-from nakim import measure
+import numpy as np
+
+from nakim import gates, loop, measure
 
 # Column names as ngspice's wrdata writes them, and the names used here
 COLUMNS = {"time": "time", "v(valid)": "valid", "v(outp)": "outp", "v(outn)": "outn",
            "i(vel)": "iel", "v(cath)": "cath", "v(anod)": "anod"}
+
+# The chain bench adds the copy output, the capacitors and the transfer strobe
+PARK = {"v(xmeter.icpy)": "icpy", "v(xmeter.vrst)": "vrst"}
+CHAIN = {**PARK, "v(xmeter.ca)": "ca", "v(xmeter.cb)": "cb", "v(xmeter.trf)": "trf"}
 
 
 # --- inputs -------------------------------------------------------------------
@@ -23,23 +30,31 @@ def supply(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None:
         raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
-    return float(value)
+    try:
+        return float(value)
+    except ValueError as error:
+        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not a number") from error
 
 
-# The chain bench adds the copy output and the reset level
-PARK = {"v(xmeter.icpy)": "icpy", "v(xmeter.vrst)": "vrst"}
+def table_of(folder, name, columns):
+    """A deck's table with its columns renamed."""
+    table = measure.read_table(os.path.join(folder, f"{name}.txt"), list(columns))
+    return {columns[column]: values for column, values in table.items()}
 
 
 def run(folder, name, count, vddd, extra=None):
     """The records of a deck's one transient, and the table they came from."""
-    columns = {**COLUMNS, **(extra or {})}
-    table = measure.read_table(os.path.join(folder, f"{name}.txt"), list(columns))
-    table = {columns[column]: values for column, values in table.items()}
+    table = table_of(folder, name, {**COLUMNS, **(extra or {})})
     return measure.records(table, vddd, count), table
 
 
+FIGURES = []
+
+
 def show(name, value):
-    print(f"{name} = {value:.6g}")
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    FIGURES.append(f"{name} = {value:.6g}")
 
 
 def show_record(name, one):
@@ -47,12 +62,14 @@ def show_record(name, one):
     show(f"net_{name}_nc", one.net_charge * 1e9)
 
 
-# --- benches ------------------------------------------------------------------
+# --- whole-chain benches ------------------------------------------------------
 
 def chain(folder, vdd, vddd):
-    (positive, negative), table = run(folder, "chain", 2, vddd, PARK)
+    (positive, negative), table = run(folder, "chain", 2, vddd, CHAIN)
     show("valid_count", measure.strobe_count(table, vddd))
     show("park_error_mv", measure.worst_park_error(table, vddd) * 1e3)
+    show("reset_error_mv", measure.reset_error(table, positive) * 1e3)
+    show("cm_transfer_error_mv", measure.worst_transfer_common_mode(table, positive, vdd) * 1e3)
     show_record("pos", positive)
     show_record("neg", negative)
     show("gain_mv_per_nc", measure.gain_mv_per_nc(positive, negative))
@@ -78,16 +95,159 @@ def linearity(folder, vdd, vddd):
     charges = [one.net_charge for one in found]
     readings = [one.reading for one in found]
     show("deviation_pct", measure.straight_line_deviation_pct(charges, readings, LINEARITY.index("p100")))
+    slope, _ = measure.straight_line(charges, readings)
+    show("balanced_error_pct", measure.charge_error_pct(found[LINEARITY.index("zero")], slope))
 
 
 def residual(folder, vdd, vddd):
-    (balanced, calibration), _ = run(folder, "residual", 2, vddd)
+    (balanced,), _ = run(folder, "residual", 1, vddd)
     show_record("balanced", balanced)
-    show_record("calibration", calibration)
-    show("residual_pct", measure.residual_pct(balanced, calibration))
+    show("residual_pct", measure.residual_pct(balanced))
 
 
-BENCHES = {"chain": chain, "scale": scale, "linearity": linearity, "residual": residual}
+# --- block benches ------------------------------------------------------------
+
+def nonoverlap(folder, vdd, vddd):
+    table = table_of(folder, "nonoverlap", {
+        "time": "time", "v(xmeter.rta)": "rta", "v(xmeter.rtab)": "rtab", "v(xmeter.rtb)": "rtb",
+        "v(xmeter.rtbb)": "rtbb", "v(xmeter.park)": "park", "v(xmeter.parkb)": "parkb", "v(vdd)": "vdd"})
+    gaps = np.array(gates.first_pair_gaps(table)) * 1e9
+    show("gap_cathodic_start_ns", gaps[0])
+    show("gap_cathodic_end_ns", gaps[1])
+    show("gap_anodic_start_ns", gaps[2])
+    show("gap_anodic_end_ns", gaps[3])
+    show("gap_ns", gaps.min())
+
+
+LOOPS = ["sink_15u", "copy_15u", "sink_150u", "copy_150u", "acc_dm", "acc_cm", "acc_az"]
+SWINGS = ["low", "mid", "high"]
+
+
+def operating_point_held(folder):
+    """Fail a run whose operating point fell back to a transient one.
+
+    ngspice then goes on from a half-settled state without an error, and the
+    loop gains look plausible.
+    """
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"run.log: {error.strerror}") from error
+    if "Transient op started" in log:
+        raise measure.MeasureError("the operating point failed and ngspice fell back to a transient one")
+
+
+def stability(folder, vdd, vddd):
+    operating_point_held(folder)
+    swing = [measure.read_complex_table(os.path.join(folder, f"ota_{name}.txt"), "frequency", ["gain"])["gain"][0]
+             for name in SWINGS]
+    show("ota_gain_db", loop.worst_gain_db(swing))
+    table = measure.read_complex_table(os.path.join(folder, "stability.txt"), "frequency",
+                                       [f"lg_{name}" for name in LOOPS])
+    for name in LOOPS:
+        found = loop.margin(table["frequency"], table[f"lg_{name}"])
+        show(f"dcgain_{name}_db", found.dc_gain_db)
+        show(f"ugf_{name}_khz", found.unity_hz * 1e-3)
+        show(f"pm_{name}_deg", found.phase_margin_deg)
+
+
+RAMPS = 3
+
+
+def startup(folder, vdd, vddd):
+    columns = {"time": "time", "i(vdd1)": "isupply"}
+    for index in range(1, RAMPS + 1):
+        columns[f"v(vdd{index})"] = f"vdd{index}"
+        columns[f"i(vias{index})"] = f"iout{index}"
+    table = table_of(folder, "startup", columns)
+    time = table["time"]
+    show("iref_ua", table["iout1"][-1] * 1e6)
+    show("isupply_ua", -table["isupply"][-1] * 1e6)
+
+    # one t_start_us for each ramp, 1 us, 10 us and 1 ms
+    for index in range(1, RAMPS + 1):
+        end = measure.ramp_end(time, table[f"vdd{index}"])
+        show("t_start_us", measure.settle_time(time, table[f"iout{index}"], end) * 1e6)
+
+
+def ratio(folder, vdd, vddd):
+    table = table_of(folder, "ratio", {"v-sweep": "drain", "i(vsd1)": "isink15", "i(vcp1)": "icopy15",
+                                       "i(vsd2)": "isink150", "i(vcp2)": "icopy150"})
+    for current in ("15", "150"):
+        copy_ratio = table[f"icopy{current}"] / table[f"isink{current}"]
+        show(f"drift_{current}u_pct", measure.drift_pct(copy_ratio))
+        show(f"ratio_{current}u", float(np.interp(2.25, table["drain"], copy_ratio)))
+        show(f"isink_{current}u_a", float(np.interp(2.25, table["drain"], table[f"isink{current}"])))
+
+
+# Drain, gate and source of each device on the SNKD path: the two protection
+# cascodes and the sink's own cascode
+SNKD_DEVICES = {"MPU": ("snkd", "vg2", "nq"), "MPL": ("nq", "vpl", "np"), "MCS": ("np", "gs", "vxs")}
+
+
+def overvoltage(folder, vdd, vddd):
+    """Largest drain-source and drain-gate voltage on the SNKD path.
+
+    The run starts with the electrode already at its steady state while the
+    supply ramps, which no real reversal does, so the figures are taken from
+    the end of the first cathodic phase on.  That span holds the anodic
+    reversal of the pair and the cathodic reversal of the next.
+    """
+    table = table_of(folder, "overvoltage", {
+        "time": "time", "v(snkd)": "snkd", "v(cath)": "cath", "v(xsink.nq)": "nq", "v(xsink.np)": "np",
+        "v(xsink.vg2)": "vg2", "v(xsink.vpl)": "vpl", "v(xsink.gs)": "gs", "v(vxs)": "vxs"})
+    ends = measure.falling_edges(table["time"], table["cath"], vddd / 2)
+    if len(ends) == 0:
+        raise measure.MeasureError("the cathodic phase never ends")
+    span = table["time"] >= ends[0]
+    wave = {name: values[span] for name, values in table.items()}
+    devices = SNKD_DEVICES.values()
+    show("vds_max_v", measure.largest_difference([(wave[drain], wave[source]) for drain, _, source in devices]))
+    show("vdg_max_v", measure.largest_difference([(wave[drain], wave[gate]) for drain, gate, _ in devices]))
+
+
+PULSE_15U = 15e-6 * 500e-6
+
+
+def clamp_offset(folder, vdd, vddd):
+    """Charge drawn from the electrode rail by the two parked stages.
+
+    A rail source's current is negative while it delivers charge, so the
+    charge drawn is the negative of its integral.
+    """
+    table = table_of(folder, "clamp_offset", {"time": "time", "i(vrl1)": "without", "i(vrl2)": "with"})
+    time = table["time"]
+    charge = {name: -measure.integrate(time, table[name], time[0], time[-1]) for name in ("without", "with")}
+    show("q_without_c", charge["without"])
+    show("q_with_c", charge["with"])
+    show("clamp_offset_charge_pct", (charge["with"] - charge["without"]) / PULSE_15U * 100)
+    show("parked_charge_pct", charge["without"] / PULSE_15U * 100)
+
+
+def power(folder, vdd, vddd):
+    """Mean power from VDD and VDDD over the first pair, from flag to flag."""
+    table = table_of(folder, "power", {"time": "time", "v(vdd)": "vdd", "v(vddd)": "vddd",
+                                       "i(vsupply)": "isupply", "i(vlogic)": "ilogic", "v(cath)": "cath"})
+    time = table["time"]
+    starts = measure.rising_edges(time, table["cath"], vddd / 2)
+    if len(starts) < 2:
+        raise measure.MeasureError(f"{len(starts)} cathodic flags, two needed to span a pair")
+    drawn = -(table["vdd"] * table["isupply"] + table["vddd"] * table["ilogic"])
+    energy = measure.integrate(time, drawn, starts[0], starts[1])
+    show("supply_uw", energy / (starts[1] - starts[0]) * 1e6)
+
+
+def copy_alone(folder, vdd, vddd):
+    table = table_of(folder, "copy_alone", {"v-sweep": "cap", "i(vcp)": "icpy"})
+    show("icpy_drift_pct", measure.drift_pct(table["icpy"]))
+    show("icpy_a", float(np.interp(2.0, table["cap"], table["icpy"])))
+
+
+BENCHES = {"chain": chain, "scale": scale, "linearity": linearity, "residual": residual,
+           "nonoverlap": nonoverlap, "stability": stability, "startup": startup, "ratio": ratio,
+           "overvoltage": overvoltage, "clamp_offset": clamp_offset, "power": power,
+           "copy_alone": copy_alone}
 
 
 def main(arguments):
@@ -95,11 +255,13 @@ def main(arguments):
         print(f"usage: python3 -m nakim.post {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    FIGURES.clear()
     try:
         BENCHES[arguments[0]](folder, supply("vdd"), supply("vddd"))
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print("\n".join(FIGURES))
     return 0
 
 

@@ -31,6 +31,7 @@ module sequencer (
   localparam int PHASE_MAX = 10;
   localparam int GAP_MAX   = 2;
   localparam int STEP_LAST = 16;
+  localparam int HOLD_LAST = 9;    // ten falling edges of reset, as E+6 to E+16
 
   // --- falling-edge state ---------------------------------------------------
 
@@ -43,6 +44,7 @@ module sequencer (
   logic       done_c, done_a;
   logic [3:0] len;
   logic [1:0] gap;
+  logic [3:0] settle;
 
   logic       ci_n, az_n, rst_n, smpd_n, smpx_n;
 
@@ -120,6 +122,7 @@ module sequencer (
       done_a <= 1'b0;
       len    <= '0;
       gap    <= '0;
+      settle <= '0;
       ci_n   <= 1'b0;
       az_n   <= 1'b1;
       rst_n  <= 1'b1;
@@ -127,7 +130,8 @@ module sequencer (
       smpx_n <= 1'b0;
     end else if (hold || error) begin
       // Discard: park, reset the capacitors and the accumulator, and wait
-      // until both flags are seen low before arming a new record.
+      // until both flags have been seen low for the length of a normal
+      // capacitor reset before arming a new record.
       sched  <= 1'b0;
       step   <= '0;
       pair   <= '0;
@@ -139,18 +143,24 @@ module sequencer (
       gap    <= '0;
       ci_n   <= 1'b0;
       az_n   <= 1'b1;
-      smpd_n <= 1'b0;
       smpx_n <= 1'b0;
-      if (hold && !error && !cath && !anod) begin
-        hold  <= 1'b0;
-        arm_c <= 1'b1;
-        arm_a <= 1'b1;
-        rst_n <= 1'b0;
+      if (hold && !error && !cath && !anod && settle == 4'(HOLD_LAST)) begin
+        hold   <= 1'b0;
+        arm_c  <= 1'b1;
+        arm_a  <= 1'b1;
+        rst_n  <= 1'b0;
+        settle <= '0;
+        smpd_n <= 1'b0;
       end else begin
-        hold  <= 1'b1;
-        arm_c <= 1'b0;
-        arm_a <= 1'b0;
-        rst_n <= 1'b1;
+        // The sampling capacitors track the followers through the hold, so
+        // the first sampling of a record does not kick the summing nodes
+        // from their power-up charge. SMPD waits one edge after SMPX opens.
+        hold   <= 1'b1;
+        arm_c  <= 1'b0;
+        arm_a  <= 1'b0;
+        rst_n  <= 1'b1;
+        settle <= (hold && !error && !cath && !anod) ? settle + 4'd1 : '0;
+        smpd_n <= ~smpx_n;
       end
     end else if (sched) begin
       step <= step + 5'd1;

@@ -71,7 +71,7 @@ module sequencer_demo_tb;
     rstn = 1'b0;
     #(3.2 * CLOCK_NS);
     rstn = 1'b1;
-    wait_clocks(4);
+    wait_clocks(11);
     run_pair(1'b0);
     run_pair(1'b1);
     run_pair(1'b0);

@@ -19,7 +19,8 @@ def synthetic_table(records=((150e-6, 148.5e-6, 1.9, 1.4),), strobes=1):
     """Back-to-back four-pair records with flat phase currents.
 
     Each record is (cathodic current, anodic current, OUTP, OUTN), and its
-    VALID strobes follow its last pair.
+    VALID strobes follow its last pair.  The outputs sit at VDD/2 until the
+    record's result is held, and TRF strobes 1.3 ms into every pair.
     """
     step = 0.25e-6
     time = np.arange(0, 101e-6 + len(records) * 8e-3, step)
@@ -27,24 +28,31 @@ def synthetic_table(records=((150e-6, 148.5e-6, 1.9, 1.4),), strobes=1):
     anod = np.zeros_like(time)
     current = np.zeros_like(time)
     valid = np.zeros_like(time)
-    outp = np.zeros_like(time)
-    outn = np.zeros_like(time)
+    outp = np.full_like(time, 1.65)
+    outn = np.full_like(time, 1.65)
+    trf = np.zeros_like(time)
+    def span(start, stop):
+        # half a step of margin, so that every span holds an exact count of points
+        return (time >= start - step / 2) & (time < stop - step / 2)
+
     for index, (cathodic, anodic, positive, negative) in enumerate(records):
         base = 101e-6 + index * 8e-3
         for pair in range(4):
             start = base + pair * 2e-3
-            phase_c = (time >= start) & (time < start + 500e-6)
-            phase_a = (time >= start + 550e-6) & (time < start + 1050e-6)
+            phase_c = span(start, start + 500e-6)
+            phase_a = span(start + 550e-6, start + 1050e-6)
             cath[phase_c] = VDDD
             anod[phase_a] = VDDD
             current[phase_c] = -cathodic
             current[phase_a] = anodic
+            trf[span(start + 1.3e-3, start + 1.35e-3)] = 3.3
         for strobe in range(strobes):
-            valid[(time >= base + 7.4e-3 + strobe * 0.1e-3) & (time < base + 7.45e-3 + strobe * 0.1e-3)] = VDDD
-        held = time >= base + 7.3e-3
+            valid[span(base + 7.4e-3 + strobe * 0.1e-3, base + 7.45e-3 + strobe * 0.1e-3)] = VDDD
+        held = time >= base + 7.3e-3 - step / 2
         outp[held] = positive
         outn[held] = negative
-    return {"time": time, "valid": valid, "outp": outp, "outn": outn, "iel": current, "cath": cath, "anod": anod}
+    return {"time": time, "valid": valid, "outp": outp, "outn": outn, "iel": current, "cath": cath, "anod": anod,
+            "trf": trf}
 
 
 def write_table(path, table, columns=post.COLUMNS):
@@ -95,6 +103,104 @@ def test_too_few_pairs_fail():
         measure.records(synthetic_table(), VDDD, 2)
 
 
+# --- settling and charge windows ---------------------------------------------
+
+def test_reading_taken_in_the_middle_of_valid():
+    table = synthetic_table()
+    time = table["time"]
+    held = 101e-6 + 7.3e-3
+    late = time >= held
+    # OUTP still settles 40 us a step: 8.2 mV left at VALID's rise, 4.4 mV in
+    # its middle, which the grid puts half a step early
+    table["outp"][late] = 1.9 - 0.1 * np.exp(-(time[late] - held) / 40e-6)
+    (one,) = measure.records(table, VDDD, 1)
+    left = 0.1 * np.exp(-124.875e-6 / 40e-6)
+    assert one.reading == pytest.approx(0.5 - left, abs=1e-7)
+    assert one.common_mode == pytest.approx(1.65 - left / 2, abs=1e-7)
+
+
+def margin_pulse(table, start, stop, current):
+    table["iel"][(table["time"] >= start) & (table["time"] < stop)] = current
+    return table
+
+
+def test_charge_in_the_margins_is_counted():
+    (plain,) = measure.records(synthetic_table(), VDDD, 1)
+    last_anodic_end = 101e-6 + 6e-3 + 1.05e-3
+    # 75 pC cathodic 0.75 us before the first flag, 2 nC anodic 30 us after the last
+    table = margin_pulse(synthetic_table(), 100e-6, 100.5e-6, -150e-6)
+    table = margin_pulse(table, last_anodic_end + 20e-6, last_anodic_end + 40e-6, 100e-6)
+    (counted,) = measure.records(table, VDDD, 1)
+    assert counted.net_charge - plain.net_charge == pytest.approx(75e-12 - 2e-9, rel=1e-9)
+
+
+def test_charge_outside_the_margins_is_not_counted():
+    (plain,) = measure.records(synthetic_table(), VDDD, 1)
+    last_anodic_end = 101e-6 + 6e-3 + 1.05e-3
+    table = margin_pulse(synthetic_table(), 98e-6, 99.5e-6, -150e-6)
+    table = margin_pulse(table, last_anodic_end + 60e-6, last_anodic_end + 80e-6, 100e-6)
+    (outside,) = measure.records(table, VDDD, 1)
+    assert outside.net_charge == pytest.approx(plain.net_charge, rel=1e-12)
+
+
+# --- transfers and reset ------------------------------------------------------
+
+def with_plates(table, ca=3.04, cb=3.04):
+    """CA and CB on VRST until the first flag, then charged far from it."""
+    time = table["time"]
+    table["ca"] = np.where(time < 101e-6, ca, 2.0)
+    table["cb"] = np.where(time < 101e-6, cb, 2.5)
+    if "vrst" not in table:
+        table["vrst"] = np.full_like(time, 3.04)
+    return table
+
+
+def transfer_offsets(table, offsets):
+    """Output common mode off VDD/2 by each offset over the 2 us before a transfer ends."""
+    time = table["time"]
+    for pair, offset in enumerate(offsets):
+        end = 101e-6 + pair * 2e-3 + 1.35e-3
+        near = (time >= end - 2e-6) & (time < end)
+        table["outp"][near] += offset
+        table["outn"][near] += offset
+    return table
+
+
+def test_transfer_common_mode_known_answer():
+    for offsets in ((0.01, 0.03, -0.02, 0.0), (-0.02, 0.0, 0.01, 0.03), (0.0, -0.03, 0.02, 0.01)):
+        table = transfer_offsets(synthetic_table((POSITIVE, NEGATIVE)), offsets)
+        first, _ = measure.records(table, VDDD, 2)
+        assert measure.worst_transfer_common_mode(table, first, 3.3) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_transfer_common_mode_read_before_the_edge():
+    table = synthetic_table((POSITIVE, NEGATIVE))
+    time = table["time"]
+    # an offset that starts only 0.25 us before the fall is not seen
+    end = 101e-6 + 1.35e-3
+    table["outp"][(time >= end - 0.25e-6) & (time < end + 1e-6)] += 0.2
+    first, _ = measure.records(table, VDDD, 2)
+    assert measure.worst_transfer_common_mode(table, first, 3.3) == pytest.approx(0, abs=1e-9)
+
+
+def test_transfer_count_must_be_four():
+    table = synthetic_table((POSITIVE, NEGATIVE))
+    first, _ = measure.records(table, VDDD, 2)
+    missing = dict(table, trf=np.where(table["time"] < 2.1e-3, 0.0, table["trf"]))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_transfer_common_mode(missing, first, 3.3)
+    extra = dict(table, trf=table["trf"] + np.where((table["time"] > 7.0e-3) & (table["time"] < 7.05e-3), 3.3, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_transfer_common_mode(extra, first, 3.3)
+
+
+def test_reset_error_known_answer():
+    for ca, cb in ((3.042, 3.035), (3.035, 3.042), (3.045, 3.039)):
+        table = with_plates(synthetic_table(), ca, cb)
+        (first,) = measure.records(table, VDDD, 1)
+        assert measure.reset_error(table, first) == pytest.approx(0.005, abs=1e-9)
+
+
 # --- figures ------------------------------------------------------------------
 
 def test_gain_known_answer():
@@ -133,14 +239,38 @@ def test_change_known_answer():
 
 
 def test_residual_known_answer():
-    gain = 0.5 / 6e-9
-    balanced = measure.Record(gain * 7.5e-12, 1.65, 1, 0.0, 7.5e-9)
-    calibration = measure.Record(gain * 3e-9, 1.65, 1, 3e-9, 7.5e-9)
-    # 7.5 pC read against four pulses of 7.5 nC is 0.025 %, and the same
-    # 7.5 pC lowers the calibration step by 0.25 %
-    assert measure.residual_pct(balanced, calibration) == pytest.approx(0.025 / 0.9975, rel=1e-6)
-    flipped = measure.Record(-gain * 7.5e-12, 1.65, 1, 0.0, 7.5e-9)
-    assert measure.residual_pct(flipped, calibration) == pytest.approx(-0.025 / 1.0025, rel=1e-6)
+    gain = measure.NOMINAL_GAIN
+    # 3 pC read against four pulses of 7.5 nC is 0.01 %
+    balanced = measure.Record(gain * 3e-12, 1.65, 1, 0.0, 7.5e-9)
+    assert measure.residual_pct(balanced) == pytest.approx(0.01, rel=1e-9)
+    flipped = measure.Record(-gain * 3e-12, 1.65, 1, 0.0, 7.5e-9)
+    assert measure.residual_pct(flipped) == pytest.approx(-0.01, rel=1e-9)
+    unread = measure.Record(0.0, 1.65, 1, 3e-12, 7.5e-9)
+    assert measure.residual_pct(unread) == pytest.approx(-0.01, rel=1e-9)
+
+
+def test_residual_uses_nominal_gain():
+    # 167 mV/nC, so 1 mV is 5.988 pC
+    balanced = measure.Record(1e-3, 1.65, 1, 0.0, 7.5e-9)
+    assert measure.residual_pct(balanced) == pytest.approx(1e-3 / 0.167e9 / 30e-9 * 100, rel=1e-9)
+
+
+def test_charge_error_without_gain_fails():
+    balanced = measure.Record(1e-3, 1.65, 1, 0.0, 7.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_error_pct(balanced, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_error_pct(measure.Record(1e-3, 1.65, 1, 0.0, 0.0), 1e8)
+
+
+def test_balanced_error_with_fitted_slope():
+    charges = np.array([-3e-9, -1.5e-9, 0.0, 1.5e-9, 3e-9])
+    readings = 1.6e8 * charges + 1.6e8 * 7.5e-12
+    slope, offset = measure.straight_line(charges, readings)
+    assert slope == pytest.approx(1.6e8)
+    zero = measure.Record(readings[2], 1.65, 1, 0.0, 75e-9)
+    # 7.5 pC against four pulses of 75 nC
+    assert measure.charge_error_pct(zero, slope) == pytest.approx(0.0025, rel=1e-9)
 
 
 # --- inputs -------------------------------------------------------------------
@@ -178,8 +308,8 @@ def test_park_error_known_answer():
 
 
 def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "chain.txt", with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.035),
-                {**post.COLUMNS, **post.PARK})
+    write_table(tmp_path / "chain.txt", with_plates(with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.035)),
+                {**post.COLUMNS, **post.CHAIN})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
@@ -192,7 +322,7 @@ def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_chain_post_with_one_record_fails(tmp_path, monkeypatch):
-    write_table(tmp_path / "chain.txt", with_park(synthetic_table()), {**post.COLUMNS, **post.PARK})
+    write_table(tmp_path / "chain.txt", with_plates(with_park(synthetic_table())), {**post.COLUMNS, **post.CHAIN})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
@@ -204,3 +334,70 @@ def test_post_without_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert post.main(["scale"]) == 1
+
+
+# --- post ---------------------------------------------------------------------
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    status = post.main([bench])
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def chain_table(path, records, offsets=(0, 0, 0, 0), ca=3.04, cb=3.04):
+    table = with_plates(with_park(transfer_offsets(synthetic_table(records), offsets)), ca, cb)
+    write_table(path, table, {**post.COLUMNS, **post.CHAIN})
+
+
+def test_chain_post_records_in_time_order(tmp_path, monkeypatch, capsys):
+    chain_table(tmp_path / "chain.txt", (POSITIVE, NEGATIVE))
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["reading_pos_mv"]) == pytest.approx(500, abs=1e-6)
+    assert float(figures["reading_neg_mv"]) == pytest.approx(-500, abs=1e-6)
+    chain_table(tmp_path / "chain.txt", (NEGATIVE, POSITIVE))
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["reading_pos_mv"]) == pytest.approx(-500, abs=1e-6)
+    assert float(figures["net_pos_nc"]) < 0
+
+
+def test_chain_post_transfer_and_reset(tmp_path, monkeypatch, capsys):
+    chain_table(tmp_path / "chain.txt", (POSITIVE, NEGATIVE), offsets=(0, 0.012, 0, -0.004), ca=3.043, cb=3.038)
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["cm_transfer_error_mv"]) == pytest.approx(12, abs=1e-6)
+    assert float(figures["reset_error_mv"]) == pytest.approx(3, abs=1e-6)
+
+
+def test_chain_post_without_transfer_column_fails(tmp_path, monkeypatch, capsys):
+    table = with_plates(with_park(synthetic_table((POSITIVE, NEGATIVE))))
+    write_table(tmp_path / "chain.txt", table, {**post.COLUMNS, **post.PARK})
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+
+
+def test_linearity_post_balanced_error(tmp_path, monkeypatch, capsys):
+    imbalances = (-0.01, -0.005, 0.0, 0.005, 0.01)
+    gain = 1.6e8
+    records = [(150e-6, 150e-6 * (1 - imbalance), 1.65 + gain * 0.3e-6 * imbalance / 2,
+                1.65 - gain * 0.3e-6 * imbalance / 2) for imbalance in imbalances]
+    # the balanced record reads 30 pC, 0.01 % of four 75 nC pulses
+    records[2] = (150e-6, 150e-6, 1.65 + gain * 15e-12, 1.65 - gain * 15e-12)
+    write_table(tmp_path / "linearity.txt", synthetic_table(records))
+    status, figures = run_post("linearity", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    # the fit takes the measured net charges, which the DAC edges on the grid move a little
+    assert float(figures["balanced_error_pct"]) == pytest.approx(0.01, rel=0.01)
+
+
+def test_residual_post_known_answer(tmp_path, monkeypatch, capsys):
+    reading = measure.NOMINAL_GAIN * 6e-12
+    write_table(tmp_path / "residual.txt", synthetic_table(((15e-6, 15e-6, 1.65 - reading / 2, 1.65 + reading / 2),)))
+    status, figures = run_post("residual", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    # -6 pC against four pulses of 7.5 nC
+    assert float(figures["residual_pct"]) == pytest.approx(-0.02, rel=1e-6)
+    assert float(figures["reading_balanced_mv"]) == pytest.approx(-reading * 1e3, rel=1e-6)

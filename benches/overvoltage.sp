@@ -1,0 +1,64 @@
+overvoltage: SNKD device stress at the bridge reversals, electrode at steady state
+* ------------------------------------------------------------------------------
+* overvoltage.sp  drain stress of the sink stack with a standing imbalance
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/stimulator.inc
+.include $ROOT/benches/dac.inc
+
+* --- sink, copy and their amplifiers -------------------------------------------
+* The block alone, with bias currents and VREFX from the bench and PARK driven
+* as the sequencer drives it.
+Xsink       snkd snkg vxs gcs vrefx park parkb vdd 0                sink
+Xamp_sink   gcs vrefx vxs ibs vdd 0                                 rcamp
+Xcopy       icpy snkg vxs vxc gcc vrefx park parkb vdd 0            copy
+Xcopywell   vxc vdd 0                                               copywell
+Xamp_copy   gcc vxs vxc ibc vdd 0                                   rcamp
+Ibs         vdd          ibs        1u
+Ibc         vdd          ibc        1u
+Vrefx_src   vrefx_src    0          pwl(0 0 {tramp} {0.1*vdd})
+Rrefx       vrefx_src    vrefx      100k
+Vcap        icpy_src     0          pwl(0 0 {tramp} {0.8*vdd})
+Rcap        icpy_src     icpy       10k
+
+* --- park -----------------------------------------------------------------------
+* PARK falls with each flag and rises at the first falling clock edge after the
+* flag falls, 24 us later.
+.param tlag = 24u
+Vpark_src   park_src     0          pwl(0 0 {tramp} {vdd}
++                                   {tfirst} {vdd} {tfirst+10n} 0
++                                   {tfirst+tphase+tlag} 0 {tfirst+tphase+tlag+10n} {vdd}
++                                   {tfirst+tphase+tgap} {vdd} {tfirst+tphase+tgap+10n} 0
++                                   {tfirst+2*tphase+tgap+tlag} 0 {tfirst+2*tphase+tgap+tlag+10n} {vdd}
++                                   {tfirst+tpair} {vdd} {tfirst+tpair+10n} 0)
+Rpark       park_src     park       1k
+Bparkb      parkb_src    0          v = v(vdd) - v(park_src)
+Rparkb      parkb_src    parkb      1k
+
+* --- one pair at 150 uA with a standing imbalance -----------------------------
+Vamplitude  amplitude    0          150u
+Vimbalance  imbalance    0          {standing}
+
+* --- electrode at its periodic steady state ------------------------------------
+* With RW CW = 100 ms against the 2 ms pair, the electrode voltage before a pair
+* is V0 = (dVc exp(-(T - tc)/tau) - dVa exp(-(T - ta)/tau)) / (1 - exp(-T/tau)),
+* each phase taken as a step at its centre (tc, ta after the pair start).
+.param tau_el = 0.1
+.param dv_cath = {150u*tphase/100n}
+.param v_start = {dv_cath*(exp(-(tpair - tphase/2)/tau_el)
++ - (1 - standing)*exp(-(tpair - tphase - tgap - tphase/2)/tau_el))/(1 - exp(-tpair/tau_el))}
+.ic v(el2)=3.6 v(electrode)={3.6 - v_start}
+
+.option method=gear reltol=1e-4
+.save v(snkd) v(cath) v(vdd) v(xsink.nq) v(xsink.np) v(xsink.vg2) v(xsink.vpl) v(xsink.gs) v(vxs)
+
+* The run covers the anodic reversal of the pair and the cathodic reversal of
+* the next, 2 ms after the first flag.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 2.65m uic
+wrdata overvoltage.txt v(snkd) v(cath) v(xsink.nq) v(xsink.np) v(xsink.vg2) v(xsink.vpl) v(xsink.gs) v(vxs)
+.endc
+
+.end
