@@ -18,6 +18,8 @@ XWS    VXS    VDD    VSS         isolbox      w=55u  l=16u          $ MCS well
 * below its gate less a threshold, and MPU takes the rest of SNKD. The gate of MPU
 * is kicked above VDD by CK1 and CK2 at each fast rise of SNKD and returns to
 * VDD through RK within about 5 us. Both conduct in triode during a phase.
+* MPU's isolation ring is tied to its own well, because a ring on SNKD
+* couples NQ up with every reversal and leaves MPL the whole step.
 XMPU   SNKD   VG2    NQ     NQ   sg13_hv_nmos w=10u  l=0.5u ng=2   $ 0.15 V at 150 uA and 1.0 V
 XWU    NQ     NQ     VSS         isolbox      w=16u  l=12u          $ NQ may exceed VDD, ring on the well
 XMPL   NQ     VPL    NP     NP   sg13_hv_nmos w=10u  l=0.5u ng=2   $ NP under 0.7 VDD less a threshold
