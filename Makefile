@@ -100,7 +100,7 @@ crossings: setup seq layout
 	    --out $(BUILD)/crossings -j $(JOBS) || [ $$? -eq 1 ] || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) headroom --corner ss_passives_low --samples 16 \
 	    --out $(BUILD)/headroom -j $(JOBS) || [ $$? -eq 1 ] || status=1; \
-	$(PYTHON) crossings/table.py $(BUILD)/crossings $(BUILD)/headroom doc/crossings.md \
+	$(PYTHON) crossings/table.py doc/crossings.md --runs $(BUILD)/crossings --headroom $(BUILD)/headroom \
 	    --benches "$(CROSSING_BENCHES)" --corners $(CROSSING_CORNERS) || status=1; \
 	exit $$status
 

@@ -168,7 +168,9 @@ def interface_sections(folder, config):
                 "1 us of the flag's fall) is obeyed. The error of each record is its reading turned into charge "
                 "with the chain's gain, less its net electrode charge, in percent of four pulse charges. The "
                 "release is the longest time from a flag's fall until the electrode current is under half its "
-                "phase level. This case shows the error that the rule prevents and is not judged.")
+                "phase level. Note that the route stays closed until the first clock edge after the flag falls, about "
+                "24 us later, so charge within that span is still integrated. This case shows the error that "
+                "the rule prevents and is not judged.")
     if chain.failure or late.failure:
         text += ["", "No comparison was made, because a run failed: "
                  + "; ".join(f"{run.bench}: {run.failure}" for run in (chain, late) if run.failure) + "."]

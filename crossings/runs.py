@@ -15,6 +15,8 @@ import re
 import tomllib
 from dataclasses import dataclass, field
 
+from nakim.ranges import value as spice_value
+
 
 class RunError(Exception):
     """A run folder or configuration that cannot be read."""
@@ -68,7 +70,8 @@ def limit_text(row):
 def judge(row, value):
     """met or missed, as signoff judges a single value against a row's limits.
 
-    A value that meets a lone maximum only by being negative is missed.
+    A value that meets a lone maximum only by being negative (larger than the
+    limit in magnitude) is missed.
     """
     if not math.isfinite(value):
         return "missed"
@@ -79,7 +82,7 @@ def judge(row, value):
         return "missed"
     if high is not None and value > high:
         return "missed"
-    if low is None and value < 0:
+    if low is None and value < -high:
         return "missed"
     return "met"
 
@@ -98,6 +101,15 @@ class Run:
     @property
     def where(self):
         return f"{self.corner} {self.variant}".strip()
+
+    @property
+    def order(self):
+        """Sort key: samples by number, swept values by value."""
+        name, _, value = self.variant.replace(" ", "=").partition("=")
+        try:
+            return name, spice_value(value), ""
+        except ValueError:
+            return name, 0.0, value
 
     @property
     def sample(self):
@@ -250,7 +262,7 @@ def read_folder(path, config, benches, corners):
             if not any(run.corner == corner for run in found):
                 found.append(Run(bench, corner, "", os.path.join(where, corner), failure="no run folder"))
         runs += [run for run in found if run.corner in corners]
-    runs.sort(key=lambda run: (corners.index(run.corner), benches.index(run.bench), run.sample or 0, run.variant))
+    runs.sort(key=lambda run: (corners.index(run.corner), benches.index(run.bench), run.order))
     return Folder(path, runs, values, verdicts)
 
 

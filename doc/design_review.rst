@@ -165,3 +165,133 @@ table below gives how each stands in the design and which run covers it.
        benches simulate the extracted netlist.
      - Listed in ``signoff/pending`` under ``drawn-core`` and the rows'
        extracted items.
+
+3 Findings of the review of the first circuit
+=============================================
+
+The whole-chain schematic of the first landing was reviewed cell by cell,
+with its benches and runs at five crossings of the specification's ranges.
+The table below gives each finding with its severity, the repair now in the
+design, and the test or run that covers it. *Now* marks a row, test or run
+that exists and runs; *later* marks an item that stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - SNKD rises to the rail plus the electrode voltage at each bridge
+       reversal (4.3 V balanced, 5.9 V with a standing 5 % imbalance), all of
+       it across MCS, against the kit's 3.3 V rating.
+     - high
+     - Two isolated protection cascodes between SNKD and MCS: MPL with its
+       gate at 0.7 VDD, and MPU whose gate is kicked above VDD by a
+       capacitive divider from SNKD. The 1.0 V compliance is kept, as both
+       conduct in triode during a phase.
+     - ``overvoltage`` bench (the sink, copy and amplifiers, electrode started
+       at its steady state for -5, -1, +1 and +5 %), rows
+       ``snkd_drain_source`` and ``snkd_drain_gate``, every corner (now).
+       The planted fault ``sink_ring_on_drain`` must fail the first (now).
+   * - D2
+     - The copy's 1/f noise is missing from the noise budget, and one
+       10 um / 1 um unit adds about 0.015 % of pulse charge a record.
+     - medium-high
+     - Not changed here. The copy and sink units keep their size, so no row
+       moves, and the model must carry the 1/f term from ``.noise``.
+     - The model's noise estimate and the stretch row are *later*
+       (``model``, ``resolution-stretch``).
+   * - D3
+     - With both cascode gates and sources on VREFX between phases, the
+       parked sink passes 0.014 % of a 15 uA pulse for each gap at 70 C,
+       unseen.
+     - medium
+     - Both cascode gates park on VSS, below their clamped sources.
+     - ``clamp_offset`` bench, row ``parked_charge`` (at most 0.001 %), every
+       corner (now).
+   * - D4
+     - The anodic phase start (SNKD from 4.3 V) recovers differently from the
+       cathodic start, and a balanced 150 uA record misses 0.011 to 0.014 %
+       of four pulse charges.
+     - medium
+     - The protection cascodes of D1 keep the SNKD step off MCS, and both
+       phase starts now begin from the same parked state.
+     - ``linearity`` bench's balanced record, row ``balanced_150u`` (within
+       0.01 %), every corner (now).
+   * - D5
+     - After RSTN or a discard the capacitor reset lasts one clock, and CA and
+       CB start the first phase 15 to 89 mV short of VRST.
+     - medium
+     - The sequencer holds the reset for ten falling edges with both flags
+       low before it arms a route, as long as a normal reset.
+     - ``chain`` bench, row ``reset_before_record`` (within 1 mV), every
+       corner (now). The logic bench's case is *later*
+       (``sequencer-bench``).
+   * - D6
+     - The CMFB starts from its power-up charge, and the output common mode
+       is 0.57 to 0.70 V at the first transfer.
+     - medium-low
+     - Through the hold after reset or a discard, CC and CR are preset to
+       VOCM - VCMR by switches that need RST and ARS together, and the
+       sampling capacitors track the followers.
+     - ``chain`` bench, row ``transfer_common_mode`` (within 50 mV at every
+       transfer of the first record), every corner (now).
+   * - D7
+     - The stability bench biases the amplifiers ideally, has no autozero
+       loop, replaces the CMFB without a word, and loads no output; the
+       readout bench feeds no row.
+     - medium
+     - The stability bench takes its bias from a reference and bias cell for
+       every stage, runs the autozero loop, states the continuous equivalent
+       of the CMFB, and loads OUTP and OUTN with 2 pF. The readout bench is a
+       design bench outside the sign-off (``make readout``).
+     - ``stability`` rows at every corner, and row ``pm_autozero`` (now).
+   * - D8
+     - The break-before-make gap comes from instants printed to seven
+       digits, 1 ns at the 1.175 ms hand-over against a 1 ns limit.
+     - high for the row
+     - The bench writes the gate waveforms with 15 digits, and nakim takes
+       each gap as a difference.
+     - Known-answer tests in ``tests/test_gates.py`` (a 1.5 ns gap at
+       1.175 ms read within 10 ps) and row ``break_before_make`` (now).
+   * - D9
+     - Phase margin, start-up time, gap algebra and ratio drift are computed
+       in decks with no test; the chain tests hold the outputs constant.
+     - medium
+     - Every figure of the benches is computed in nakim from a table the
+       deck writes, or in a deck with a known-answer deck test
+       (``tests/test_block_benches.py``).
+     - The project's tests under ``tests/`` (now).
+   * - D10
+     - The route non-overlap exists only inside the sequencer's ngspice
+       view.
+     - medium
+     - It is the cell ``nonoverlap`` between the sequencer's requests and
+       the level shifters.
+     - Row ``break_before_make`` on that cell (now). The stock flow of the
+       RTL alone is *later* (``sequencer-flow``).
+   * - D11
+     - The top cell joins the shifters, followers, references and bias lines
+       with no estimated load.
+     - medium
+     - ``cells/meter.sp`` carries estimated wire loads on its lines between
+       cells. Inside the drawn cells the extraction replaces them.
+     - Whole-chain benches (now).
+   * - D12
+     - The reference's start-up sink and the fdota's bias diodes lie outside
+       the models' valid range.
+     - medium
+     - Series stacks of in-range devices and fingered wide devices.
+     - ``tests/test_cells.py`` checks every cell's devices against the range,
+       and the ``startup`` and ``stability`` rows (now).
+   * - D13
+     - Documents that overstate, and a CI script that installs too little.
+     - low
+     - The review table, the pending list and the README say what was run;
+       ``.ci/run`` installs what it uses; ``make chain`` builds what it needs.
+     - This table, ``signoff/pending`` and the README's run table (now).

@@ -45,6 +45,25 @@ were seen in schematic simulations.
    1 V. The compensation capacitors now sit on the parked gate side, so every
    phase starts from VREFX.
 
+1.6 Sink drain stress at the bridge reversals
+   At each reversal of the bench's H-bridge SNKD rose to the rail plus the
+   electrode voltage before the sink conducted: 4.3 V balanced and up to 5.9 V
+   with the electrode at its steady state under a standing 5 % imbalance, all
+   of it across MCS. A single protection cascode with its gate on VDD still
+   left 3.5 V across itself at the slow corner. Two isolated protection
+   cascodes now sit between SNKD and MCS: MPL with its gate at 0.7 VDD, and
+   MPU whose gate is kicked above VDD by a capacitive divider from SNKD. The
+   first version tied MPU's isolation ring to SNKD, and its junction coupled
+   NQ up with every reversal, so MPL took 3.8 V. The ring is now on MPU's own
+   well, and the largest drain-source voltage is 3.0 V (row
+   ``snkd_drain_source``).
+
+1.7 Electrode charge through the parked sink
+   With the cascode gates parked on VREFX, MCS sat at zero gate-source
+   voltage between phases and passed 0.014 % of a 15 uA pulse for each gap
+   at 70 C. Both cascode gates now park on VSS, below their clamped sources,
+   and the parked charge is at most 0.0002 % (row ``parked_charge``).
+
 2 Reference, bias, level shifters and sequencer
 ================================================
 
@@ -71,6 +90,30 @@ were seen in schematic simulations.
    A start-up sink built from reference mirrors left its sense node high after
    a start collapsed at low VDD. The sink is now an always-on chain of four
    0.15 um / 100 um sg13_hv NMOS, about 0.19 uA.
+
+2.6 Operating point lost with a long start-up sink
+   The reference's start-up sink was rebuilt from devices inside the models'
+   valid range. With 40 or 30 of them in series the stability bench's
+   operating point failed and fell back silently to a transient one, which
+   left the 15 uA copy loops half settled at the slow corner (AMP_C output at
+   64 mV, loop gain read as -133 dB). Twenty 0.3 um / 10 um devices in
+   series with the sensing mirror doubled converge at every corner, and the
+   bench's post step now fails any run whose log shows a transient
+   operating point.
+
+2.7 Break-before-make figure coarser than its limit
+   The gaps were differences of measured instants printed to seven
+   significant digits, 1 ns at the 1.175 ms hand-over against a 1 ns limit.
+   The bench now writes the gate waveforms with 15 digits and nakim takes
+   the gaps as differences, to 10 ps on a known-answer case.
+
+2.8 Capacitor reset of one clock after reset or a discard
+   The sequencer armed a route at the first falling edge with both flags low
+   after RSTN or a discard, so CA and CB reached the first phase 15 mV
+   (typical) to 89 mV (slow) short of VRST. The hold now lasts ten falling
+   edges with both flags low, as a normal reset does, and the benches' first
+   flag moved from 101 us to 601 us to leave room for it. CA and CB now start
+   within 0.26 mV of VRST (row ``reset_before_record``).
 
 3 Readout path
 ==============
@@ -118,6 +161,23 @@ were seen in schematic simulations.
    first autozero after a railed start. Starting values on the outputs and Cs
    plates avoid it in the readout bench.
 
+3.8 Output common mode 150 mV low at the first transfer
+   The CMFB capacitors kept their power-up charge through the hold, and the
+   common mode at the first transfer was 0.57 to 0.70 V. A first preset,
+   switched by ARS, set CC and CR to VOCM - VCMR, but it was still closed at
+   the record's first sampling, whose kick dragged the VOCM divider by 0.3 V,
+   and the preset stored that. The preset now needs RST and ARS together, so
+   it acts in the hold alone, and the sampling capacitors track the followers
+   through the hold, so the first sampling kicks no more than later ones. The
+   worst transfer of the first record is now 8.6 mV from VDD/2 (row
+   ``transfer_common_mode``).
+
+3.9 Autozero loop shorted by the preset
+   While the preset was switched by ARS alone, it tied the outputs to VOCM
+   during each record's first autozero, and the autozero loop read -21 dB,
+   flat. The series switch on RST removed it, and the loop now has 100
+   degrees of margin.
+
 4 Whole chain
 =============
 
@@ -145,3 +205,46 @@ were seen in schematic simulations.
    inverters (2.7 to 6.5 ns, row ``break_before_make``), and the whole-chain
    decks let the step grow to 5 us between events. A record now takes 82 s
    of CPU and the readings moved by less than 0.001 % of pulse charge.
+
+4.4 Record time not reproduced
+   A record took 82 s of CPU in the study of the previous landing. On this
+   machine the same commit takes 197 s a record (residual bench at typical,
+   two records, 394 s), and the present design 224 s for its one balanced
+   record. The run table in the README gives the figures measured now.
+
+5 Drawn core
+============
+
+5.1 Thick oxide over the ties
+   One ThickGateOx region over the whole copy gave 15 NW.e1 errors, because
+   the isolation ring and the PMOS well tie had N+ active inside thick oxide.
+   Thick oxide now covers the device groups only.
+
+5.2 Least metal area
+   Tracks with a single via and the Metal3 and Metal4 pads of via stacks were
+   under 0.144 um2 (M2.d, M3.d, M4.d). Tracks are now at least 0.6 um long,
+   with 0.3 um by 0.6 um pads at each stack.
+
+5.3 Kit LVS read an empty schematic
+   The kit's KLayout LVS reader parses neither ngspice's inline comments nor
+   X lines for kit devices. layout/lvs_copy.sh strips the comments and writes
+   M, C and D element lines for it.
+
+5.4 Tap PCells in the kit's LVS
+   The ptap1 and ntap1 PCells were extracted by the kit's LVS as tap devices
+   that no schematic holds, and the ntap1 PCell could not tie the isolation
+   ring without its own nBuLay breaking NBL.b. The copy's ties are drawn by
+   hand.
+
+5.5 Magic extraction hung
+   Extraction of the copy did not finish within three minutes while the
+   Metal1 of three hand-drawn ties stopped 0.05 um short of their risers,
+   which DRC also showed as M1.b notches. With the risers starting inside the
+   tie metal it takes under a second.
+
+5.6 Injection window read leakage as charge
+   The integrator bench's first window (1.5 to 4 us) included the steady
+   leakage of the off switches, and a known-answer case with a 1 GOhm leak
+   read -5.8 fC for -3.3 fC. The window is now 0.5 us after settling, less
+   the current at its start.
+

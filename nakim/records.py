@@ -14,8 +14,8 @@ import sys
 
 import numpy as np
 
-from nakim.measure import (NOMINAL_GAIN, PAIRS, MeasureError, Record, charge_error_pct, falling_edges,
-                           integrate, read_table, records, rising_edges, value_at)
+from nakim.measure import (NOMINAL_GAIN, PAIRS, MeasureError, charge_error_pct, falling_edges, integrate,
+                           read_table, records, rising_edges, value_at)
 
 # Column names as ngspice's wrdata writes them, and the names used here
 COLUMNS = {"time": "time", "v(valid)": "valid", "v(outp)": "outp", "v(outn)": "outn",
@@ -26,10 +26,10 @@ HEADROOM = {**COLUMNS, **LEVELS, "v(xmeter.fa)": "fa", "v(xmeter.fb)": "fb",
 OFFSET = {**COLUMNS, "v(xmeter.sump)": "sump", "v(xmeter.sump_offset)": "inp"}
 RATIO = {"v-sweep": "drain", "i(vsd)": "sink", "i(vcp)": "copy"}
 
-HOLD = 40e-6           # a phase's capacitor step is read this long after its flag falls
-LEAD = 1e-6            # and this long before its flag rises
-PROBE = (200e-6, 400e-6)   # inside the ramp of the spare bank
-MIDDLE_DRAIN = 2.25    # the ratio is read in the middle of the drain sweep (V)
+HOLD         = 40e-6             # a phase's capacitor step is read this long after its flag falls
+LEAD         = 1e-6              # and this long before its flag rises
+PROBE        = (200e-6, 400e-6)  # inside the ramp of the spare bank
+MIDDLE_DRAIN = 2.25              # the ratio is read in the middle of the drain sweep (V)
 
 
 def table_of(folder, name, columns):
@@ -141,6 +141,16 @@ def flatness_share_pct(mean, sigma):
     taken at its mean plus three sigma away from zero.
     """
     return abs(mean) + 3 * sigma
+
+
+def level_at(ratios, levels, ratio):
+    """A node level at a copy ratio, from the straight line through the samples."""
+    ratios = np.asarray(ratios, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if len(ratios) < 3 or len(ratios) != len(levels) or np.ptp(ratios) == 0:
+        raise MeasureError("a straight line needs three or more samples of different ratio")
+    slope, offset = np.polyfit(ratios, levels, 1)
+    return float(slope * ratio + offset)
 
 
 def largest(values):

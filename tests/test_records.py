@@ -2,6 +2,7 @@
 # test_records.py  known answers for the crossing and mismatch records
 # ------------------------------------------------------------------------------
 
+import csv
 import importlib.util
 import os
 import shutil
@@ -186,6 +187,15 @@ def test_headroom_lowest_level_ignores_power_up(tmp_path, monkeypatch, capsys):
     assert figures["ca_min_v"] == pytest.approx(2.8 - 1.5, abs=0.01)
 
 
+def test_level_at_a_ratio():
+    assert records.level_at([0.9, 1.0, 1.1], [1.4, 1.3, 1.2], 1.2) == pytest.approx(1.1)
+    assert records.level_at([1.1, 0.9, 1.0], [1.2, 1.4, 1.3], 0.8) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        records.level_at([1.0, 1.0, 1.0], [1.2, 1.3, 1.4], 1.2)
+    with pytest.raises(MeasureError):
+        records.level_at([0.9, 1.0], [1.4, 1.3], 1.2)
+
+
 def test_largest_in_both_orders():
     assert records.largest({"sample 1": 1.01, "sample 2": 1.03}) == "sample 2"
     assert records.largest({"sample 2": 1.03, "sample 1": 1.01}) == "sample 2"
@@ -326,8 +336,9 @@ ROW = {"name": "capacitor_match", "figure": "capbank_alone.mismatch_pct", "max":
 def test_judge_limits():
     assert runs.judge(ROW, 0.4) == "met"
     assert runs.judge(ROW, 0.6) == "missed"
-    # a lone maximum met only by being negative
-    assert runs.judge(ROW, -0.1) == "missed"
+    # a lone maximum met only by being negative, and a rounding below zero
+    assert runs.judge(ROW, -0.6) == "missed"
+    assert runs.judge(ROW, -2.6e-11) == "met"
     assert runs.judge({"name": "x", "min": 0.99}, 0.98) == "missed"
     assert runs.judge({"name": "x", "min": 0.99}, 1.2) == "met"
     assert runs.judge({"name": "x", "min": -1, "max": 1}, -0.5) == "met"
@@ -361,10 +372,11 @@ def make_run(folder, log="", post=None):
 def make_folder(path, runs_=(), values=(), verdicts=()):
     spec = os.path.join(path, "spec")
     os.makedirs(spec, exist_ok=True)
-    with open(os.path.join(spec, "values.csv"), "w") as handle:
-        handle.write("row,where,value,unit,netlist\n")
+    with open(os.path.join(spec, "values.csv"), "w", newline="") as handle:
+        lines = csv.writer(handle)
+        lines.writerow(["row", "where", "value", "unit", "netlist"])
         for row, where, value in values:
-            handle.write(f"{row},{where},{value},%,layout\n")
+            lines.writerow([row, where, value, "%", "layout"])
     with open(os.path.join(spec, "table.md"), "w") as handle:
         handle.write("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
         handle.write("|---|---|---|---|---|---|---|---|\n")
@@ -416,8 +428,8 @@ def generator_folders(tmp_path, crashed=False):
     log = "ERROR: fatal error in ngspice, exit(1)\n" if crashed else "ca_pf = 45.5\nmismatch_pct = 0.007\n"
     make_folder(main, [("capbank_alone", "ss_passives_low", log, None)],
                 [] if crashed else [("capacitor_match", "ss_passives_low", 0.007)],
-                [f"| {CAPBANK_ABOUT.replace('|', chr(92) + '|')} | at most 0.5 | {'' if crashed else 0.007} | % | ss_passives_low | | | "
-                 f"{'not measured' if crashed else 'met'} |"])
+                [f"| {CAPBANK_ABOUT.replace('|', chr(92) + '|')} | at most 0.5 | {'' if crashed else 0.007} | % | "
+                 f"ss_passives_low | | | {'not measured' if crashed else 'met'} |"])
     samples = [("headroom", f"ss_passives_low_sample_{index}", "done\n",
                 HEADROOM_FIGURES.format(low=low, ratio=ratio))
                for index, low, ratio in ((1, 1.05, 1.02), (2, 0.97, 1.09))]
@@ -429,7 +441,8 @@ def generator_folders(tmp_path, crashed=False):
 
 
 def table_arguments(main, head, output):
-    return [main, head, str(output), "--benches", "capbank_alone", "--corners", "ss_passives_low"]
+    return [str(output), "--runs", main, "--headroom", head, "--benches", "capbank_alone",
+            "--corners", "ss_passives_low"]
 
 
 def test_crossing_table_written(tmp_path, monkeypatch):
@@ -457,6 +470,7 @@ def test_crossing_table_fails_on_a_missing_folder(tmp_path, monkeypatch):
     main, head = generator_folders(tmp_path)
     output = tmp_path / "crossings.md"
     assert load("table").main(table_arguments(str(tmp_path / "nowhere"), head, output)) == 2
+    assert load("table").main(table_arguments(main, str(tmp_path / "nowhere"), output)) == 2
     assert not output.exists()
 
 
@@ -487,3 +501,83 @@ def test_mismatch_table_fails_on_a_missing_folder(tmp_path, monkeypatch):
     missing = str(tmp_path / "nowhere")
     assert load("mismatch").main([missing, missing, missing, str(output)]) == 2
     assert not output.exists()
+
+
+def test_crossing_table_reads_several_folders(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    main, head = generator_folders(tmp_path)
+    other = str(tmp_path / "other")
+    make_folder(other, [("copy_alone", "ss_passives_low_icopy_15n", "icpy_drift_pct = 0.21\n", None)],
+                [("copy_icpy_drift", "ss_passives_low icopy=15n", 0.21)])
+    output = tmp_path / "crossings.md"
+    arguments = [str(output), "--runs", main, other, "--headroom", head, "--benches", "capbank_alone copy_alone",
+                 "--corners", "ss_passives_low"]
+    assert load("table").main(arguments) == 0
+    assert "| icpy_drift_pct | 0.21 | copy_icpy_drift | at most 2 % | met |" in output.read_text()
+
+
+# --- mismatch generator ------------------------------------------------------------------------
+
+RATIO_ABOUT = ("copy ratio at 15 uA over the ratio at 150 uA, less one, mean and three sigma over mismatch; the "
+               "architecture holds this change under 1 % at three sigma, against the 2 % share of the gain flatness "
+               "budget")
+
+
+def mismatch_folders(tmp_path, offset_mv=5.0):
+    ratio = str(tmp_path / "ratio")
+    changes = [0.1, -0.2, 0.4]
+    make_folder(ratio, [("ratio_spread", f"typical_sample_{index}", "done\n",
+                         f"ratio_15u = {1e-3 * (1 + change / 100):.9g}\nratio_150u = 0.001\n"
+                         f"ratio_change_pct = {change}\n") for index, change in enumerate(changes, start=1)],
+                [("copy_ratio_change", "typical, 3sigma of 3 samples", -1.0),
+                 ("copy_ratio_change", "typical, 3sigma of 3 samples", 1.2)],
+                [f"| {RATIO_ABOUT} | at least -1, at most 1 | 1.2 | % | typical, 3sigma of 3 samples | -1 | 1.2 | "
+                 "missed on the schematic |"])
+    residual = str(tmp_path / "residual")
+    make_folder(residual, [("residual", corner, "done\n", f"reading_balanced_mv = 0.2\nnet_balanced_nc = 0.01\n"
+                                                           f"residual_pct = {value}\n")
+                           for corner, value in (("fast", 0.02), ("ff_hot_low", 0.15))])
+    interface = str(tmp_path / "records")
+    make_folder(interface, [("chain", "typical", "done\n", "gain_mv_per_nc = 167\n"),
+                            ("offset", "typical", "done\n", "offset_mv = 10\nrelease_us = 0.02\n"),
+                            ("late_gate", "typical", "done\n", "release_us = 5.0\n")])
+    spec = os.path.join(interface, "spec")
+    write(os.path.join(spec, "chain", "typical", "chain.txt"), synthetic_record(), records.COLUMNS)
+    shifted = synthetic_record(reading=(1.9 + offset_mv * 1e-3, 1.4))
+    shifted["sump"] = np.full_like(shifted["time"], 1.65)
+    shifted["inp"] = shifted["sump"] + 0.01
+    write(os.path.join(spec, "offset", "typical", "offset.txt"), shifted, records.OFFSET)
+    write(os.path.join(spec, "late_gate", "typical", "late_gate.txt"), synthetic_record(late=5e-6),
+          records.COLUMNS)
+    return [ratio, residual, interface]
+
+
+def test_mismatch_table_known_answers(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    output = tmp_path / "mismatch.md"
+    assert load("mismatch").main(mismatch_folders(tmp_path) + [str(output)]) == 0
+    text = output.read_text()
+    assert "generated by crossings/mismatch.py" in text
+    # mean 0.1 %, sigma 0.3 %, so 1.0 % away from zero, a fifth of the 5 % row
+    assert "| mean (%) | 0.1 |" in text and "| sigma (%) | 0.3 |" in text
+    assert "| mean plus three sigma, away from zero (%) | 1 |" in text
+    assert "| share of the gain_flatness limit (%) | 20 |" in text
+    assert "| ff_hot_low | 0.2 | 0.01 | 0.15 | outside |" in text
+    # 5 mV at 167 mV/nC over four 75 nC pulses
+    assert "moves the record by 0.00998 % of four pulse charges, so the bound of 0.02 % is met" in text
+
+
+def test_mismatch_table_fails_after_writing_a_missed_offset(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    output = tmp_path / "mismatch.md"
+    assert load("mismatch").main(mismatch_folders(tmp_path, offset_mv=20.0) + [str(output)]) == 1
+    assert "so the bound of 0.02 % is missed" in output.read_text()
+
+
+def test_mismatch_table_fails_after_writing_a_crashed_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folders = mismatch_folders(tmp_path)
+    make_run(os.path.join(folders[1], "spec", "residual", "fast"), "ERROR: fatal error in ngspice, exit(1)\n")
+    output = tmp_path / "mismatch.md"
+    assert load("mismatch").main(folders + [str(output)]) == 1
+    assert "ERROR: fatal error in ngspice" in output.read_text()
