@@ -60,7 +60,7 @@ record-plot: chain
 	PYTHONPATH=. $(PYTHON) doc/plot_record.py build/signoff/nakim.sim.chain/spec/chain/typical/chain.txt doc/record.png
 
 # CPU time of a record, and the balanced reading at reltol and at half of it
-tolerance: seq
+tolerance: seq layout
 	bash benches/tolerance.sh
 
 # The kit's own LVS of the copy with its isolated well

@@ -28,8 +28,8 @@ IBC1   VDD    IBC1   1u
 XSNK1  SNKD1  SNKG1  VXS1   GCS1   VREFX1 PARK PARKB VDD 0 sink
 XCPY1  VRST   SNKG1  VXS1   VXC1   GCC1   VREFX1 PARK PARKB VDD 0 copy
 XCW1   VXC1   VDD    0      copywell
-XAMS1  GCS1   VREFX1 VXS1   IBS1   VDD    0      rcamp
-XAMC1  GCC1   VXS1   VXC1   IBC1   VDD    0      rcamp
+XAMS1  GCS1   VREFX1 VXS1   IBS1   PARK VDD    0      rcamp
+XAMC1  GCC1   VXS1   VXC1   IBC1   PARK VDD    0      rcamp
 
 * --- with 3 mV offset ---------------------------------------------------------
 VRL2   RAIL2  0      3.6
@@ -43,8 +43,8 @@ VOS2   INP2   VREFX2 3m
 XSNK2  SNKD2  SNKG2  VXS2   GCS2   VREFX2 PARK PARKB VDD 0 sink
 XCPY2  VRST   SNKG2  VXS2   VXC2   GCC2   VREFX2 PARK PARKB VDD 0 copy
 XCW2   VXC2   VDD    0      copywell
-XAMS2  GCS2   INP2   VXS2   IBS2   VDD    0      rcamp
-XAMC2  GCC2   VXS2   VXC2   IBC2   VDD    0      rcamp
+XAMS2  GCS2   INP2   VXS2   IBS2   PARK VDD    0      rcamp
+XAMC2  GCC2   VXS2   VXC2   IBC2   PARK VDD    0      rcamp
 
 .control
 set wr_singlescale

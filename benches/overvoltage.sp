@@ -10,10 +10,10 @@ overvoltage: SNKD device stress at the bridge reversals, electrode at steady sta
 * The block alone, with bias currents and VREFX from the bench and PARK driven
 * as the sequencer drives it.
 Xsink       snkd snkg vxs gcs vrefx park parkb vdd 0                sink
-Xamp_sink   gcs vrefx vxs ibs vdd 0                                 rcamp
+Xamp_sink   gcs vrefx vxs ibs park vdd 0                           rcamp
 Xcopy       icpy snkg vxs vxc gcc vrefx park parkb vdd 0            copy
 Xcopywell   vxc vdd 0                                               copywell
-Xamp_copy   gcc vxs vxc ibc vdd 0                                   rcamp
+Xamp_copy   gcc vxs vxc ibc park vdd 0                             rcamp
 Ibs         vdd          ibs        1u
 Ibc         vdd          ibc        1u
 Vrefx_src   vrefx_src    0          pwl(0 0 {tramp} {0.1*vdd})

@@ -27,8 +27,8 @@ VCAP1  CAP1   0      2.9
 XSNK1  SNKD1  SNKG1  VXS1   GCS1   VREFX1 PARK PARKB VDD 0 sink
 XCPY1  ICPY1  SNKG1  VXS1   VXC1   GCC1   VREFX1 PARK PARKB VDD 0 copy
 XCW1   VXC1   VDD    0      copywell
-XAMS1  GCS1   VREFX1 VXS1   IBS1   VDD    0      rcamp
-XAMC1  GCC1   VXS1   VXC1   IBC1   VDD    0      rcamp
+XAMS1  GCS1   VREFX1 VXS1   IBS1   PARK VDD    0      rcamp
+XAMC1  GCC1   VXS1   VXC1   IBC1   PARK VDD    0      rcamp
 
 * --- 150 uA -------------------------------------------------------------------
 IDAC2  VDD    IDAC2  15u
@@ -42,8 +42,8 @@ VCAP2  CAP2   0      2.4
 XSNK2  SNKD2  SNKG2  VXS2   GCS2   VREFX2 PARK PARKB VDD 0 sink
 XCPY2  ICPY2  SNKG2  VXS2   VXC2   GCC2   VREFX2 PARK PARKB VDD 0 copy
 XCW2   VXC2   VDD    0      copywell
-XAMS2  GCS2   VREFX2 VXS2   IBS2   VDD    0      rcamp
-XAMC2  GCC2   VXS2   VXC2   IBC2   VDD    0      rcamp
+XAMS2  GCS2   VREFX2 VXS2   IBS2   PARK VDD    0      rcamp
+XAMC2  GCC2   VXS2   VXC2   IBC2   PARK VDD    0      rcamp
 
 .control
 save i(vsd1) i(vcp1) i(vsd2) i(vcp2)

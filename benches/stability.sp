@@ -55,8 +55,8 @@ XCPY1  CAP1   SNKG1  VXS1   VXC1   GCC1   VREFX1 PARK PARKB VDD 0 copy
 XCW1   VXC1   VDD    0      copywell
 VBRK1  INN1   VXS1   dc 0 ac 1
 VMB1   IAS1   IASM1  0                                               $ bias current meter
-XAMS1  GCS1   VREFX1 INN1   IASM1  VDD    0      rcamp
-XAMC1  GCC1   VXS1   VXC1   IAC1   VDD    0      rcamp
+XAMS1  GCS1   VREFX1 INN1   IASM1  PARK VDD    0      rcamp
+XAMC1  GCC1   VXS1   VXC1   IAC1   PARK VDD    0      rcamp
 
 * --- copy loop at 15 uA -------------------------------------------------------
 XBC2   IAS2   IAC2   IFA2   IFB2   IOT2   VREFX2 VOCM2  VRST2  VDD 0 biaschain
@@ -70,8 +70,8 @@ XSNK2  SNKD2  SNKG2  VXS2   GCS2   VREFX2 PARK PARKB VDD 0 sink
 XCPY2  CAP1   SNKG2  VXS2   VXC2   GCC2   VREFX2 PARK PARKB VDD 0 copy
 XCW2   VXC2   VDD    0      copywell
 VBRK2  INN2   VXC2   dc 0 ac 1
-XAMS2  GCS2   VREFX2 VXS2   IAS2   VDD    0      rcamp
-XAMC2  GCC2   VXS2   INN2   IAC2   VDD    0      rcamp
+XAMS2  GCS2   VREFX2 VXS2   IAS2   PARK VDD    0      rcamp
+XAMC2  GCC2   VXS2   INN2   IAC2   PARK VDD    0      rcamp
 
 * --- sink loop at 150 uA ------------------------------------------------------
 XBC3   IAS3   IAC3   IFA3   IFB3   IOT3   VREFX3 VOCM3  VRST3  VDD 0 biaschain
@@ -85,8 +85,8 @@ XSNK3  SNKD3  SNKG3  VXS3   GCS3   VREFX3 PARK PARKB VDD 0 sink
 XCPY3  CAP2   SNKG3  VXS3   VXC3   GCC3   VREFX3 PARK PARKB VDD 0 copy
 XCW3   VXC3   VDD    0      copywell
 VBRK3  INN3   VXS3   dc 0 ac 1
-XAMS3  GCS3   VREFX3 INN3   IAS3   VDD    0      rcamp
-XAMC3  GCC3   VXS3   VXC3   IAC3   VDD    0      rcamp
+XAMS3  GCS3   VREFX3 INN3   IAS3   PARK VDD    0      rcamp
+XAMC3  GCC3   VXS3   VXC3   IAC3   PARK VDD    0      rcamp
 
 * --- copy loop at 150 uA ------------------------------------------------------
 XBC4   IAS4   IAC4   IFA4   IFB4   IOT4   VREFX4 VOCM4  VRST4  VDD 0 biaschain
@@ -100,8 +100,8 @@ XSNK4  SNKD4  SNKG4  VXS4   GCS4   VREFX4 PARK PARKB VDD 0 sink
 XCPY4  CAP2   SNKG4  VXS4   VXC4   GCC4   VREFX4 PARK PARKB VDD 0 copy
 XCW4   VXC4   VDD    0      copywell
 VBRK4  INN4   VXC4   dc 0 ac 1
-XAMS4  GCS4   VREFX4 VXS4   IAS4   VDD    0      rcamp
-XAMC4  GCC4   VXS4   INN4   IAC4   VDD    0      rcamp
+XAMS4  GCS4   VREFX4 VXS4   IAS4   PARK VDD    0      rcamp
+XAMC4  GCC4   VXS4   INN4   IAC4   PARK VDD    0      rcamp
 
 
 * ==============================================================================

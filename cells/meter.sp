@@ -12,10 +12,10 @@ Xbias       VBP IAMPS IAMPC IFOLA IFOLB IOTA VREFX VOCM VRST VDD VSS  bias
 
 * --- sink and copy ---------------------------------------------------------------
 Xsink       SNKD SNKG VXS GCS VREFX PARK PARKB VDD VSS              sink
-Xamp_sink   GCS VREFX VXS IAMPS VDD VSS                             rcamp
+Xamp_sink   GCS VREFX VXS IAMPS PARK VDD VSS                        rcamp
 Xcopy       ICPY SNKG VXS VXC GCC VREFX PARK PARKB VDD VSS          copy
 Xcopywell   VXC VDD VSS                                             copywell
-Xamp_copy   GCC VXS VXC IAMPC VDD VSS                               rcamp
+Xamp_copy   GCC VXS VXC IAMPC PARK VDD VSS                          rcamp
 
 * --- integrator and followers -----------------------------------------------------
 Xintegrator ICPY CA CB VRST RTA RTAB RTB RTBB PARK PARKB RST RSTB VDD VSS  integrator

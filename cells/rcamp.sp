@@ -2,7 +2,7 @@
 * rcamp.sp  PMOS-input folded-cascode error amplifier
 * ------------------------------------------------------------------------------
 
-.subckt rcamp OUT INP INN IBIAS VDD VSS
+.subckt rcamp OUT INP INN IBIAS PARK VDD VSS
 
 * --- bias ---------------------------------------------------------------------
 * RCN lifts the cascode gate 0.4 V above the sink gate, so the folding nodes
@@ -32,5 +32,12 @@ XMLP   YP     YP     VDD    VDD  sg13_hv_pmos w=4u   l=4u
 XMLN   YN     YP     VDD    VDD  sg13_hv_pmos w=4u   l=4u
 XMKP   DP     DP     YP     VDD  sg13_hv_pmos w=4u   l=1u
 XMKN   OUT    DP     YN     VDD  sg13_hv_pmos w=4u   l=1u
+
+* --- output park --------------------------------------------------------------
+* While the cascode gate is parked the output is parked on VSS too. Left free,
+* it drifts towards a rail for as long as the park lasts, 950 us before the
+* first phase of a pair and 50 us before the second, and its line then kicks
+* the two phase starts by different amounts.
+XMPO   OUT    PARK   VSS    VSS  sg13_hv_nmos w=1u   l=0.5u
 
 .ends rcamp

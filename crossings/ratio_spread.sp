@@ -29,8 +29,8 @@ VCAP   CAP    0      2.9
 XSNK   SNKD   SNKG   VXS    GCS    VREFX  PARK PARKB VDD 0 sink
 XCPY   ICPY   SNKG   VXS    VXC    GCC    VREFX PARK PARKB VDD 0 copy
 XCW    VXC    VDD    0      copywell
-XAMS   GCS    VREFX  VXS    IBS    VDD    0      rcamp
-XAMC   GCC    VXS    VXC    IBC    VDD    0      rcamp
+XAMS   GCS    VREFX  VXS    IBS    PARK VDD    0      rcamp
+XAMC   GCC    VXS    VXC    IBC    PARK VDD    0      rcamp
 
 .control
 save i(vsd) i(vcp)

@@ -31,7 +31,9 @@ part stands in ``signoff/pending``.
      - Ci is reset with its output plates on VOCM and its input plates on the
        autozeroed summing nodes, so it stores the offset.
      - ``residual`` bench over 16 mismatch samples (now). The chain record
-       with a deliberate 10 mV OTA offset is *later*.
+       with a deliberate 10 mV OTA offset moves the +1 % record by
+       -0.00036 % of four pulse charges against 0.02 % (``make mismatch``,
+       doc/mismatch.md, now).
    * - R2
      - Sampling and transfer sharing a clock edge short FA to FB and lose up
        to 10 % of the reading.
@@ -48,31 +50,38 @@ part stands in ``signoff/pending``.
      - high
      - Reset, park and clamps are held while RSTN is low and after any
        discard, and a route arms only on a flag seen low and then high.
-     - ``chain`` bench judges the first record after reset (now). Logic bench
-       cases for reset during a phase and for a discard are *later*.
+     - ``chain`` bench: the gain uses the first record after reset, and row
+       ``reset_before_record`` reads CA and CB before its first phase (now).
+       Logic bench cases for reset during a phase and for a discard are
+       *later*.
    * - R4
      - At ss, 0 C, 3.0 V with MIM 10 % low and 5 % imbalance at 150 uA the
        follower's sink leaves saturation.
      - medium
      - VRST = 0.92 VDD, wide iNMOS followers with bulk on source, follower
        sink Vdsat of at most 0.1 V.
-     - Crossing run of the scale and linearity benches at ss, 0 C, 3.0 V with
-       cap wcs is *later* (listed).
+     - ``make crossings``: the chain bench at five crossings, and case C2
+       (rows ``headroom_capacitor`` and ``headroom_follower``) at ss, 0 C,
+       3.0 V with MIM and resistors at their low case (cap bcs) over 16
+       mismatch samples, all met (doc/crossings.md, now).
    * - R5
      - A 2 um by 2 um copy unit moves the reading per nC by 6.7 % at three
        sigma between 15 and 150 uA.
      - medium
      - Units of 10 um / 1 um in weak inversion at both ends of the range.
-     - ``ratio`` bench (now); the fixed-seed ratio run in the model's fits is
-       *later*.
+     - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
+       then 150 uA over 30 mismatch samples: the ratio changes by -0.069 %
+       mean and 0.79 % at three sigma (doc/mismatch.md, now). The model's
+       fits of it are *later*.
    * - R6
      - VXC relaxes through the copy's leakage between phases at 70 C and the
        two phases start from different states.
      - medium
      - Matched switches clamp VXS and VXC to VREFX whenever no route is
        closed.
-     - Residual run at 70 C outside CI and the model's leakage term are
-       *later*.
+     - ``make mismatch``: the balanced 15 uA record reads 0.0076 % at the
+       fast corner and 0.0045 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
+       The model's leakage term is *later*.
    * - R7
      - Protocol errors (flags together, repeated polarity, long phases, early
        pairs) still give VALID.
@@ -107,8 +116,11 @@ part stands in ``signoff/pending``.
      - medium
      - Interface rule: SNKG at VSS within 1 us of the flag's fall, or the
        H-bridge open outside phases. The bench's DAC stand-in obeys it.
-     - The datasheet states the rule. The chain case with the gate released
-       5 us late is *later*.
+     - The README states the rule, and the datasheet is *later*. ``make
+       mismatch`` runs a +1 % record with the gate released 5 us late: it
+       moves by -0.00002 % of four pulse charges, because the route is still
+       closed, and at 30 us by -0.0013 %, because the parked cascode then
+       stops the sink (doc/mismatch.md, now).
    * - R12
      - Start-up tested on one ramp can miss a kick that expires during a slow
        ramp.
@@ -143,11 +155,15 @@ table below gives how each stands in the design and which run covers it.
      - The lowest capacitor level leaves out the copy ratio's own 6 % sigma.
        A +3 sigma copy at 150 uA, ss, 0 C, 3.0 V with capacitors 10 % low and
        5 % imbalance drives CA to about 0.67 V, below the follower's range.
-     - Still open. The fix (about 1200 sink units a copy unit with Ci
-       rescaled, or more headroom) changes the sink and the gain, and waits
-       for the corner work.
-     - Listed in ``signoff/pending`` as ``case-copy-ratio-headroom``, with the
-       150 uA crossing run that must show it.
+     - Run, not changed. Over 16 mismatch samples at that crossing the copy
+       ratio spreads by 4.5 % sigma, and the sample with the largest ratio
+       (1.080/1000) keeps CA at 1.12 V and its follower output at 0.53 V. The
+       lowest CA of any sample is 1.112 V against the 0.99 V bound. A
+       straight line through the samples reaches 1.03 V at three sigma of
+       the measured spread, and 0.97 V at three sigma of the architecture's
+       6 %, which no sample of the run comes near.
+     - ``make crossings``, rows ``headroom_capacitor`` and
+       ``headroom_follower`` (doc/crossings.md, now).
    * - C3
      - A route that opens on the rising edge after the flag leaves no time to
        park ICPY in the 50 us interphase, so the second phase starts from the
@@ -160,11 +176,15 @@ table below gives how each stands in the design and which run covers it.
    * - C4
      - Rows required on the extracted netlist could pass on the schematic, and
        the drawn core would have no DRC or LVS.
-     - Not built yet. The drawn core gets its own configuration of kind
-       analog, and its ``layout`` key makes the ratio, linearity and scale
-       benches simulate the extracted netlist.
-     - Listed in ``signoff/pending`` under ``drawn-core`` and the rows'
-       extracted items.
+     - Built. The copy, the integrator and the capacitor bank are drawn by
+       layout/core.py, each with a configuration of kind analog (DRC in both
+       of the kit's decks, LVS, extraction and one row), and their
+       ``layout`` keys make every bench of ``signoff/nakim.toml`` simulate
+       their extracted netlists.
+     - ``signoff/copy.toml``, ``signoff/integrator.toml``,
+       ``signoff/capbank.toml`` and the rows of ``signoff/nakim.toml`` (now).
+       The copy's isolated well is held by the kit's own LVS
+       (``make lvs-copy``), a 'tool:' row of ``signoff/pending``.
 
 3 Findings of the review of the first circuit
 =============================================
