@@ -250,19 +250,24 @@ BENCHES = {"chain": chain, "scale": scale, "linearity": linearity, "residual": r
            "copy_alone": copy_alone}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m nakim.post {'|'.join(BENCHES)}", file=sys.stderr)
+def dispatch(arguments, benches, module):
+    """Runs one bench's figures from the run folder and prints them, or an error."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python3 -m {module} {'|'.join(benches)}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     FIGURES.clear()
     try:
-        BENCHES[arguments[0]](folder, supply("vdd"), supply("vddd"))
+        benches[arguments[0]](folder, supply("vdd"), supply("vddd"))
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(FIGURES))
     return 0
+
+
+def main(arguments):
+    return dispatch(arguments, BENCHES, "nakim.post")
 
 
 if __name__ == "__main__":

@@ -9,13 +9,13 @@ the same functions to compare records of different runs.
 """
 
 import math
-import os
 import sys
 
 import numpy as np
 
 from nakim.measure import (NOMINAL_GAIN, PAIRS, MeasureError, charge_error_pct, falling_edges, integrate,
-                           read_table, records, rising_edges, value_at)
+                           records, rising_edges, value_at)
+from nakim.post import dispatch, show, table_of
 
 # Column names as ngspice's wrdata writes them, and the names used here
 COLUMNS = {"time": "time", "v(valid)": "valid", "v(outp)": "outp", "v(outn)": "outn",
@@ -30,12 +30,6 @@ HOLD         = 40e-6             # a phase's capacitor step is read this long af
 LEAD         = 1e-6              # and this long before its flag rises
 PROBE        = (200e-6, 400e-6)  # inside the ramp of the spare bank
 MIDDLE_DRAIN = 2.25              # the ratio is read in the middle of the drain sweep (V)
-
-
-def table_of(folder, name, columns):
-    """A deck's table with its columns renamed."""
-    table = read_table(os.path.join(folder, f"{name}.txt"), list(columns))
-    return {columns[column]: values for column, values in table.items()}
 
 
 # --- levels -------------------------------------------------------------------
@@ -205,15 +199,6 @@ def release_us(table, vddd, count=PAIRS):
 
 # --- benches --------------------------------------------------------------------
 
-FIGURES = []
-
-
-def show(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    FIGURES.append(f"{name} = {value:.6g}")
-
-
 def show_record(one):
     show("reading_mv", one.reading * 1e3)
     show("net_nc", one.net_charge * 1e9)
@@ -272,29 +257,8 @@ def ratio_spread(folder, vdd, vddd):
 BENCHES = {"headroom": headroom, "offset": offset, "late_gate": late_gate, "ratio_spread": ratio_spread}
 
 
-def supply(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
-    try:
-        return float(value)
-    except ValueError as error:
-        raise MeasureError(f"SIGNOFF_{name.upper()} = {value} is not a number") from error
-
-
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m nakim.records {'|'.join(BENCHES)}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    FIGURES.clear()
-    try:
-        BENCHES[arguments[0]](folder, supply("vdd"), supply("vddd"))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(FIGURES))
-    return 0
+    return dispatch(arguments, BENCHES, "nakim.records")
 
 
 if __name__ == "__main__":
