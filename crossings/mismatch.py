@@ -17,7 +17,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from runs import RunError, configuration, number, read_folder, rows_of, table  # noqa: E402
+from runs import RunError, configuration, number, read_folder, rows_of, table, write_document  # noqa: E402
 
 from nakim import records  # noqa: E402
 from nakim.measure import MeasureError, records as records_of  # noqa: E402
@@ -227,11 +227,7 @@ def main(arguments):
     except (RunError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    with open(options.output, "w") as handle:
-        handle.write(text)
-    for bench, where, reason in failed:
-        print(f"failed: {bench} at {where}: {reason}", file=sys.stderr)
-    return 1 if failed else 0
+    return write_document(options.output, text, failed)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ import csv
 import math
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass, field
 
@@ -391,3 +392,12 @@ def run_table(run, folder, config):
 
 def limit_of(row):
     return f"{limit_text(row)} {row.get('unit', '')}".strip()
+
+
+def write_document(path, text, failed):
+    """Writes a generated document, then names each failed run; 1 if any failed."""
+    with open(path, "w") as handle:
+        handle.write(text)
+    for bench, where, reason in failed:
+        print(f"failed: {bench} at {where}: {reason}", file=sys.stderr)
+    return 1 if failed else 0

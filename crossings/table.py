@@ -18,7 +18,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from runs import (FAILED, Folder, RunError, check_agreement, configuration, corner_table,  # noqa: E402
+from runs import (FAILED, Folder, RunError, write_document, check_agreement, configuration, corner_table,  # noqa: E402
                   number, read_folder, rows_of, run_table, table, verdicts_of)
 
 from nakim import records  # noqa: E402
@@ -252,11 +252,7 @@ def main(arguments):
     except (RunError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    with open(options.output, "w") as handle:
-        handle.write(text)
-    for bench, where, reason in failed:
-        print(f"failed: {bench} at {where}: {reason}", file=sys.stderr)
-    return 1 if failed else 0
+    return write_document(options.output, text, failed)
 
 
 if __name__ == "__main__":
