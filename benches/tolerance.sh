@@ -28,7 +28,7 @@ edit() {
   grep -q "$3" "$out/$1/run.sp" || { echo "error: $1: '$3' not found after the edit" >&2; exit 1; }
 }
 edit half  's/reltol=1e-4/reltol=5e-5/g'  'reltol=5e-5'
-edit trtol 's/xtrtol=7/xtrtol=1/g'        'xtrtol=1'
+edit trtol 's/xtrtol=[0-9]*/xtrtol=1/g'   'xtrtol=1'
 edit step  's/^tran 5u /tran 0.5u /'      '^tran 0.5u '
 
 export SPICE_USERINIT_DIR="$(cd "$out/signoff/spice" && pwd)" PDK=ihp-sg13g2

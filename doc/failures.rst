@@ -212,6 +212,16 @@ were seen in schematic simulations.
    two records, 394 s), and the present design 224 s for its one balanced
    record. The run table in the README gives the figures measured now.
 
+4.5 Timestep too small in an isolated well
+   With the truncation tolerance of the XSPICE devices at 7 (ngspice's
+   default for analog devices), the linearity and scale benches at typical
+   stopped with a timestep too small at 34.6 ms and 17.8 ms, in the diodes of
+   the MCS well (XWS) and, at 5, of the MPU well (XWU), at a phase start.
+   Raising itl4 to 100 did not help. At 4 both benches pass at all three
+   corners (``signoff sim`` of linearity and scale, typical, slow and fast).
+   The README's run table gives a record's CPU time at 4, and ``make
+   tolerance`` compares its reading with one at 1.
+
 5 Drawn core
 ============
 

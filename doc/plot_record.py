@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 from nakim import measure
 
 COLUMNS = ["time", "v(cath)", "v(anod)", "v(xmeter.ca)", "v(xmeter.cb)", "v(snkd)", "v(outp)", "v(outn)", "v(valid)"]
-RECORD = 7.7e-3
+RECORD = 8.2e-3
 
 
 def main(table_path, png_path):
@@ -31,7 +31,7 @@ def main(table_path, png_path):
     capacitors.plot(ms, table["v(xmeter.ca)"][shown], label="CA")
     capacitors.plot(ms, table["v(xmeter.cb)"][shown], label="CB")
     for pair, order in enumerate((0, 1, 1, 0)):
-        capacitors.text(0.35 + 2 * pair, 1.25, f"order {order}", fontsize=8)
+        capacitors.text(0.85 + 2 * pair, 1.25, f"order {order}", fontsize=8)
     capacitors.set_ylabel("V")
     capacitors.set_ylim(1.1, 3.3)
     capacitors.legend(loc="lower right", fontsize=8)
@@ -48,7 +48,7 @@ def main(table_path, png_path):
     output.set_xlabel("time (ms)")
     output.legend(loc="upper left", fontsize=8)
 
-    figure.suptitle("Record at +1 % imbalance, 150 uA, typical (schematic)", fontsize=10)
+    figure.suptitle("Record at +1 % imbalance, 150 uA, typical (copy, integrator and bank extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png_path, dpi=90)
 
