@@ -268,8 +268,9 @@ that exists and runs; *later* marks an item that stands in
      - medium
      - The stability bench takes its bias from a reference and bias cell for
        every stage, runs the autozero loop, states the continuous equivalent
-       of the CMFB, and loads OUTP and OUTN with 2 pF. The readout bench is a
-       design bench outside the sign-off (``make readout``).
+       of the CMFB, and loads OUTP and OUTN with 2 pF. The readout bench,
+       which fed no row and drove the switches by hand, is withdrawn; the
+       whole-chain benches drive the readout path from the sequencer.
      - ``stability`` rows at every corner, and row ``pm_autozero`` (now).
    * - D8
      - The break-before-make gap comes from instants printed to seven

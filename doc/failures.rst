@@ -121,9 +121,9 @@ were seen in schematic simulations.
 3.1 A failed operating point drained CA by about 40 pA
    The summing nodes and VCMC have no DC path, so the operating point fell
    back to a transient one and left a gmin shunt on every node, the inner
-   nodes of the cap_cmim units included. The readout bench gives the
-   floating nodes starting values, and the whole-chain benches start from
-   power-up with no operating point at all.
+   nodes of the cap_cmim units included. The readout bench, since
+   withdrawn, gave the floating nodes starting values; the whole-chain
+   benches start from power-up with no operating point at all.
 
 3.2 Gain 14 % low (144 mV/nC)
    ICPY floated through the interphase at the first capacitor's end voltage
@@ -159,7 +159,7 @@ were seen in schematic simulations.
 3.7 Timestep too small in the isolbox diodes
    The n = 100 reverse-leakage diodes of isolbox stopped the solver at the
    first autozero after a railed start. Starting values on the outputs and Cs
-   plates avoid it in the readout bench.
+   plates avoided it in the readout bench, since withdrawn.
 
 3.8 Output common mode 150 mV low at the first transfer
    The CMFB capacitors kept their power-up charge through the hold, and the
@@ -218,9 +218,13 @@ were seen in schematic simulations.
    stopped with a timestep too small at 34.6 ms and 17.8 ms, in the diodes of
    the MCS well (XWS) and, at 5, of the MPU well (XWU), at a phase start.
    Raising itl4 to 100 did not help. At 4 both benches pass at all three
-   corners (``signoff sim`` of linearity and scale, typical, slow and fast).
-   The README's run table gives a record's CPU time at 4, and ``make
-   tolerance`` compares its reading with one at 1.
+   corners (``signoff sim`` of linearity and scale, typical, slow and fast),
+   but the whole ``signoff run`` at 4 (clean clone, 1286 s wall, 141 min of
+   CPU on 8 cores) stopped the chain bench at fast (1.79 ms) and two of the
+   16 residual samples (sample 1 at 2.3 us, in the supply ramp), each in the
+   inner diode of the MCS well (XWS, dpwdnw). Not mended yet: the truncation
+   tolerance alone does not cure it, and the cause in that well's diode is
+   still to be found.
 
 5 Drawn core
 ============
