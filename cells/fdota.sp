@@ -2,10 +2,10 @@
 * fdota.sp  fully differential folded-cascode OTA, PMOS input
 * ------------------------------------------------------------------------------
 
-* VCMC steers half of each folding sink. VCMR is the gate voltage at which that
-* half carries its nominal current, the reference of the switched-capacitor
+* VCMC steers a sixth of each folding sink. VCMR is the gate voltage at which
+* a unit carries its nominal current, the reference of the switched-capacitor
 * CMFB. It comes from a cascoded sink unit whose drain sits at the folding-node
-* level, and it also drives the fixed half, so the CMFB settles with VCMC within
+* level, and it also drives the fixed part, so the CMFB settles with VCMC within
 * a few millivolts of VCMR.
 
 .subckt fdota INP INN OUTP OUTN VCMC IBIAS VDD VSS VCMR
@@ -30,10 +30,12 @@ XMP1    FOLDN  INP    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4  $ weak inv
 XMP2    FOLDP  INN    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4
 
 * --- folding sinks ------------------------------------------------------------
-XMNFN   FOLDN  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3   $ fixed 0.75 uA
-XMNKN   FOLDN  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3   $ CMFB 0.75 uA
-XMNFP   FOLDP  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3
-XMNKP   FOLDP  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=3
+* The fixed half carries more than the pair's 1 uA, so a folding node stays
+* held when VCMC rails low after a sampling kick.
+XMNFN   FOLDN  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=5   $ fixed 1.25 uA
+XMNKN   FOLDN  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1   $ CMFB 0.25 uA
+XMNFP   FOLDP  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=5
+XMNKP   FOLDP  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1
 
 * --- cascodes and output ------------------------------------------------------
 XMNON   OUTN   VCN    FOLDN  VSS    sg13_hv_nmos  w=8u   l=1u   m=1

@@ -217,14 +217,39 @@ were seen in schematic simulations.
    default for analog devices), the linearity and scale benches at typical
    stopped with a timestep too small at 34.6 ms and 17.8 ms, in the diodes of
    the MCS well (XWS) and, at 5, of the MPU well (XWU), at a phase start.
-   Raising itl4 to 100 did not help. At 4 both benches pass at all three
-   corners (``signoff sim`` of linearity and scale, typical, slow and fast),
-   but the whole ``signoff run`` at 4 (clean clone, 1286 s wall, 141 min of
-   CPU on 8 cores) stopped the chain bench at fast (1.79 ms) and two of the
-   16 residual samples (sample 1 at 2.3 us, in the supply ramp), each in the
-   inner diode of the MCS well (XWS, dpwdnw). Not mended yet: the truncation
-   tolerance alone does not cure it, and the cause in that well's diode is
-   still to be found.
+   Raising itl4 to 100 did not help. At 4 both benches passed at all three
+   corners, but the whole ``signoff run`` at 4 (clean clone, 1286 s wall,
+   141 min of CPU on 8 cores) stopped the chain bench at fast (1.79 ms) and
+   two of the 16 residual samples (sample 1 at 2.3 us, in the supply ramp),
+   each in the inner diode of the MCS well (XWS, dpwdnw).
+
+   Cause: the stop is a Newton iteration that does not settle, and the
+   well's diodes are only the first devices that report it. The saved
+   waveforms put the inner diode at 3.24 V of reverse bias (chain, fast) and
+   at 1.45 V (residual sample 1, VDD at 1.5 V), and ``show`` of it gave a
+   conductance of gmin alone, 1 pS. In debug copies of the residual deck (the
+   kit left as installed, each with one change to a private copy of the diode
+   file) the stop stayed at 2.316 us with the breakdown terms removed, and
+   the deck ran through its 8.15 ms with the series resistance, the leakage
+   diodes, the edge diode or the inner diode removed; in the chain deck at
+   fast the stop stayed at 1.790 ms with the series resistance removed or
+   with gear held at order 2. The chain stop came 15 us after the sampling
+   switch SMPX closed, while the accumulator OTA recovered: the sampling kick
+   had driven VCMC to 0.08 V, the fixed half of each folding sink (0.75 uA)
+   could not take the input pair's 1 uA, and both folding nodes had risen to
+   3.2 V, near the tail, with the pair and the cascodes off. A ``signoff run``
+   with abstol at 10 fA (2228 s wall, 251 min of CPU) passed the chain at
+   fast but stopped linearity at fast at 1.7905 ms, the same recovery, and
+   residual sample 13 at 3.675 ms, the second pair's SMPX edge.
+
+   Fix: the OTA's fixed folding sink carries 1.25 uA and the CMFB part
+   0.25 uA (cells/fdota.sp), so a folding node stays held whatever VCMC does.
+   In the chain deck at fast the folding nodes now stay under 0.39 V through
+   the sampling and the tail under 2.7 V, and the deck ran through 16.15 ms;
+   the residual sample 1 deck ran through 8.15 ms. At typical the readings
+   moved from 458.26 to 458.11 mV and from -472.33 to -472.12 mV, while the
+   output common mode dips to 1.01 V at the sampling (1.20 V before) and is
+   back at 1.646 V by VALID. abstol stays at ngspice's 1 pA.
 
 5 Drawn core
 ============
