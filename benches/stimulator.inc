@@ -16,9 +16,12 @@
 * Every run starts from power-up (tran uic), because the whole meter has no
 * operating point that ngspice finds from a cold guess.  RSTN is held low
 * until the reference and the loops have settled, and the sequencer then
-* holds its reset for ten clocks before the first flag.
+* holds its reset for ten clocks before the first flag.  VDDD is up before
+* VDD starts, so each level shifter follows a defined input as VDD rises;
+* with both ramping together the shifters' latches resolved at a point of the
+* ramp set by mismatch (Nakim design failures, 4.6).
 .param tramp     = 5u
-Vsupply     vdd_source   0          pwl(0 0 {tramp} {vdd})
+Vsupply     vdd_source   0          pwl(0 0 {tramp} 0 {2*tramp} {vdd})
 Rsupply     vdd_source   vdd        1
 Vlogic      vddd_source  0          pwl(0 0 {tramp} {vddd})
 Rlogic      vddd_source  vddd       1

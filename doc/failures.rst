@@ -251,6 +251,21 @@ were seen in schematic simulations.
    output common mode dips to 1.01 V at the sampling (1.20 V before) and is
    back at 1.646 V by VALID. abstol stays at ngspice's 1 pA.
 
+4.6 Level shifters resolved in the supply ramp
+   With the OTA mended (4.5), the whole ``signoff run`` (clean clone, xtrtol
+   4, 2339 s wall, 255 min of CPU on 8 cores) stopped residual sample 6 at
+   2.30 us with a timestep too small, again reported in the MCS well's inner
+   diode. Every other row was met. VDD and VDDD both ramped from 0 V in 5 us;
+   at 2.3 us VDDD was at 0.6 V, under the thresholds of the sequencer's
+   buffers, and the latches of the level shifters were still resolving, their
+   internal nodes swinging by 0.2 V in 120 ns, at a point of the ramp set by
+   the mismatch draw. Cause: the bench brought both supplies up together, so
+   the shifters had no defined input while VDD rose. Fix: VDDD ramps in the
+   first 5 us and VDD in the next 5 us (benches/stimulator.inc; the sources
+   of the overvoltage bench follow VDD), so each shifter follows a defined
+   input as VDD rises. The deck of sample 6 then ran through its 8.15 ms, as
+   did the deck of sample 1 of the earlier run.
+
 5 Drawn core
 ============
 
