@@ -249,7 +249,11 @@ were seen in schematic simulations.
    the residual sample 1 deck ran through 8.15 ms. At typical the readings
    moved from 458.26 to 458.11 mV and from -472.33 to -472.12 mV, while the
    output common mode dips to 1.01 V at the sampling (1.20 V before) and is
-   back at 1.646 V by VALID. abstol stays at ngspice's 1 pA.
+   back at 1.646 V by VALID. abstol stays at ngspice's 1 pA. A ``signoff
+   run`` with the OTA mended, the supply order of 4.6 and the truncation
+   tolerance back at 7 stopped linearity at typical at 34.601 ms again, the
+   first stop of this entry, so that stop is not the OTA's and the tolerance
+   stays at 4. Its cause is not found.
 
 4.6 Level shifters resolved in the supply ramp
    With the OTA mended (4.5), the whole ``signoff run`` (clean clone, xtrtol
