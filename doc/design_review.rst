@@ -13,7 +13,11 @@ The plan was reviewed against the specification before any circuit was
 designed, by reviewers who worked concrete cases through it. The table below
 gives each finding with its severity, the fix that the design carries, and the
 test or run that covers it. A test marked *later* does not exist yet and its
-part stands in ``signoff/pending``.
+part stands in ``signoff/pending``. The figures quoted from ``make crossings``
+and ``make mismatch`` (doc/crossings.md, doc/mismatch.md) come from their runs
+on commit 4a65a16, before the error amplifiers' output park, the accumulator
+OTA's folding-sink split (Nakim design failures, 4.5) and the bench supply
+order (4.6); those targets have not been rerun on the design as committed.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +110,14 @@ part stands in ``signoff/pending``.
      - medium
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
-     - README run table: 82 s of CPU a record at reltol = 1e-4, where
-       halving reltol moves a balanced 15 uA record by 0.0004 % of the pulse
-       charge, and 13 min of ``signoff run`` on 8 cores (now). The record took
-       200 s before the route non-overlap lost its delay cells
-       (Nakim design failures, entry 4.3).
+     - README run table: the residual deck (two records) took 250 s of CPU
+       at reltol = 1e-4 and xtrtol = 4, and the whole ``signoff run`` took
+       36.7 min on 8 cores and 253 min of CPU (clean clone, commit 625dd3a),
+       above the 30 minutes that CI should take, with the linearity bench
+       (five records, 24 min) the longest run (now). The record took 200 s
+       before the route non-overlap lost its delay cells (Nakim design
+       failures, entry 4.3). The cost of xtrtol 4 against 7 on this design
+       was not measured apart from the other changes.
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium

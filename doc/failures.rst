@@ -268,7 +268,8 @@ were seen in schematic simulations.
    first 5 us and VDD in the next 5 us (benches/stimulator.inc; the sources
    of the overvoltage bench follow VDD), so each shifter follows a defined
    input as VDD rises. The deck of sample 6 then ran through its 8.15 ms, as
-   did the deck of sample 1 of the earlier run.
+   did the deck of sample 1 of the earlier run, and the whole ``signoff run``
+   with xtrtol 4 (clean clone, commit 625dd3a) met every built row.
 
 5 Drawn core
 ============
