@@ -13,11 +13,12 @@ The plan was reviewed against the specification before any circuit was
 designed, by reviewers who worked concrete cases through it. The table below
 gives each finding with its severity, the fix that the design carries, and the
 test or run that covers it. A test marked *later* does not exist yet and its
-part stands in ``signoff/pending``. The figures quoted from ``make crossings``
-and ``make mismatch`` (doc/crossings.md, doc/mismatch.md) come from their runs
-on commit 4a65a16, before the error amplifiers' output park, the accumulator
-OTA's folding-sink split (Nakim design failures, 4.5) and the bench supply
-order (4.6); those targets have not been rerun on the design as committed.
+part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
+(doc/mismatch.md) come from its run on the design as committed. Those quoted
+from ``make crossings`` (doc/crossings.md) come from its run on commit
+4a65a16, before the error amplifiers' output park, the accumulator OTA's
+folding-sink split (Nakim design failures, 4.5) and the bench supply order
+(4.6); that target has not been rerun on the design as committed.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,7 @@ order (4.6); those targets have not been rerun on the design as committed.
        autozeroed summing nodes, so it stores the offset.
      - ``residual`` bench over 16 mismatch samples (now). The chain record
        with a deliberate 10 mV OTA offset moves the +1 % record by
-       -0.00036 % of four pulse charges against 0.02 % (``make mismatch``,
+       -0.00017 % of four pulse charges against 0.02 % (``make mismatch``,
        doc/mismatch.md, now).
    * - R2
      - Sampling and transfer sharing a clock edge short FA to FB and lose up
@@ -74,8 +75,8 @@ order (4.6); those targets have not been rerun on the design as committed.
      - medium
      - Units of 10 um / 1 um in weak inversion at both ends of the range.
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
-       then 150 uA over 30 mismatch samples: the ratio changes by -0.069 %
-       mean and 0.79 % at three sigma (doc/mismatch.md, now). The model's
+       then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
+       mean and 0.72 % at three sigma (doc/mismatch.md, now). The model's
        fits of it are *later*.
    * - R6
      - VXC relaxes through the copy's leakage between phases at 70 C and the
@@ -83,8 +84,8 @@ order (4.6); those targets have not been rerun on the design as committed.
      - medium
      - Matched switches clamp VXS and VXC to VREFX whenever no route is
        closed.
-     - ``make mismatch``: the balanced 15 uA record reads 0.0076 % at the
-       fast corner and 0.0045 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
+     - ``make mismatch``: the balanced 15 uA record reads 0.0029 % at the
+       fast corner and 0.0034 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
        The model's leakage term is *later*.
    * - R7
      - Protocol errors (flags together, repeated polarity, long phases, early
@@ -125,9 +126,9 @@ order (4.6); those targets have not been rerun on the design as committed.
        H-bridge open outside phases. The bench's DAC stand-in obeys it.
      - The README states the rule, and the datasheet is *later*. ``make
        mismatch`` runs a +1 % record with the gate released 5 us late: it
-       moves by -0.00002 % of four pulse charges, because the route is still
-       closed, and at 30 us by -0.0013 %, because the parked cascode then
-       stops the sink (doc/mismatch.md, now).
+       moves by 0.00016 % of four pulse charges, because the route is still
+       closed until the first falling clock edge after the flag
+       (doc/mismatch.md, now). A release later than that edge is not run.
    * - R12
      - Start-up tested on one ramp can miss a kick that expires during a slow
        ramp.

@@ -166,14 +166,13 @@ on 8 cores; the linearity bench alone takes 24 min (Nakim design review, R10).
 ## 6 Interface rule
 
 The meter measures the sink's charge within each phase flag and its extension
-to the next falling clock edge. The stimulator must bring SNKG to VSS within
-1 us of the flag's fall, or open the H-bridge outside phases. Charge that flows
-later is not seen. The benches' DAC stand-in obeys the rule. `make mismatch` runs the
-same +1 % record at 150 uA with the gate released 5 us late: the reading moved
-by -0.00002 % of four pulse charges, because the route stays closed until the
-first falling clock edge after the flag, about 24 us later (doc/mismatch.md,
-section 4, from the run on commit 4a65a16, before the last design changes;
-not rerun).
+to the next falling clock edge. The stimulator must bring SNKG to VSS within 1
+us of the flag's fall, or open the H-bridge outside phases. Charge that flows
+later is not seen. The benches' DAC stand-in obeys the rule. `make mismatch`
+runs the same +1 % record at 150 uA with the gate released 5 us late: the
+reading's error moved by 0.00016 % of four pulse charges, because the route
+stays closed until the first falling clock edge after the flag, about 24 us
+later (doc/mismatch.md, section 4, schematic with the core extracted).
 
 ## 7 Contents
 
@@ -193,4 +192,7 @@ The repository is laid out as below.
 
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
 over one record. `make crossings` and `make mismatch` run the longer sweeps
-outside CI and write doc/crossings.md and doc/mismatch.md.
+outside CI and write doc/crossings.md and doc/mismatch.md. doc/mismatch.md
+comes from the design as committed; doc/crossings.md comes from commit 4a65a16,
+before the error amplifiers' output park, the OTA's folding-sink split and the
+bench supply order, and has not been rerun.

@@ -10,50 +10,50 @@ The spread of the change over the samples is given below.
 
 | figure | value |
 |---|---|
-| mean (%) | -0.0686379 |
-| sigma (%) | 0.262375 |
-| three sigma (%) | 0.787125 |
-| mean plus three sigma, away from zero (%) | 0.855763 |
-| share of the gain_flatness limit (%) | 17.1153 |
+| mean (%) | -0.0662433 |
+| sigma (%) | 0.240402 |
+| three sigma (%) | 0.721207 |
+| mean plus three sigma, away from zero (%) | 0.78745 |
+| share of the gain_flatness limit (%) | 15.749 |
 
-The implied gain_flatness share is 0.856 % of the 5 % row, against the 2 % that the architecture's budget gives the copy ratio's change with current.
+The implied gain_flatness share is 0.787 % of the 5 % row, against the 2 % that the architecture's budget gives the copy ratio's change with current.
 
-signoff's verdict on row copy_ratio_change (at least -1, at most 1 %, three sigma about the mean): met on the schematic, worst -0.85576.
+signoff's verdict on row copy_ratio_change (at least -1, at most 1 %, three sigma about the mean): met on the schematic, worst -0.78745.
 
 The samples are given below.
 
 | sample | ratio at 15 uA | ratio at 150 uA | change (%) | failure |
 |---|---|---|---|---|
-| sample 1 | 0.00096198 | 0.000964757 | -0.287786 |  |
-| sample 2 | 0.00101332 | 0.00101293 | 0.0382429 |  |
-| sample 3 | 0.00108484 | 0.00108137 | 0.320736 |  |
-| sample 4 | 0.00111953 | 0.00111424 | 0.474887 |  |
-| sample 5 | 0.00101786 | 0.00101786 | -0.000153972 |  |
-| sample 6 | 0.00105281 | 0.00105095 | 0.177494 |  |
-| sample 7 | 0.000991615 | 0.000993729 | -0.212741 |  |
-| sample 8 | 0.000918343 | 0.000922523 | -0.453092 |  |
-| sample 9 | 0.0010398 | 0.00103921 | 0.0565532 |  |
-| sample 10 | 0.000978665 | 0.000980009 | -0.137178 |  |
-| sample 11 | 0.000976949 | 0.000978977 | -0.207082 |  |
-| sample 12 | 0.000913296 | 0.000917127 | -0.417638 |  |
-| sample 13 | 0.000977525 | 0.000979595 | -0.211274 |  |
-| sample 14 | 0.000946436 | 0.00094899 | -0.269117 |  |
-| sample 15 | 0.00099412 | 0.000995712 | -0.159887 |  |
-| sample 16 | 0.000965577 | 0.000968833 | -0.33603 |  |
-| sample 17 | 0.000932487 | 0.000935425 | -0.31416 |  |
-| sample 18 | 0.00108831 | 0.00108697 | 0.123576 |  |
-| sample 19 | 0.000933571 | 0.000938114 | -0.484271 |  |
-| sample 20 | 0.0010514 | 0.00104818 | 0.30658 |  |
-| sample 21 | 0.00101427 | 0.00101414 | 0.0135135 |  |
-| sample 22 | 0.000997319 | 0.000999421 | -0.210322 |  |
-| sample 23 | 0.00104672 | 0.00104485 | 0.178944 |  |
-| sample 24 | 0.000934941 | 0.000937016 | -0.221482 |  |
-| sample 25 | 0.00105571 | 0.00105313 | 0.245079 |  |
-| sample 26 | 0.00106212 | 0.00106052 | 0.15176 |  |
-| sample 27 | 0.000923595 | 0.000927396 | -0.409891 |  |
-| sample 28 | 0.00106824 | 0.00106489 | 0.314682 |  |
-| sample 29 | 0.000978701 | 0.000980355 | -0.168684 |  |
-| sample 30 | 0.0010387 | 0.00103828 | 0.0396048 |  |
+| sample 1 | 0.000949401 | 0.000951353 | -0.205251 |  |
+| sample 2 | 0.00100681 | 0.00100602 | 0.0780994 |  |
+| sample 3 | 0.00108905 | 0.00108591 | 0.288742 |  |
+| sample 4 | 0.00112593 | 0.00112108 | 0.432692 |  |
+| sample 5 | 0.00101568 | 0.00101555 | 0.0126207 |  |
+| sample 6 | 0.0010584 | 0.00105693 | 0.1392 |  |
+| sample 7 | 0.000981172 | 0.000982607 | -0.146032 |  |
+| sample 8 | 0.000914836 | 0.000918793 | -0.430634 |  |
+| sample 9 | 0.00104655 | 0.00104638 | 0.0165002 |  |
+| sample 10 | 0.000976759 | 0.000977972 | -0.124052 |  |
+| sample 11 | 0.000973089 | 0.00097484 | -0.17966 |  |
+| sample 12 | 0.000918069 | 0.000922208 | -0.448713 |  |
+| sample 13 | 0.000980488 | 0.000982741 | -0.229163 |  |
+| sample 14 | 0.000946895 | 0.000949481 | -0.272366 |  |
+| sample 15 | 0.00098856 | 0.000989774 | -0.122588 |  |
+| sample 16 | 0.00095413 | 0.000956611 | -0.259266 |  |
+| sample 17 | 0.000931373 | 0.000934234 | -0.306222 |  |
+| sample 18 | 0.0010703 | 0.0010679 | 0.22555 |  |
+| sample 19 | 0.000913976 | 0.000917196 | -0.351156 |  |
+| sample 20 | 0.00106146 | 0.00105893 | 0.2393 |  |
+| sample 21 | 0.00102047 | 0.00102073 | -0.0255026 |  |
+| sample 22 | 0.000999432 | 0.00100164 | -0.220282 |  |
+| sample 23 | 0.00105897 | 0.00105803 | 0.0895435 |  |
+| sample 24 | 0.000935128 | 0.000937218 | -0.222983 |  |
+| sample 25 | 0.00105795 | 0.00105552 | 0.230938 |  |
+| sample 26 | 0.00105688 | 0.00105487 | 0.190195 |  |
+| sample 27 | 0.000925953 | 0.000929903 | -0.424686 |  |
+| sample 28 | 0.00107723 | 0.00107461 | 0.244401 |  |
+| sample 29 | 0.000984735 | 0.000986771 | -0.206309 |  |
+| sample 30 | 0.00104437 | 0.00104438 | -0.000216344 |  |
 
 ## 2 Balanced record at 70 C
 
@@ -61,8 +61,8 @@ The residual bench (a balanced four-pair record at 15 uA, no mismatch) ran at th
 
 | corner | reading (mV) | net charge (nC) | residual (%) | against the row's limit |
 |---|---|---|---|---|
-| fast | 0.120963 | -0.00153755 | 0.0075973 | inside |
-| ff_hot_low | -0.564092 | -0.00469036 | 0.00445718 | inside |
+| fast | -0.119042 | -0.00157715 | 0.00290314 | inside |
+| ff_hot_low | -0.622483 | -0.00472105 | 0.00337408 | inside |
 
 ## 3 Accumulator OTA offset
 
@@ -72,10 +72,10 @@ The two records are given below.
 
 | record | reading (mV) | net charge (nC) | pulse charge (nC) | OTA offset (mV) |
 |---|---|---|---|---|
-| chain, +1 % | 461.885 | 2.79573 | 71.7115 | 0 |
-| offset, +1 % | 461.714 | 2.79572 | 71.7115 | 10 |
+| chain, +1 % | 458.118 | 2.79506 | 71.7111 | 0 |
+| offset, +1 % | 458.039 | 2.79504 | 71.7111 | 10 |
 
-With the chain's gain of 163.3 mV/nC the offset moves the record by -0.00036 % of four pulse charges, so the bound of 0.02 % is met.
+With the chain's gain of 163.3 mV/nC the offset moves the record by -0.000166 % of four pulse charges, so the bound of 0.02 % is met.
 
 ## 4 Sink gate released late
 
@@ -85,7 +85,7 @@ The two records are given below.
 
 | record | reading (mV) | net charge (nC) | release (us) | error (%) |
 |---|---|---|---|---|
-| chain, rule obeyed | 461.885 | 2.79573 | 0.0243371 | 0.0112893 |
-| late_gate, 5 us late | 466.601 | 2.82433 | 5.0244 | 0.0112708 |
+| chain, rule obeyed | 458.118 | 2.79506 | 0.0244077 | 0.00365885 |
+| late_gate, 5 us late | 462.861 | 2.82352 | 5.02442 | 0.00382154 |
 
-The late release moves the error by -1.85e-05 % of four pulse charges.
+The late release moves the error by 0.000163 % of four pulse charges.
