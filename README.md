@@ -30,16 +30,16 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 
 ## 2 Results
 
-The table below gives every row of the specification that has a bench now,
-with the rows that the design adds for itself. Every figure comes from one run
-of `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-22, commit 625dd3a), through the bench named in the last column. In that
-run the copy, the integrator switches and the capacitor bank are simulated
-from the netlists that Magic extracted from their drawn layout (section 3),
-and every other block from its schematic; the view column says which blocks
-a row's bench holds: "core extracted" for the whole meter with all three
-drawn cells extracted, "copy extracted" for a bench of the sink stage or the
-loops that holds the drawn copy, and "schematic" for a bench with no drawn
+The table below gives every row of the specification that has a bench now, with
+the rows that the design adds for itself. Every figure comes from one run of
+`signoff run signoff/nakim.toml` on the design as committed (clean clone,
+`.ci/run`, 2026-12-22, commit 625dd3a), through the bench named in the last
+column. In that run the copy, the integrator switches and the capacitor bank
+are simulated from the netlists that Magic extracted from their drawn layout
+(section 3), and every other block from its schematic; the view column says
+which blocks a row's bench holds: "core extracted" for the whole meter with all
+three drawn cells extracted, "copy extracted" for a bench of the sink stage or
+the loops that holds the drawn copy, and "schematic" for a bench with no drawn
 cell. signoff's own table says "met on the schematic" for every row, as each
 bench also holds schematic cells. The overvoltage rows give the standing
 imbalances -5, -1, +1 and +5 % in that order. Rows that are not met or not
