@@ -16,16 +16,16 @@ Xcopywell   vxc vdd 0                                               copywell
 Xamp_copy   gcc vxs vxc ibc park vdd 0                             rcamp
 Ibs         vdd          ibs        1u
 Ibc         vdd          ibc        1u
-Vrefx_src   vrefx_src    0          pwl(0 0 {tramp} 0 {2*tramp} {0.1*vdd})
+Vrefx_src   vrefx_src    0          pwl(0 0 {tramp} 0 {tvdd} {0.1*vdd})
 Rrefx       vrefx_src    vrefx      100k
-Vcap        icpy_src     0          pwl(0 0 {tramp} 0 {2*tramp} {0.8*vdd})
+Vcap        icpy_src     0          pwl(0 0 {tramp} 0 {tvdd} {0.8*vdd})
 Rcap        icpy_src     icpy       10k
 
 * --- park -----------------------------------------------------------------------
 * PARK falls with each flag and rises at the first falling clock edge after the
 * flag falls, 24 us later.
 .param tlag = 24u
-Vpark_src   park_src     0          pwl(0 0 {tramp} 0 {2*tramp} {vdd}
+Vpark_src   park_src     0          pwl(0 0 {tramp} 0 {tvdd} {vdd}
 +                                   {tfirst} {vdd} {tfirst+10n} 0
 +                                   {tfirst+tphase+tlag} 0 {tfirst+tphase+tlag+10n} {vdd}
 +                                   {tfirst+tphase+tgap} {vdd} {tfirst+tphase+tgap+10n} 0

@@ -21,7 +21,8 @@
 * with both ramping together the shifters' latches resolved at a point of the
 * ramp set by mismatch (Nakim design failures, 4.6).
 .param tramp     = 5u
-Vsupply     vdd_source   0          pwl(0 0 {tramp} 0 {2*tramp} {vdd})
+.param tvdd      = {2*tramp}
+Vsupply     vdd_source   0          pwl(0 0 {tramp} 0 {tvdd} {vdd})
 Rsupply     vdd_source   vdd        1
 Vlogic      vddd_source  0          pwl(0 0 {tramp} {vddd})
 Rlogic      vddd_source  vddd       1

@@ -30,7 +30,7 @@ XMP1    FOLDN  INP    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4  $ weak inv
 XMP2    FOLDP  INN    TAIL   VDD    sg13_hv_pmos  w=40u  l=1u   ng=4
 
 * --- folding sinks ------------------------------------------------------------
-* The fixed half carries more than the pair's 1 uA, so a folding node stays
+* The fixed part carries more than the pair's 1 uA, so a folding node stays
 * held when VCMC rails low after a sampling kick.
 XMNFN   FOLDN  VCMR   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=5   $ fixed 1.25 uA
 XMNKN   FOLDN  VCMC   VSS    VSS    sg13_hv_nmos  w=2u   l=2u   m=1   $ CMFB 0.25 uA

@@ -112,7 +112,7 @@ folding-sink split (Nakim design failures, 4.5) and the bench supply order
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
      - README run table: the residual deck (two records) took 250 s of CPU
-       at reltol = 1e-4 and xtrtol = 4, and the whole ``signoff run`` took
+       at reltol = 1e-4 and xtrtol = 4, and the whole ``.ci/run`` took
        36.7 min on 8 cores and 253 min of CPU (clean clone, commit 625dd3a),
        above the 30 minutes that CI should take, with the linearity bench
        (five records, 24 min) the longest run (now). The record took 200 s
