@@ -194,10 +194,12 @@ e7n     r7n    vcmc7  vocm7  vcmr7  1
 rq7p    outp7  r7p    2e9
 rq7n    outn7  r7n    2e9
 
-* The plates of CS float in the transfer phase. Starting guesses for them and
-* the outputs help the operating point at the fast corner.
+* The plates of CS float in the transfer phase. Starting guesses for them, the
+* outputs and the summing nodes help the operating point at the fast corner
+* and at ss, 0 C, 3.6 V.
 .nodeset v(xacc5.csal)={vdd/2} v(xacc5.csbl)={vdd/2} v(xacc6.csal)={vdd/2} v(xacc6.csbl)={vdd/2}
 .nodeset v(outp5)={vdd/2} v(outn5)={vdd/2} v(outp6)={vdd/2} v(outn6)={vdd/2} v(outp7)={vdd/2} v(outn7)={vdd/2}
+.nodeset v(sump5)={vdd/2} v(sumn5)={vdd/2} v(sump6)={vdd/2} v(sumn6)={vdd/2} v(sump7)={vdd/2} v(sumn7)={vdd/2}
 
 .control
 set wr_singlescale

@@ -12,6 +12,13 @@
 .param tpair     = 2m
 .param trecord   = 8m
 
+* --- solver ---------------------------------------------------------------------
+* Every deck on this stimulator starts from power-up and seeks no operating
+* point, so KLU serves.  It takes about 8 % less CPU than Sparse 1.3 on a
+* record (make tolerance); the stability bench's operating point does not
+* converge with it.
+.option klu
+
 * --- supplies -------------------------------------------------------------------
 * Every run starts from power-up (tran uic), because the whole meter has no
 * operating point that ngspice finds from a cold guess.  RSTN is held low

@@ -3,10 +3,11 @@
 # tolerance.sh  balanced records under tighter simulator tolerances
 # ------------------------------------------------------------------------------
 # signoff writes the residual deck at typical with no mismatch, and its
-# .spiceinit.  ngspice then runs four copies side by side, each under
+# .spiceinit.  ngspice then runs five copies side by side, each under
 # time(1): as configured, with reltol halved, with the truncation tolerance
-# of the XSPICE devices back at ngspice's own 1, and with the largest step
-# cut from 5 us to 0.5 us.  The post step prints the balanced reading of each.
+# of the XSPICE devices back at ngspice's own 1, with the largest step cut
+# from 5 us to 0.5 us, and with Sparse 1.3 in place of KLU.  The post step
+# prints the balanced reading of each.
 set -euo pipefail
 out=build/tolerance
 rm -rf "$out"
@@ -16,7 +17,7 @@ signoff sim signoff/nakim.toml residual --corner typical --samples 0 --out "$out
 deck=$(find "$out/signoff" -name run.sp -path '*residual/typical/*')
 [ -f "$deck" ] || { echo "error: signoff wrote no residual deck" >&2; exit 1; }
 
-runs="base half trtol step"
+runs="base half trtol step sparse"
 for run in $runs; do
   mkdir -p "$out/$run"
   cp "$(dirname "$deck")"/* "$out/$run/"
@@ -27,9 +28,10 @@ edit() {
   sed -i "$2" "$out/$1/run.sp"
   grep -q "$3" "$out/$1/run.sp" || { echo "error: $1: '$3' not found after the edit" >&2; exit 1; }
 }
-edit half  's/reltol=1e-4/reltol=5e-5/g'  'reltol=5e-5'
-edit trtol 's/xtrtol=[0-9]*/xtrtol=1/g'   'xtrtol=1'
-edit step  's/^tran 5u /tran 0.5u /'      '^tran 0.5u '
+edit half   's/reltol=1e-4/reltol=5e-5/g'    'reltol=5e-5'
+edit trtol  's/xtrtol=[0-9]*/xtrtol=1/g'     'xtrtol=1'
+edit step   's/^tran 5u /tran 0.5u /'        '^tran 0.5u '
+edit sparse 's/^\.option klu$/.option sparse/' '^\.option sparse$'
 
 export SPICE_USERINIT_DIR="$(cd "$out/signoff/spice" && pwd)" PDK=ihp-sg13g2
 for run in $runs; do

@@ -271,6 +271,19 @@ were seen in schematic simulations.
    did the deck of sample 1 of the earlier run, and the whole ``signoff run``
    with xtrtol 4 (clean clone, commit 625dd3a) met every built row.
 
+4.7 Stability bench without an operating point at ss, 0 C, 3.6 V
+   ``make crossings`` on the design with the OTA and supply fixes stopped the
+   stability bench at ss, 0 C, 3.6 V. With the swing at 0, gmin and source
+   stepping found no operating point, and ngspice fell back to a transient
+   one with the outputs of the accumulator copies at 0.32 V instead of
+   1.80 V, which the post step refused. With the swing at -0.25 V the
+   operating point converged. Cause: the summing nodes sit behind 10 GOhm
+   and open switches and had no starting guess, while the outputs and the
+   plates of CS had one. Fix: the summing nodes start at VDD/2 as well
+   (benches/stability.sp). The operating point then converged at the five
+   crossings and the three corners, and the phase margins at the corners did
+   not move.
+
 5 Drawn core
 ============
 

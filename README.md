@@ -136,17 +136,31 @@ figure.
 The simulator runs with gear integration, reltol = 1e-4 and xtrtol = 4
 (signoff/nakim.toml); ngspice's log reports the last as an override of trtol
 once XSPICE devices are present. At 7 the linearity bench stops at a phase
-start with a timestep too small (Nakim design failures, 4.5). The table below
-gives the run times. The record figures come from `make tolerance`
-(benches/tolerance.sh), which runs the residual deck at typical with no
-mismatch (a balanced and a +1 % record at 15 uA, copy, integrator and capacitor
-bank extracted) four times side by side: as configured, with reltol halved,
-with the truncation tolerance at ngspice's own 1, and with the largest step cut
-to 0.5 us. The residual of the balanced record read 0.00366 % of the pulse
-charge as configured, 0.00384 % with reltol halved, 0.00341 % at xtrtol 1 and
-0.00338 % with the shorter step; the largest move, 0.00028 %, is inside the
-0.005 % that the tolerance must hold. The whole-run figures come from the run
-of section 2 on this machine's 8 cores.
+start with a timestep too small (Nakim design failures, 4.5). Every deck on
+the bench stimulator (benches/stimulator.inc) solves with KLU, which took
+227 s of CPU on a residual record against 246 s for Sparse 1.3 (below). The
+stability bench stays on Sparse 1.3, because its operating point does not
+converge with KLU.
+
+The record figures come from `make tolerance` (benches/tolerance.sh), which
+runs the residual deck at typical with no mismatch (a balanced record at
+15 uA, copy, integrator and capacitor bank extracted) five times side by
+side: as configured, with reltol halved, with the truncation tolerance at
+ngspice's own 1, with the largest step cut to 0.5 us, and with Sparse 1.3 in
+place of KLU. The table below gives what each read and its CPU time.
+
+| run | residual of the balanced record, % of pulse charge | CPU |
+|---|---|---|
+| as configured | 0.00234 | 227 s |
+| reltol = 5e-5 | 0.00243 | 267 s |
+| xtrtol = 1 | 0.00243 | 302 s |
+| 0.5 us largest step | 0.00207 | 312 s |
+| Sparse 1.3 | 0.00366 | 246 s |
+
+The tighter settings move the figure by at most 0.00027 %, and the solver by
+0.00132 %, both inside the 0.005 % that the tolerance must hold. The
+whole-run figures below come from the run of section 2 on this machine's 8
+cores.
 
 | run | time |
 |---|---|
