@@ -24,12 +24,12 @@ signoff's own verdict on each row over all the crossings is given below. The cro
 |---|---|---|---|---|
 | copy_ratio_15u | at most 0.1 | 8.8369e-05 | ff_passives_high | met on the schematic |
 | copy_ratio_150u | at most 0.1 | 7.5338e-06 | ff_passives_high | met on the schematic |
-| pm_sink_15u | at least 50 |  |  | not measured |
-| pm_sink_150u | at least 50 |  |  | not measured |
-| pm_copy_15u | at least 50 |  |  | not measured |
-| pm_copy_150u | at least 50 |  |  | not measured |
-| pm_accumulator | at least 50 |  |  | not measured |
-| pm_common_mode | at least 50 |  |  | not measured |
+| pm_sink_15u | at least 50 | 77.417 | ss_passives_low | met on the schematic |
+| pm_sink_150u | at least 50 | 76.05 | ff_passives_high | met on the schematic |
+| pm_copy_15u | at least 50 | 79.113 | ss_passives_low | met on the schematic |
+| pm_copy_150u | at least 50 | 86.528 | ss_passives_low | met on the schematic |
+| pm_accumulator | at least 50 | 90.513 | ff_passives_high | met on the schematic |
+| pm_common_mode | at least 50 | 92.158 | ff_passives_high | met on the schematic |
 | reference_startup | at most 50 | 0.69333 | ff_hot_low | met on the schematic |
 | function_typical | at least 140, at most 195 | 148.86 | ff_passives_high | met on the schematic |
 | function_corners | at least 110, at most 230 | 148.86 | ff_passives_high | met on the schematic |
@@ -43,46 +43,14 @@ signoff's own verdict on each row over all the crossings is given below. The cro
 | parked_charge | at most 0.001 | 0.00019189 | ff_passives_high | met on the schematic |
 | transfer_common_mode | at most 50 | 12.859 | ff_passives_high | met on the schematic |
 | reset_before_record | at most 1 | 0.20443 | ff_passives_high | met on the schematic |
-| pm_autozero | at least 50 |  |  | not measured |
+| pm_autozero | at least 50 | 99.935 | ss_passives_low | met on the schematic |
 | copy_icpy_drift | at most 2 | 0.24804 | ss_cold_low icopy=150n | met on the schematic |
 | route_injection_match | at most 0.75 | 1.77e-10 | ss_cold_low | met |
 | capacitor_match | at most 0.5 | 0 | ss_cold_low | met |
 
 No run missed a row.
 
-The runs that failed or left a row without a value are listed below.
-
-| bench | where | reason |
-|---|---|---|
-| stability | ss_cold_low | row pm_sink_15u: not taken by signoff |
-| stability | ss_cold_low | row pm_sink_150u: not taken by signoff |
-| stability | ss_cold_low | row pm_copy_15u: not taken by signoff |
-| stability | ss_cold_low | row pm_copy_150u: not taken by signoff |
-| stability | ss_cold_low | row pm_accumulator: not taken by signoff |
-| stability | ss_cold_low | row pm_common_mode: not taken by signoff |
-| stability | ss_cold_low | row pm_autozero: not taken by signoff |
-| stability | ss_cold_high | error: the operating point failed and ngspice fell back to a transient one |
-| stability | ff_hot_low | row pm_sink_15u: not taken by signoff |
-| stability | ff_hot_low | row pm_sink_150u: not taken by signoff |
-| stability | ff_hot_low | row pm_copy_15u: not taken by signoff |
-| stability | ff_hot_low | row pm_copy_150u: not taken by signoff |
-| stability | ff_hot_low | row pm_accumulator: not taken by signoff |
-| stability | ff_hot_low | row pm_common_mode: not taken by signoff |
-| stability | ff_hot_low | row pm_autozero: not taken by signoff |
-| stability | ss_passives_low | row pm_sink_15u: not taken by signoff |
-| stability | ss_passives_low | row pm_sink_150u: not taken by signoff |
-| stability | ss_passives_low | row pm_copy_15u: not taken by signoff |
-| stability | ss_passives_low | row pm_copy_150u: not taken by signoff |
-| stability | ss_passives_low | row pm_accumulator: not taken by signoff |
-| stability | ss_passives_low | row pm_common_mode: not taken by signoff |
-| stability | ss_passives_low | row pm_autozero: not taken by signoff |
-| stability | ff_passives_high | row pm_sink_15u: not taken by signoff |
-| stability | ff_passives_high | row pm_sink_150u: not taken by signoff |
-| stability | ff_passives_high | row pm_copy_15u: not taken by signoff |
-| stability | ff_passives_high | row pm_copy_150u: not taken by signoff |
-| stability | ff_passives_high | row pm_accumulator: not taken by signoff |
-| stability | ff_passives_high | row pm_common_mode: not taken by signoff |
-| stability | ff_passives_high | row pm_autozero: not taken by signoff |
+Every run printed its figures.
 
 ## 3 Runs
 
@@ -112,27 +80,27 @@ The figures that stability printed at ss_cold_low are given below.
 | gcc_150u_v | 0.922312 |  |  |  |
 | vcmc_v | 0.686667 |  |  |  |
 | ota_gain_db | 80.1937 |  |  |  |
-| dcgain_sink_15u_db | 68.9532 |  |  |  |
+| dcgain_sink_15u_db | 68.9533 |  |  |  |
 | ugf_sink_15u_khz | 121.879 |  |  |  |
-| pm_sink_15u_deg | 79.6548 | pm_sink_15u | at least 50 degree | not taken by signoff |
+| pm_sink_15u_deg | 79.6548 | pm_sink_15u | at least 50 degree | met |
 | dcgain_copy_15u_db | 68.7862 |  |  |  |
 | ugf_copy_15u_khz | 252.755 |  |  |  |
-| pm_copy_15u_deg | 82.297 | pm_copy_15u | at least 50 degree | not taken by signoff |
+| pm_copy_15u_deg | 82.297 | pm_copy_15u | at least 50 degree | met |
 | dcgain_sink_150u_db | 69.1249 |  |  |  |
 | ugf_sink_150u_khz | 125.284 |  |  |  |
-| pm_sink_150u_deg | 81.6261 | pm_sink_150u | at least 50 degree | not taken by signoff |
+| pm_sink_150u_deg | 81.6261 | pm_sink_150u | at least 50 degree | met |
 | dcgain_copy_150u_db | 69.0173 |  |  |  |
 | ugf_copy_150u_khz | 273.923 |  |  |  |
-| pm_copy_150u_deg | 87.7855 | pm_copy_150u | at least 50 degree | not taken by signoff |
+| pm_copy_150u_deg | 87.7855 | pm_copy_150u | at least 50 degree | met |
 | dcgain_acc_dm_db | 77.9983 |  |  |  |
 | ugf_acc_dm_khz | 81.4364 |  |  |  |
-| pm_acc_dm_deg | 90.6164 | pm_accumulator | at least 50 degree | not taken by signoff |
+| pm_acc_dm_deg | 90.6164 | pm_accumulator | at least 50 degree | met |
 | dcgain_acc_cm_db | 54.2892 |  |  |  |
 | ugf_acc_cm_khz | 225.189 |  |  |  |
-| pm_acc_cm_deg | 92.347 | pm_common_mode | at least 50 degree | not taken by signoff |
+| pm_acc_cm_deg | 92.347 | pm_common_mode | at least 50 degree | met |
 | dcgain_acc_az_db | 80.3368 |  |  |  |
 | ugf_acc_az_khz | 235.697 |  |  |  |
-| pm_acc_az_deg | 100.423 | pm_autozero | at least 50 degree | not taken by signoff |
+| pm_acc_az_deg | 100.423 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_cold_low are given below.
 
@@ -260,25 +228,40 @@ The figures that ratio printed at ss_cold_high are given below.
 | ratio_150u | 0.000999914 |  |  |  |
 | isink_150u_a | 0.000142996 |  |  |  |
 
-The figures that stability printed at ss_cold_high are given below. The run failed: error: the operating point failed and ngspice fell back to a transient one.
+The figures that stability printed at ss_cold_high are given below.
 
 | figure | value | row | limit | status |
 |---|---|---|---|---|
-| ibias_amp_a | 8.67845e-07 |  |  |  |
-| snkd_15u_v | 3.40692 |  |  |  |
-| snkd_150u_v | 1.79279 |  |  |  |
-| gcs_15u_v | 0.989929 |  |  |  |
-| gcs_150u_v | 1.08937 |  |  |  |
-| gcc_15u_v | 0.0435044 |  |  |  |
-| gcc_150u_v | 1.00382 |  |  |  |
-| vcmc_v | 0.301961 |  |  |  |
-| pm_sink_15u_deg | none | pm_sink_15u | at least 50 degree | no value, the run failed |
-| pm_sink_150u_deg | none | pm_sink_150u | at least 50 degree | no value, the run failed |
-| pm_copy_15u_deg | none | pm_copy_15u | at least 50 degree | no value, the run failed |
-| pm_copy_150u_deg | none | pm_copy_150u | at least 50 degree | no value, the run failed |
-| pm_acc_dm_deg | none | pm_accumulator | at least 50 degree | no value, the run failed |
-| pm_acc_cm_deg | none | pm_common_mode | at least 50 degree | no value, the run failed |
-| pm_acc_az_deg | none | pm_autozero | at least 50 degree | no value, the run failed |
+| ibias_amp_a | 8.67801e-07 |  |  |  |
+| snkd_15u_v | 3.40473 |  |  |  |
+| snkd_150u_v | 1.77004 |  |  |  |
+| gcs_15u_v | 0.98611 |  |  |  |
+| gcs_150u_v | 1.07582 |  |  |  |
+| gcc_15u_v | 0.90659 |  |  |  |
+| gcc_150u_v | 0.983453 |  |  |  |
+| vcmc_v | 0.690164 |  |  |  |
+| ota_gain_db | 80.431 |  |  |  |
+| dcgain_sink_15u_db | 69.0829 |  |  |  |
+| ugf_sink_15u_khz | 124.697 |  |  |  |
+| pm_sink_15u_deg | 79.6016 | pm_sink_15u | at least 50 degree | met |
+| dcgain_copy_15u_db | 68.9648 |  |  |  |
+| ugf_copy_15u_khz | 258.07 |  |  |  |
+| pm_copy_15u_deg | 82.441 | pm_copy_15u | at least 50 degree | met |
+| dcgain_sink_150u_db | 69.2356 |  |  |  |
+| ugf_sink_150u_khz | 125.727 |  |  |  |
+| pm_sink_150u_deg | 79.3336 | pm_sink_150u | at least 50 degree | met |
+| dcgain_copy_150u_db | 69.1662 |  |  |  |
+| ugf_copy_150u_khz | 279.135 |  |  |  |
+| pm_copy_150u_deg | 87.8068 | pm_copy_150u | at least 50 degree | met |
+| dcgain_acc_dm_db | 78.2683 |  |  |  |
+| ugf_acc_dm_khz | 87.4763 |  |  |  |
+| pm_acc_dm_deg | 90.5222 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 55.8613 |  |  |  |
+| ugf_acc_cm_khz | 236.393 |  |  |  |
+| pm_acc_cm_deg | 92.3442 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 80.6019 |  |  |  |
+| ugf_acc_az_khz | 252.618 |  |  |  |
+| pm_acc_az_deg | 100.498 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_cold_high are given below.
 
@@ -419,27 +402,27 @@ The figures that stability printed at ff_hot_low are given below.
 | gcc_150u_v | 0.757301 |  |  |  |
 | vcmc_v | 0.540869 |  |  |  |
 | ota_gain_db | 80.607 |  |  |  |
-| dcgain_sink_15u_db | 69.7898 |  |  |  |
+| dcgain_sink_15u_db | 69.7897 |  |  |  |
 | ugf_sink_15u_khz | 135.698 |  |  |  |
-| pm_sink_15u_deg | 78.2966 | pm_sink_15u | at least 50 degree | not taken by signoff |
-| dcgain_copy_15u_db | 69.1817 |  |  |  |
+| pm_sink_15u_deg | 78.2966 | pm_sink_15u | at least 50 degree | met |
+| dcgain_copy_15u_db | 69.1816 |  |  |  |
 | ugf_copy_15u_khz | 282.801 |  |  |  |
-| pm_copy_15u_deg | 79.3192 | pm_copy_15u | at least 50 degree | not taken by signoff |
+| pm_copy_15u_deg | 79.3192 | pm_copy_15u | at least 50 degree | met |
 | dcgain_sink_150u_db | 70.3392 |  |  |  |
 | ugf_sink_150u_khz | 143.183 |  |  |  |
-| pm_sink_150u_deg | 79.8605 | pm_sink_150u | at least 50 degree | not taken by signoff |
+| pm_sink_150u_deg | 79.8605 | pm_sink_150u | at least 50 degree | met |
 | dcgain_copy_150u_db | 70.0341 |  |  |  |
 | ugf_copy_150u_khz | 317.653 |  |  |  |
-| pm_copy_150u_deg | 86.7259 | pm_copy_150u | at least 50 degree | not taken by signoff |
+| pm_copy_150u_deg | 86.7259 | pm_copy_150u | at least 50 degree | met |
 | dcgain_acc_dm_db | 78.4012 |  |  |  |
 | ugf_acc_dm_khz | 80.2561 |  |  |  |
-| pm_acc_dm_deg | 90.5582 | pm_accumulator | at least 50 degree | not taken by signoff |
-| dcgain_acc_cm_db | 54.723 |  |  |  |
+| pm_acc_dm_deg | 90.5582 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 54.7231 |  |  |  |
 | ugf_acc_cm_khz | 226.794 |  |  |  |
-| pm_acc_cm_deg | 92.4105 | pm_common_mode | at least 50 degree | not taken by signoff |
+| pm_acc_cm_deg | 92.4105 | pm_common_mode | at least 50 degree | met |
 | dcgain_acc_az_db | 80.7583 |  |  |  |
 | ugf_acc_az_khz | 232.933 |  |  |  |
-| pm_acc_az_deg | 100.598 | pm_autozero | at least 50 degree | not taken by signoff |
+| pm_acc_az_deg | 100.598 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ff_hot_low are given below.
 
@@ -582,25 +565,25 @@ The figures that stability printed at ss_passives_low are given below.
 | ota_gain_db | 80.4245 |  |  |  |
 | dcgain_sink_15u_db | 69.1243 |  |  |  |
 | ugf_sink_15u_khz | 162.98 |  |  |  |
-| pm_sink_15u_deg | 77.4174 | pm_sink_15u | at least 50 degree | not taken by signoff |
+| pm_sink_15u_deg | 77.4174 | pm_sink_15u | at least 50 degree | met |
 | dcgain_copy_15u_db | 68.9678 |  |  |  |
 | ugf_copy_15u_khz | 347.714 |  |  |  |
-| pm_copy_15u_deg | 79.1131 | pm_copy_15u | at least 50 degree | not taken by signoff |
-| dcgain_sink_150u_db | 69.2918 |  |  |  |
+| pm_copy_15u_deg | 79.1131 | pm_copy_15u | at least 50 degree | met |
+| dcgain_sink_150u_db | 69.2919 |  |  |  |
 | ugf_sink_150u_khz | 170.485 |  |  |  |
-| pm_sink_150u_deg | 78.5355 | pm_sink_150u | at least 50 degree | not taken by signoff |
+| pm_sink_150u_deg | 78.5355 | pm_sink_150u | at least 50 degree | met |
 | dcgain_copy_150u_db | 69.1884 |  |  |  |
 | ugf_copy_150u_khz | 389.373 |  |  |  |
-| pm_copy_150u_deg | 86.5281 | pm_copy_150u | at least 50 degree | not taken by signoff |
+| pm_copy_150u_deg | 86.5281 | pm_copy_150u | at least 50 degree | met |
 | dcgain_acc_dm_db | 78.5686 |  |  |  |
 | ugf_acc_dm_khz | 93.9792 |  |  |  |
-| pm_acc_dm_deg | 90.6661 | pm_accumulator | at least 50 degree | not taken by signoff |
+| pm_acc_dm_deg | 90.6662 | pm_accumulator | at least 50 degree | met |
 | dcgain_acc_cm_db | 53.9375 |  |  |  |
 | ugf_acc_cm_khz | 254.003 |  |  |  |
-| pm_acc_cm_deg | 92.6505 | pm_common_mode | at least 50 degree | not taken by signoff |
-| dcgain_acc_az_db | 80.544 |  |  |  |
+| pm_acc_cm_deg | 92.6505 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 80.5439 |  |  |  |
 | ugf_acc_az_khz | 286.564 |  |  |  |
-| pm_acc_az_deg | 99.9349 | pm_autozero | at least 50 degree | not taken by signoff |
+| pm_acc_az_deg | 99.9349 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_passives_low are given below.
 
@@ -743,25 +726,25 @@ The figures that stability printed at ff_passives_high are given below.
 | ota_gain_db | 80.5907 |  |  |  |
 | dcgain_sink_15u_db | 69.8399 |  |  |  |
 | ugf_sink_15u_khz | 109.605 |  |  |  |
-| pm_sink_15u_deg | 79.8699 | pm_sink_15u | at least 50 degree | not taken by signoff |
-| dcgain_copy_15u_db | 69.3205 |  |  |  |
+| pm_sink_15u_deg | 79.8699 | pm_sink_15u | at least 50 degree | met |
+| dcgain_copy_15u_db | 69.3204 |  |  |  |
 | ugf_copy_15u_khz | 222.828 |  |  |  |
-| pm_copy_15u_deg | 82.0116 | pm_copy_15u | at least 50 degree | not taken by signoff |
-| dcgain_sink_150u_db | 70.3877 |  |  |  |
+| pm_copy_15u_deg | 82.0116 | pm_copy_15u | at least 50 degree | met |
+| dcgain_sink_150u_db | 70.3876 |  |  |  |
 | ugf_sink_150u_khz | 106.866 |  |  |  |
-| pm_sink_150u_deg | 76.0501 | pm_sink_150u | at least 50 degree | not taken by signoff |
+| pm_sink_150u_deg | 76.0501 | pm_sink_150u | at least 50 degree | met |
 | dcgain_copy_150u_db | 70.1281 |  |  |  |
 | ugf_copy_150u_khz | 242.849 |  |  |  |
-| pm_copy_150u_deg | 87.6941 | pm_copy_150u | at least 50 degree | not taken by signoff |
+| pm_copy_150u_deg | 87.6941 | pm_copy_150u | at least 50 degree | met |
 | dcgain_acc_dm_db | 78.0573 |  |  |  |
 | ugf_acc_dm_khz | 75.3894 |  |  |  |
-| pm_acc_dm_deg | 90.5129 | pm_accumulator | at least 50 degree | not taken by signoff |
+| pm_acc_dm_deg | 90.5129 | pm_accumulator | at least 50 degree | met |
 | dcgain_acc_cm_db | 56.259 |  |  |  |
 | ugf_acc_cm_khz | 212.251 |  |  |  |
-| pm_acc_cm_deg | 92.1576 | pm_common_mode | at least 50 degree | not taken by signoff |
+| pm_acc_cm_deg | 92.1576 | pm_common_mode | at least 50 degree | met |
 | dcgain_acc_az_db | 80.7963 |  |  |  |
 | ugf_acc_az_khz | 208.821 |  |  |  |
-| pm_acc_az_deg | 101.111 | pm_autozero | at least 50 degree | not taken by signoff |
+| pm_acc_az_deg | 101.111 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ff_passives_high are given below.
 
