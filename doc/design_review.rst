@@ -37,7 +37,7 @@ folding-sink split (Nakim design failures, 4.5) and the bench supply order
        autozeroed summing nodes, so it stores the offset.
      - ``residual`` bench over 16 mismatch samples (now). The chain record
        with a deliberate 10 mV OTA offset moves the +1 % record by
-       -0.00017 % of four pulse charges against 0.02 % (``make mismatch``,
+       -0.00019 % of four pulse charges against 0.02 % (``make mismatch``,
        doc/mismatch.md, now).
    * - R2
      - Sampling and transfer sharing a clock edge short FA to FB and lose up
@@ -84,8 +84,8 @@ folding-sink split (Nakim design failures, 4.5) and the bench supply order
      - medium
      - Matched switches clamp VXS and VXC to VREFX whenever no route is
        closed.
-     - ``make mismatch``: the balanced 15 uA record reads 0.0029 % at the
-       fast corner and 0.0034 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
+     - ``make mismatch``: the balanced 15 uA record reads 0.0011 % at the
+       fast corner and 0.0030 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
        The model's leakage term is *later*.
    * - R7
      - Protocol errors (flags together, repeated polarity, long phases, early
