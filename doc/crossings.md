@@ -28,12 +28,12 @@ signoff's own verdict on each row over all the crossings is given below. The cro
 | pm_sink_150u | at least 50 | 76.05 | ff_passives_high | met on the schematic |
 | pm_copy_15u | at least 50 | 79.113 | ss_passives_low | met on the schematic |
 | pm_copy_150u | at least 50 | 86.528 | ss_passives_low | met on the schematic |
-| pm_accumulator | at least 50 | 90.513 | ff_passives_high | met on the schematic |
-| pm_common_mode | at least 50 | 92.158 | ff_passives_high | met on the schematic |
+| pm_accumulator | at least 50 | 90.527 | ff_passives_high | met on the schematic |
+| pm_common_mode | at least 50 | 94.554 | ff_passives_high | met on the schematic |
 | reference_startup | at most 50 | 0.69333 | ff_hot_low | met on the schematic |
-| function_typical | at least 140, at most 195 | 148.86 | ff_passives_high | met on the schematic |
-| function_corners | at least 110, at most 230 | 148.86 | ff_passives_high | met on the schematic |
-| output_common_mode | at most 50 | 4.8884 | ff_passives_high | met on the schematic |
+| function_typical | at least 140, at most 195 | 148.77 | ff_passives_high | met on the schematic |
+| function_corners | at least 110, at most 230 | 148.77 | ff_passives_high | met on the schematic |
+| output_common_mode | at most 50 | 2.4708 | ff_passives_high | met on the schematic |
 | valid_strobe | at least 2, at most 2 | 2 | ss_cold_low | met on the schematic |
 | clamp_offset_charge | at most 0.01 | 2.1176e-11 | ss_cold_low | met on the schematic |
 | park_before_phase | at most 10 | 2e-07 | ff_passives_high | met on the schematic |
@@ -41,9 +41,9 @@ signoff's own verdict on each row over all the crossings is given below. The cro
 | snkd_drain_source | at most 3.3 | 3.1366 | ss_passives_low standing=0.05 | met on the schematic |
 | snkd_drain_gate | at most 3.3 | 2.5185 | ff_passives_high standing=0.05 | met on the schematic |
 | parked_charge | at most 0.001 | 0.00019189 | ff_passives_high | met on the schematic |
-| transfer_common_mode | at most 50 | 12.859 | ff_passives_high | met on the schematic |
-| reset_before_record | at most 1 | 0.20443 | ff_passives_high | met on the schematic |
-| pm_autozero | at least 50 | 99.935 | ss_passives_low | met on the schematic |
+| transfer_common_mode | at most 50 | 10.839 | ff_passives_high | met on the schematic |
+| reset_before_record | at most 1 | 0.20445 | ff_passives_high | met on the schematic |
+| pm_autozero | at least 50 | 99.979 | ss_passives_low | met on the schematic |
 | copy_icpy_drift | at most 2 | 0.24804 | ss_cold_low icopy=150n | met on the schematic |
 | route_injection_match | at most 0.75 | 1.77e-10 | ss_cold_low | met |
 | capacitor_match | at most 0.5 | 0 | ss_cold_low | met |
@@ -78,8 +78,8 @@ The figures that stability printed at ss_cold_low are given below.
 | gcs_150u_v | 1.0212 |  |  |  |
 | gcc_15u_v | 0.845526 |  |  |  |
 | gcc_150u_v | 0.922312 |  |  |  |
-| vcmc_v | 0.686667 |  |  |  |
-| ota_gain_db | 80.1937 |  |  |  |
+| vcmc_v | 0.688748 |  |  |  |
+| ota_gain_db | 78.6763 |  |  |  |
 | dcgain_sink_15u_db | 68.9533 |  |  |  |
 | ugf_sink_15u_khz | 121.879 |  |  |  |
 | pm_sink_15u_deg | 79.6548 | pm_sink_15u | at least 50 degree | met |
@@ -89,18 +89,18 @@ The figures that stability printed at ss_cold_low are given below.
 | dcgain_sink_150u_db | 69.1249 |  |  |  |
 | ugf_sink_150u_khz | 125.284 |  |  |  |
 | pm_sink_150u_deg | 81.6261 | pm_sink_150u | at least 50 degree | met |
-| dcgain_copy_150u_db | 69.0173 |  |  |  |
+| dcgain_copy_150u_db | 69.0174 |  |  |  |
 | ugf_copy_150u_khz | 273.923 |  |  |  |
 | pm_copy_150u_deg | 87.7855 | pm_copy_150u | at least 50 degree | met |
-| dcgain_acc_dm_db | 77.9983 |  |  |  |
-| ugf_acc_dm_khz | 81.4364 |  |  |  |
-| pm_acc_dm_deg | 90.6164 | pm_accumulator | at least 50 degree | met |
-| dcgain_acc_cm_db | 54.2892 |  |  |  |
-| ugf_acc_cm_khz | 225.189 |  |  |  |
-| pm_acc_cm_deg | 92.347 | pm_common_mode | at least 50 degree | met |
-| dcgain_acc_az_db | 80.3368 |  |  |  |
-| ugf_acc_az_khz | 235.697 |  |  |  |
-| pm_acc_az_deg | 100.423 | pm_autozero | at least 50 degree | met |
+| dcgain_acc_dm_db | 76.4847 |  |  |  |
+| ugf_acc_dm_khz | 81.626 |  |  |  |
+| pm_acc_dm_deg | 90.6322 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 60.0709 |  |  |  |
+| ugf_acc_cm_khz | 463.239 |  |  |  |
+| pm_acc_cm_deg | 94.9172 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 78.8027 |  |  |  |
+| ugf_acc_az_khz | 236.325 |  |  |  |
+| pm_acc_az_deg | 100.466 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_cold_low are given below.
 
@@ -116,11 +116,11 @@ The figures that nonoverlap printed at ss_cold_low are given below.
 
 | figure | value | row | limit | status |
 |---|---|---|---|---|
-| gap_cathodic_start_ns | 4.45027 |  |  |  |
+| gap_cathodic_start_ns | 4.45028 |  |  |  |
 | gap_cathodic_end_ns | 4.69517 |  |  |  |
-| gap_anodic_start_ns | 4.45225 |  |  |  |
+| gap_anodic_start_ns | 4.44963 |  |  |  |
 | gap_anodic_end_ns | 4.65341 |  |  |  |
-| gap_ns | 4.45027 | break_before_make | at least 1 ns | met |
+| gap_ns | 4.44963 | break_before_make | at least 1 ns | met |
 
 The figures that clamp_offset printed at ss_cold_low are given below.
 
@@ -205,15 +205,15 @@ The figures that chain printed at ss_cold_low are given below.
 |---|---|---|---|---|
 | valid_count | 2 | valid_strobe | 2 to 2 strobes | met |
 | park_error_mv | 1e-07 | park_before_phase | at most 10 mV | met |
-| reset_error_mv | 0.156455 | reset_before_record | at most 1 mV | met |
-| cm_transfer_error_mv | 10.7963 | transfer_common_mode | at most 50 mV | met |
-| reading_pos_mv | 445.011 |  |  |  |
-| net_pos_nc | 2.71597 |  |  |  |
-| reading_neg_mv | -458.977 |  |  |  |
-| net_neg_nc | -2.82703 |  |  |  |
-| gain_mv_per_nc | 163.086 | function_typical | 140 to 195 mV/nC | met |
-| gain_mv_per_nc | 163.086 | function_corners | 110 to 230 mV/nC | met |
-| cm_error_mv | 3.89357 | output_common_mode | at most 50 mV | met |
+| reset_error_mv | 0.156638 | reset_before_record | at most 1 mV | met |
+| cm_transfer_error_mv | 9.19477 | transfer_common_mode | at most 50 mV | met |
+| reading_pos_mv | 444.619 |  |  |  |
+| net_pos_nc | 2.71605 |  |  |  |
+| reading_neg_mv | -458.762 |  |  |  |
+| net_neg_nc | -2.82693 |  |  |  |
+| gain_mv_per_nc | 162.978 | function_typical | 140 to 195 mV/nC | met |
+| gain_mv_per_nc | 162.978 | function_corners | 110 to 230 mV/nC | met |
+| cm_error_mv | 1.82796 | output_common_mode | at most 50 mV | met |
 
 ### 3.2 ss_cold_high
 
@@ -239,29 +239,29 @@ The figures that stability printed at ss_cold_high are given below.
 | gcs_150u_v | 1.07582 |  |  |  |
 | gcc_15u_v | 0.90659 |  |  |  |
 | gcc_150u_v | 0.983453 |  |  |  |
-| vcmc_v | 0.690164 |  |  |  |
-| ota_gain_db | 80.431 |  |  |  |
-| dcgain_sink_15u_db | 69.0829 |  |  |  |
+| vcmc_v | 0.692462 |  |  |  |
+| ota_gain_db | 78.9263 |  |  |  |
+| dcgain_sink_15u_db | 69.0828 |  |  |  |
 | ugf_sink_15u_khz | 124.697 |  |  |  |
 | pm_sink_15u_deg | 79.6016 | pm_sink_15u | at least 50 degree | met |
-| dcgain_copy_15u_db | 68.9648 |  |  |  |
+| dcgain_copy_15u_db | 68.9649 |  |  |  |
 | ugf_copy_15u_khz | 258.07 |  |  |  |
 | pm_copy_15u_deg | 82.441 | pm_copy_15u | at least 50 degree | met |
-| dcgain_sink_150u_db | 69.2356 |  |  |  |
+| dcgain_sink_150u_db | 69.2355 |  |  |  |
 | ugf_sink_150u_khz | 125.727 |  |  |  |
 | pm_sink_150u_deg | 79.3336 | pm_sink_150u | at least 50 degree | met |
-| dcgain_copy_150u_db | 69.1662 |  |  |  |
+| dcgain_copy_150u_db | 69.1663 |  |  |  |
 | ugf_copy_150u_khz | 279.135 |  |  |  |
 | pm_copy_150u_deg | 87.8068 | pm_copy_150u | at least 50 degree | met |
-| dcgain_acc_dm_db | 78.2683 |  |  |  |
-| ugf_acc_dm_khz | 87.4763 |  |  |  |
-| pm_acc_dm_deg | 90.5222 | pm_accumulator | at least 50 degree | met |
-| dcgain_acc_cm_db | 55.8613 |  |  |  |
-| ugf_acc_cm_khz | 236.393 |  |  |  |
-| pm_acc_cm_deg | 92.3442 | pm_common_mode | at least 50 degree | met |
-| dcgain_acc_az_db | 80.6019 |  |  |  |
-| ugf_acc_az_khz | 252.618 |  |  |  |
-| pm_acc_az_deg | 100.498 | pm_autozero | at least 50 degree | met |
+| dcgain_acc_dm_db | 76.7785 |  |  |  |
+| ugf_acc_dm_khz | 87.6831 |  |  |  |
+| pm_acc_dm_deg | 90.5372 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 61.6015 |  |  |  |
+| ugf_acc_cm_khz | 487.331 |  |  |  |
+| pm_acc_cm_deg | 94.9134 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 79.0926 |  |  |  |
+| ugf_acc_az_khz | 253.305 |  |  |  |
+| pm_acc_az_deg | 100.544 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_cold_high are given below.
 
@@ -277,11 +277,11 @@ The figures that nonoverlap printed at ss_cold_high are given below.
 
 | figure | value | row | limit | status |
 |---|---|---|---|---|
-| gap_cathodic_start_ns | 4.09344 |  |  |  |
-| gap_cathodic_end_ns | 4.29285 |  |  |  |
-| gap_anodic_start_ns | 4.09382 |  |  |  |
+| gap_cathodic_start_ns | 4.09345 |  |  |  |
+| gap_cathodic_end_ns | 4.29286 |  |  |  |
+| gap_anodic_start_ns | 4.09377 |  |  |  |
 | gap_anodic_end_ns | 4.28412 |  |  |  |
-| gap_ns | 4.09344 | break_before_make | at least 1 ns | met |
+| gap_ns | 4.09345 | break_before_make | at least 1 ns | met |
 
 The figures that clamp_offset printed at ss_cold_high are given below.
 
@@ -366,15 +366,15 @@ The figures that chain printed at ss_cold_high are given below.
 |---|---|---|---|---|
 | valid_count | 2 | valid_strobe | 2 to 2 strobes | met |
 | park_error_mv | 1e-07 | park_before_phase | at most 10 mV | met |
-| reset_error_mv | 0.198859 | reset_before_record | at most 1 mV | met |
-| cm_transfer_error_mv | 12.3615 | transfer_common_mode | at most 50 mV | met |
-| reading_pos_mv | 452.593 |  |  |  |
-| net_pos_nc | 2.76563 |  |  |  |
-| reading_neg_mv | -465.958 |  |  |  |
-| net_neg_nc | -2.86116 |  |  |  |
-| gain_mv_per_nc | 163.246 | function_typical | 140 to 195 mV/nC | met |
-| gain_mv_per_nc | 163.246 | function_corners | 110 to 230 mV/nC | met |
-| cm_error_mv | 4.0345 | output_common_mode | at most 50 mV | met |
+| reset_error_mv | 0.198846 | reset_before_record | at most 1 mV | met |
+| cm_transfer_error_mv | 10.5189 | transfer_common_mode | at most 50 mV | met |
+| reading_pos_mv | 451.936 |  |  |  |
+| net_pos_nc | 2.76572 |  |  |  |
+| reading_neg_mv | -465.688 |  |  |  |
+| net_neg_nc | -2.8612 |  |  |  |
+| gain_mv_per_nc | 163.077 | function_typical | 140 to 195 mV/nC | met |
+| gain_mv_per_nc | 163.077 | function_corners | 110 to 230 mV/nC | met |
+| cm_error_mv | 1.75642 | output_common_mode | at most 50 mV | met |
 
 ### 3.3 ff_hot_low
 
@@ -400,29 +400,29 @@ The figures that stability printed at ff_hot_low are given below.
 | gcs_150u_v | 0.843865 |  |  |  |
 | gcc_15u_v | 0.660823 |  |  |  |
 | gcc_150u_v | 0.757301 |  |  |  |
-| vcmc_v | 0.540869 |  |  |  |
-| ota_gain_db | 80.607 |  |  |  |
+| vcmc_v | 0.543069 |  |  |  |
+| ota_gain_db | 79.0543 |  |  |  |
 | dcgain_sink_15u_db | 69.7897 |  |  |  |
 | ugf_sink_15u_khz | 135.698 |  |  |  |
 | pm_sink_15u_deg | 78.2966 | pm_sink_15u | at least 50 degree | met |
-| dcgain_copy_15u_db | 69.1816 |  |  |  |
+| dcgain_copy_15u_db | 69.1817 |  |  |  |
 | ugf_copy_15u_khz | 282.801 |  |  |  |
 | pm_copy_15u_deg | 79.3192 | pm_copy_15u | at least 50 degree | met |
-| dcgain_sink_150u_db | 70.3392 |  |  |  |
+| dcgain_sink_150u_db | 70.3393 |  |  |  |
 | ugf_sink_150u_khz | 143.183 |  |  |  |
 | pm_sink_150u_deg | 79.8605 | pm_sink_150u | at least 50 degree | met |
 | dcgain_copy_150u_db | 70.0341 |  |  |  |
 | ugf_copy_150u_khz | 317.653 |  |  |  |
 | pm_copy_150u_deg | 86.7259 | pm_copy_150u | at least 50 degree | met |
-| dcgain_acc_dm_db | 78.4012 |  |  |  |
-| ugf_acc_dm_khz | 80.2561 |  |  |  |
-| pm_acc_dm_deg | 90.5582 | pm_accumulator | at least 50 degree | met |
-| dcgain_acc_cm_db | 54.7231 |  |  |  |
-| ugf_acc_cm_khz | 226.794 |  |  |  |
-| pm_acc_cm_deg | 92.4105 | pm_common_mode | at least 50 degree | met |
-| dcgain_acc_az_db | 80.7583 |  |  |  |
-| ugf_acc_az_khz | 232.933 |  |  |  |
-| pm_acc_az_deg | 100.598 | pm_autozero | at least 50 degree | met |
+| dcgain_acc_dm_db | 76.8522 |  |  |  |
+| ugf_acc_dm_khz | 80.4288 |  |  |  |
+| pm_acc_dm_deg | 90.5723 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 60.4829 |  |  |  |
+| ugf_acc_cm_khz | 465.354 |  |  |  |
+| pm_acc_cm_deg | 95.0621 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 79.187 |  |  |  |
+| ugf_acc_az_khz | 233.51 |  |  |  |
+| pm_acc_az_deg | 100.64 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ff_hot_low are given below.
 
@@ -438,11 +438,11 @@ The figures that nonoverlap printed at ff_hot_low are given below.
 
 | figure | value | row | limit | status |
 |---|---|---|---|---|
-| gap_cathodic_start_ns | 3.54767 |  |  |  |
+| gap_cathodic_start_ns | 3.54862 |  |  |  |
 | gap_cathodic_end_ns | 3.74382 |  |  |  |
-| gap_anodic_start_ns | 3.5483 |  |  |  |
+| gap_anodic_start_ns | 3.54831 |  |  |  |
 | gap_anodic_end_ns | 3.74622 |  |  |  |
-| gap_ns | 3.54767 | break_before_make | at least 1 ns | met |
+| gap_ns | 3.54831 | break_before_make | at least 1 ns | met |
 
 The figures that clamp_offset printed at ff_hot_low are given below.
 
@@ -527,15 +527,15 @@ The figures that chain printed at ff_hot_low are given below.
 |---|---|---|---|---|
 | valid_count | 2 | valid_strobe | 2 to 2 strobes | met |
 | park_error_mv | 1e-07 | park_before_phase | at most 10 mV | met |
-| reset_error_mv | 0.179046 | reset_before_record | at most 1 mV | met |
-| cm_transfer_error_mv | 9.76055 | transfer_common_mode | at most 50 mV | met |
-| reading_pos_mv | 463.926 |  |  |  |
-| net_pos_nc | 2.83101 |  |  |  |
-| reading_neg_mv | -481.285 |  |  |  |
-| net_neg_nc | -2.95415 |  |  |  |
-| gain_mv_per_nc | 163.385 | function_typical | 140 to 195 mV/nC | met |
-| gain_mv_per_nc | 163.385 | function_corners | 110 to 230 mV/nC | met |
-| cm_error_mv | 4.49584 | output_common_mode | at most 50 mV | met |
+| reset_error_mv | 0.179169 | reset_before_record | at most 1 mV | met |
+| cm_transfer_error_mv | 7.15262 | transfer_common_mode | at most 50 mV | met |
+| reading_pos_mv | 463.634 |  |  |  |
+| net_pos_nc | 2.83105 |  |  |  |
+| reading_neg_mv | -481.049 |  |  |  |
+| net_neg_nc | -2.95409 |  |  |  |
+| gain_mv_per_nc | 163.295 | function_typical | 140 to 195 mV/nC | met |
+| gain_mv_per_nc | 163.295 | function_corners | 110 to 230 mV/nC | met |
+| cm_error_mv | 2.31385 | output_common_mode | at most 50 mV | met |
 
 ### 3.4 ss_passives_low
 
@@ -561,8 +561,8 @@ The figures that stability printed at ss_passives_low are given below.
 | gcs_150u_v | 1.02119 |  |  |  |
 | gcc_15u_v | 0.845511 |  |  |  |
 | gcc_150u_v | 0.922298 |  |  |  |
-| vcmc_v | 0.693615 |  |  |  |
-| ota_gain_db | 80.4245 |  |  |  |
+| vcmc_v | 0.695736 |  |  |  |
+| ota_gain_db | 78.8857 |  |  |  |
 | dcgain_sink_15u_db | 69.1243 |  |  |  |
 | ugf_sink_15u_khz | 162.98 |  |  |  |
 | pm_sink_15u_deg | 77.4174 | pm_sink_15u | at least 50 degree | met |
@@ -572,18 +572,18 @@ The figures that stability printed at ss_passives_low are given below.
 | dcgain_sink_150u_db | 69.2919 |  |  |  |
 | ugf_sink_150u_khz | 170.485 |  |  |  |
 | pm_sink_150u_deg | 78.5355 | pm_sink_150u | at least 50 degree | met |
-| dcgain_copy_150u_db | 69.1884 |  |  |  |
+| dcgain_copy_150u_db | 69.1885 |  |  |  |
 | ugf_copy_150u_khz | 389.373 |  |  |  |
 | pm_copy_150u_deg | 86.5281 | pm_copy_150u | at least 50 degree | met |
-| dcgain_acc_dm_db | 78.5686 |  |  |  |
-| ugf_acc_dm_khz | 93.9792 |  |  |  |
-| pm_acc_dm_deg | 90.6662 | pm_accumulator | at least 50 degree | met |
-| dcgain_acc_cm_db | 53.9375 |  |  |  |
-| ugf_acc_cm_khz | 254.003 |  |  |  |
-| pm_acc_cm_deg | 92.6505 | pm_common_mode | at least 50 degree | met |
-| dcgain_acc_az_db | 80.5439 |  |  |  |
-| ugf_acc_az_khz | 286.564 |  |  |  |
-| pm_acc_az_deg | 99.9349 | pm_autozero | at least 50 degree | met |
+| dcgain_acc_dm_db | 77.0336 |  |  |  |
+| ugf_acc_dm_khz | 94.1923 |  |  |  |
+| pm_acc_dm_deg | 90.6812 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 59.7271 |  |  |  |
+| ugf_acc_cm_khz | 522.498 |  |  |  |
+| pm_acc_cm_deg | 95.528 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 78.9918 |  |  |  |
+| ugf_acc_az_khz | 287.308 |  |  |  |
+| pm_acc_az_deg | 99.9789 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ss_passives_low are given below.
 
@@ -601,8 +601,8 @@ The figures that nonoverlap printed at ss_passives_low are given below.
 |---|---|---|---|---|
 | gap_cathodic_start_ns | 3.04687 |  |  |  |
 | gap_cathodic_end_ns | 3.2812 |  |  |  |
-| gap_anodic_start_ns | 3.04785 |  |  |  |
-| gap_anodic_end_ns | 3.24521 |  |  |  |
+| gap_anodic_start_ns | 3.04783 |  |  |  |
+| gap_anodic_end_ns | 3.24536 |  |  |  |
 | gap_ns | 3.04687 | break_before_make | at least 1 ns | met |
 
 The figures that clamp_offset printed at ss_passives_low are given below.
@@ -688,15 +688,15 @@ The figures that chain printed at ss_passives_low are given below.
 |---|---|---|---|---|
 | valid_count | 2 | valid_strobe | 2 to 2 strobes | met |
 | park_error_mv | 1e-07 | park_before_phase | at most 10 mV | met |
-| reset_error_mv | 0.173694 | reset_before_record | at most 1 mV | met |
-| cm_transfer_error_mv | 9.39423 | transfer_common_mode | at most 50 mV | met |
-| reading_pos_mv | 496.522 |  |  |  |
-| net_pos_nc | 2.73593 |  |  |  |
-| reading_neg_mv | -508.622 |  |  |  |
-| net_neg_nc | -2.82064 |  |  |  |
-| gain_mv_per_nc | 180.893 | function_typical | 140 to 195 mV/nC | met |
-| gain_mv_per_nc | 180.893 | function_corners | 110 to 230 mV/nC | met |
-| cm_error_mv | 3.94099 | output_common_mode | at most 50 mV | met |
+| reset_error_mv | 0.173912 | reset_before_record | at most 1 mV | met |
+| cm_transfer_error_mv | 6.92654 | transfer_common_mode | at most 50 mV | met |
+| reading_pos_mv | 496.173 |  |  |  |
+| net_pos_nc | 2.73588 |  |  |  |
+| reading_neg_mv | -508.169 |  |  |  |
+| net_neg_nc | -2.82055 |  |  |  |
+| gain_mv_per_nc | 180.753 | function_typical | 140 to 195 mV/nC | met |
+| gain_mv_per_nc | 180.753 | function_corners | 110 to 230 mV/nC | met |
+| cm_error_mv | 1.83275 | output_common_mode | at most 50 mV | met |
 
 ### 3.5 ff_passives_high
 
@@ -722,9 +722,9 @@ The figures that stability printed at ff_passives_high are given below.
 | gcs_150u_v | 0.899706 |  |  |  |
 | gcc_15u_v | 0.721863 |  |  |  |
 | gcc_150u_v | 0.818396 |  |  |  |
-| vcmc_v | 0.537441 |  |  |  |
-| ota_gain_db | 80.5907 |  |  |  |
-| dcgain_sink_15u_db | 69.8399 |  |  |  |
+| vcmc_v | 0.539881 |  |  |  |
+| ota_gain_db | 79.0666 |  |  |  |
+| dcgain_sink_15u_db | 69.84 |  |  |  |
 | ugf_sink_15u_khz | 109.605 |  |  |  |
 | pm_sink_15u_deg | 79.8699 | pm_sink_15u | at least 50 degree | met |
 | dcgain_copy_15u_db | 69.3204 |  |  |  |
@@ -733,18 +733,18 @@ The figures that stability printed at ff_passives_high are given below.
 | dcgain_sink_150u_db | 70.3876 |  |  |  |
 | ugf_sink_150u_khz | 106.866 |  |  |  |
 | pm_sink_150u_deg | 76.0501 | pm_sink_150u | at least 50 degree | met |
-| dcgain_copy_150u_db | 70.1281 |  |  |  |
+| dcgain_copy_150u_db | 70.1282 |  |  |  |
 | ugf_copy_150u_khz | 242.849 |  |  |  |
 | pm_copy_150u_deg | 87.6941 | pm_copy_150u | at least 50 degree | met |
-| dcgain_acc_dm_db | 78.0573 |  |  |  |
-| ugf_acc_dm_khz | 75.3894 |  |  |  |
-| pm_acc_dm_deg | 90.5129 | pm_accumulator | at least 50 degree | met |
-| dcgain_acc_cm_db | 56.259 |  |  |  |
-| ugf_acc_cm_khz | 212.251 |  |  |  |
-| pm_acc_cm_deg | 92.1576 | pm_common_mode | at least 50 degree | met |
-| dcgain_acc_az_db | 80.7963 |  |  |  |
-| ugf_acc_az_khz | 208.821 |  |  |  |
-| pm_acc_az_deg | 101.111 | pm_autozero | at least 50 degree | met |
+| dcgain_acc_dm_db | 76.5489 |  |  |  |
+| ugf_acc_dm_khz | 75.5578 |  |  |  |
+| pm_acc_dm_deg | 90.5272 | pm_accumulator | at least 50 degree | met |
+| dcgain_acc_cm_db | 61.9823 |  |  |  |
+| ugf_acc_cm_khz | 436.691 |  |  |  |
+| pm_acc_cm_deg | 94.5544 | pm_common_mode | at least 50 degree | met |
+| dcgain_acc_az_db | 79.263 |  |  |  |
+| ugf_acc_az_khz | 209.359 |  |  |  |
+| pm_acc_az_deg | 101.154 | pm_autozero | at least 50 degree | met |
 
 The figures that startup printed at ff_passives_high are given below.
 
@@ -849,59 +849,59 @@ The figures that chain printed at ff_passives_high are given below.
 |---|---|---|---|---|
 | valid_count | 2 | valid_strobe | 2 to 2 strobes | met |
 | park_error_mv | 2e-07 | park_before_phase | at most 10 mV | met |
-| reset_error_mv | 0.204434 | reset_before_record | at most 1 mV | met |
-| cm_transfer_error_mv | 12.8591 | transfer_common_mode | at most 50 mV | met |
-| reading_pos_mv | 426.166 |  |  |  |
+| reset_error_mv | 0.204453 | reset_before_record | at most 1 mV | met |
+| cm_transfer_error_mv | 10.8393 | transfer_common_mode | at most 50 mV | met |
+| reading_pos_mv | 425.902 |  |  |  |
 | net_pos_nc | 2.85294 |  |  |  |
-| reading_neg_mv | -444.15 |  |  |  |
-| net_neg_nc | -2.99366 |  |  |  |
-| gain_mv_per_nc | 148.858 | function_typical | 140 to 195 mV/nC | met |
-| gain_mv_per_nc | 148.858 | function_corners | 110 to 230 mV/nC | met |
-| cm_error_mv | 4.88837 | output_common_mode | at most 50 mV | met |
+| reading_neg_mv | -443.872 |  |  |  |
+| net_neg_nc | -2.99363 |  |  |  |
+| gain_mv_per_nc | 148.766 | function_typical | 140 to 195 mV/nC | met |
+| gain_mv_per_nc | 148.766 | function_corners | 110 to 230 mV/nC | met |
+| cm_error_mv | 2.47083 | output_common_mode | at most 50 mV | met |
 
 ## 4 Case C2: headroom at ss_passives_low
 
 One record at 150 uA with +5 % imbalance was run at ss_passives_low over a fixed-seed mismatch run of 16 samples (bench headroom, extracted copy, integrator and capacitor bank). The lowest levels are taken from the record's first flag to the end of the run. The follower's sink has its source on VSS, so the lowest follower output is also the sink's lowest drain-source voltage. The copy ratio is the charge into CA and CB (their falls over each phase times the capacitance of a spare bank ramped in the same run) over the electrode charge, so it leaves out about 0.3 % of wire and switch load.
 
-The errors are in percent of four pulse charges. The first uses the gain of the chain bench at ss_passives_low in the same run (180.9 mV/nC). The second scales that gain by the sample's copy ratio over the ratio of the chain's +1 % record (0.9996/1000), which removes the copy's mismatch and leaves the loss of range.
+The errors are in percent of four pulse charges. The first uses the gain of the chain bench at ss_passives_low in the same run (180.8 mV/nC). The second scales that gain by the sample's copy ratio over the ratio of the chain's +1 % record (0.9996/1000), which removes the copy's mismatch and leaves the loss of range.
 
 The samples are given below.
 
 | sample | lowest CA or CB (V) | lowest CA (V) | lowest CB (V) | lowest FA or FB (V) | lowest output (V) | highest output (V) | reading (mV) | net charge (nC) | copy ratio (1/1000) | error at chain gain (%) | error at ratio-scaled gain (%) | rows not met |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sample 1 | 1.16075 | 1.16077 | 1.16075 | 0.596057 | 0.20127 | 2.79461 | 2589 | 13.9768 | 1.03251 | 0.118709 | -0.0426859 | all met |
-| sample 2 | 1.10964 | 1.10971 | 1.10964 | 0.54765 | 0.157235 | 2.81547 | 2653.9 | 13.9112 | 1.06916 | 0.269954 | -0.0691297 | all met |
-| sample 3 | 1.24584 | 1.24584 | 1.24602 | 0.67989 | 0.189733 | 2.6368 | 2442.81 | 13.8115 | 0.989369 | -0.110066 | -0.0600508 | all met |
-| sample 4 | 1.29159 | 1.29159 | 1.29166 | 0.727256 | 0.251454 | 2.65599 | 2400.07 | 13.9041 | 0.953648 | -0.226248 | 0.00111226 | all met |
-| sample 5 | 1.12045 | 1.12045 | 1.12056 | 0.558685 | 0.166184 | 2.80327 | 2632.67 | 13.722 | 1.07883 | 0.299812 | -0.0854609 | all met |
-| sample 6 | 1.39294 | 1.39294 | 1.39307 | 0.827879 | 0.344867 | 2.5991 | 2249.71 | 13.6133 | 0.906831 | -0.427687 | 0.0347765 | all met |
-| sample 7 | 1.31312 | 1.31312 | 1.31315 | 0.753621 | 0.313752 | 2.68875 | 2370.54 | 13.8934 | 0.938975 | -0.280583 | 0.0204065 | all met |
-| sample 8 | 1.35169 | 1.3518 | 1.35169 | 0.786828 | 0.257049 | 2.57193 | 2310.47 | 13.7785 | 0.922674 | -0.360923 | 0.0211596 | all met |
-| sample 9 | 1.19821 | 1.19823 | 1.19821 | 0.63284 | 0.22322 | 2.7666 | 2538.96 | 13.694 | 1.03081 | 0.123489 | -0.0300869 | all met |
-| sample 10 | 1.13937 | 1.13937 | 1.13955 | 0.573844 | 0.160104 | 2.77879 | 2614.4 | 13.782 | 1.06323 | 0.241047 | -0.0697855 | all met |
-| sample 11 | 1.2803 | 1.28038 | 1.2803 | 0.715893 | 0.293877 | 2.71825 | 2419.95 | 13.7529 | 0.971071 | -0.13497 | 0.00645214 | all met |
-| sample 12 | 1.16917 | 1.16917 | 1.16928 | 0.60602 | 0.201844 | 2.78427 | 2577.92 | 13.9192 | 1.03114 | 0.117956 | -0.0369707 | all met |
-| sample 13 | 1.42738 | 1.42738 | 1.42739 | 0.849978 | 0.432111 | 2.6265 | 2190.11 | 13.7495 | 0.874197 | -0.590969 | 0.0340028 | all met |
-| sample 14 | 1.25961 | 1.25969 | 1.25961 | 0.695838 | 0.23958 | 2.69295 | 2449.01 | 13.9282 | 0.970712 | -0.138124 | 0.00466117 | all met |
-| sample 15 | 1.24185 | 1.24185 | 1.24191 | 0.677879 | 0.239193 | 2.71307 | 2469.53 | 13.7387 | 0.998347 | -0.0312888 | -0.0251106 | all met |
-| sample 16 | 1.19719 | 1.19728 | 1.19719 | 0.633711 | -0.00588182 | 2.20588 | 2133.86 | 13.7881 | 1.02453 | -0.715484 | -0.818588 | all met |
+| sample 1 | 1.16075 | 1.16077 | 1.16075 | 0.596055 | 0.202031 | 2.79781 | 2591.39 | 13.9768 | 1.03252 | 0.127309 | -0.0344101 | all met |
+| sample 2 | 1.10964 | 1.1097 | 1.10964 | 0.54764 | 0.164014 | 2.82165 | 2653.18 | 13.9113 | 1.06916 | 0.272541 | -0.0667167 | all met |
+| sample 3 | 1.24586 | 1.24586 | 1.24602 | 0.679906 | 0.225808 | 2.69364 | 2463.29 | 13.8114 | 0.989369 | -0.0657062 | -0.0152348 | all met |
+| sample 4 | 1.2916 | 1.2916 | 1.29166 | 0.727256 | 0.273583 | 2.68167 | 2403.63 | 13.9042 | 0.953648 | -0.215625 | 0.0122464 | all met |
+| sample 5 | 1.12046 | 1.12046 | 1.12057 | 0.558691 | 0.168962 | 2.80939 | 2635.92 | 13.7221 | 1.07883 | 0.310321 | -0.0757294 | all met |
+| sample 6 | 1.39295 | 1.39295 | 1.39307 | 0.827877 | 0.363673 | 2.60984 | 2241.71 | 13.6133 | 0.906831 | -0.440274 | 0.0208998 | all met |
+| sample 7 | 1.31313 | 1.31313 | 1.31315 | 0.75362 | 0.317109 | 2.68848 | 2366.91 | 13.8934 | 0.938975 | -0.284116 | 0.0166424 | all met |
+| sample 8 | 1.3517 | 1.3518 | 1.3517 | 0.786827 | 0.303875 | 2.61903 | 2310.7 | 13.7785 | 0.922673 | -0.356917 | 0.0255025 | all met |
+| sample 9 | 1.19821 | 1.19823 | 1.19821 | 0.63284 | 0.226923 | 2.77111 | 2539.73 | 13.694 | 1.03081 | 0.128957 | -0.0247867 | all met |
+| sample 10 | 1.13938 | 1.13938 | 1.13955 | 0.57385 | 0.174794 | 2.79419 | 2614.98 | 13.7819 | 1.06323 | 0.246259 | -0.0648859 | all met |
+| sample 11 | 1.2803 | 1.2804 | 1.2803 | 0.715911 | 0.294564 | 2.71663 | 2417.63 | 13.753 | 0.971071 | -0.135896 | 0.00549736 | all met |
+| sample 12 | 1.16917 | 1.16917 | 1.16928 | 0.606019 | 0.205439 | 2.78922 | 2579.21 | 13.9193 | 1.03114 | 0.12438 | -0.0307467 | all met |
+| sample 13 | 1.42735 | 1.42736 | 1.42735 | 0.843067 | 0.424116 | 2.61704 | 2188.62 | 13.7495 | 0.874197 | -0.59056 | 0.0344669 | all met |
+| sample 14 | 1.25961 | 1.25968 | 1.25961 | 0.695838 | 0.25536 | 2.70623 | 2446.5 | 13.9283 | 0.970712 | -0.139365 | 0.00338225 | all met |
+| sample 15 | 1.24186 | 1.24186 | 1.24191 | 0.677879 | 0.251045 | 2.72683 | 2471.4 | 13.7387 | 0.998346 | -0.0237495 | -0.0175595 | all met |
+| sample 16 | 1.19719 | 1.19724 | 1.19719 | 0.633661 | 0.173164 | 2.71104 | 2533.51 | 13.7896 | 1.02453 | 0.0814738 | -0.0410356 | all met |
 
 The largest copy ratio is that of sample 5. Its figures and rows are given below.
 
 | figure | value | row | limit | status |
 |---|---|---|---|---|
-| ca_min_v | 1.12045 |  |  |  |
-| cb_min_v | 1.12056 |  |  |  |
-| capacitor_min_v | 1.12045 | headroom_capacitor | at least 0.99 V | met |
-| fa_min_v | 0.560252 |  |  |  |
-| fb_min_v | 0.558685 |  |  |  |
-| follower_min_v | 0.558685 | headroom_follower | at least 0.25 V | met |
-| output_min_v | 0.166184 |  |  |  |
-| output_max_v | 2.80327 |  |  |  |
-| reading_mv | 2632.67 |  |  |  |
-| net_nc | 13.722 |  |  |  |
+| ca_min_v | 1.12046 |  |  |  |
+| cb_min_v | 1.12057 |  |  |  |
+| capacitor_min_v | 1.12046 | headroom_capacitor | at least 0.99 V | met |
+| fa_min_v | 0.560266 |  |  |  |
+| fb_min_v | 0.558691 |  |  |  |
+| follower_min_v | 0.558691 | headroom_follower | at least 0.25 V | met |
+| output_min_v | 0.168962 | headroom_output | at least 0.1 V | met |
+| output_max_v | 2.80939 |  |  |  |
+| reading_mv | 2635.92 |  |  |  |
+| net_nc | 13.7221 |  |  |  |
 | pulse_nc | 69.3552 |  |  |  |
-| error_nominal_pct | 0.736237 |  |  |  |
+| error_nominal_pct | 0.743233 |  |  |  |
 | capacitance_pf | 45.5966 |  |  |  |
 | copy_ratio_permille | 1.07883 |  |  |  |
 
@@ -909,13 +909,14 @@ The copy ratio over the samples is 0.991/1000 with a sigma of 6.14 %. The levels
 
 | level | at three sigma |
 |---|---|
-| lowest CA or CB (V) | 0.95912 |
-| lowest FA or FB (V) | 0.400044 |
-| lowest output (V) | 0.00389977 |
+| lowest CA or CB (V) | 0.959132 |
+| lowest FA or FB (V) | 0.40226 |
+| lowest output (V) | 0.0362161 |
 
 signoff's own verdict on the headroom rows is given below.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | headroom_capacitor | at least 0.99 | 1.1096 | ss_passives_low sample 2 | met on the schematic |
-| headroom_follower | at least 0.25 | 0.54765 | ss_passives_low sample 2 | met on the schematic |
+| headroom_follower | at least 0.25 | 0.54764 | ss_passives_low sample 2 | met on the schematic |
+| headroom_output | at least 0.1 | 0.16401 | ss_passives_low sample 2 | met on the schematic |
