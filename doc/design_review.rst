@@ -14,11 +14,8 @@ designed, by reviewers who worked concrete cases through it. The table below
 gives each finding with its severity, the fix that the design carries, and the
 test or run that covers it. A test marked *later* does not exist yet and its
 part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
-(doc/mismatch.md) come from its run on the design as committed. Those quoted
-from ``make crossings`` (doc/crossings.md) come from its run on commit
-4a65a16, before the error amplifiers' output park, the accumulator OTA's
-folding-sink split (Nakim design failures, 4.5) and the bench supply order
-(4.6); that target has not been rerun on the design as committed.
+(doc/mismatch.md) and ``make crossings`` (doc/crossings.md) come from their
+runs on the design as committed.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +63,10 @@ folding-sink split (Nakim design failures, 4.5) and the bench supply order
      - VRST = 0.92 VDD, wide iNMOS followers with bulk on source, follower
        sink Vdsat of at most 0.1 V.
      - ``make crossings``: the chain bench at five crossings, and case C2
-       (rows ``headroom_capacitor`` and ``headroom_follower``) at ss, 0 C,
-       3.0 V with MIM and resistors at their low case (cap bcs) over 16
-       mismatch samples, all met (doc/crossings.md, now).
+       (rows ``headroom_capacitor``, ``headroom_follower`` and
+       ``headroom_output``) at ss, 0 C, 3.0 V with MIM and resistors at
+       their low case (cap bcs) over 16 mismatch samples, all met
+       (doc/crossings.md, now).
    * - R5
      - A 2 um by 2 um copy unit moves the reading per nC by 6.7 % at three
        sigma between 15 and 150 uA.
@@ -163,15 +161,20 @@ table below gives how each stands in the design and which run covers it.
      - The lowest capacitor level leaves out the copy ratio's own 6 % sigma.
        A +3 sigma copy at 150 uA, ss, 0 C, 3.0 V with capacitors 10 % low and
        5 % imbalance drives CA to about 0.67 V, below the follower's range.
-     - Run, not changed. Over 16 mismatch samples at that crossing the copy
-       ratio spreads by 4.5 % sigma, and the sample with the largest ratio
-       (1.080/1000) keeps CA at 1.12 V and its follower output at 0.53 V. The
-       lowest CA of any sample is 1.112 V against the 0.99 V bound. A
-       straight line through the samples reaches 1.03 V at three sigma of
-       the measured spread, and 0.97 V at three sigma of the architecture's
-       6 %, which no sample of the run comes near.
-     - ``make crossings``, rows ``headroom_capacitor`` and
-       ``headroom_follower`` (doc/crossings.md, now).
+     - Run. Over 16 mismatch samples at that crossing the copy ratio spreads
+       by 6.1 % sigma, and the sample with the largest ratio (1.079/1000)
+       keeps CA at 1.12 V, its follower output at 0.56 V and the lowest
+       accumulator output at 0.17 V. The lowest levels of any sample are
+       1.110 V on CA against the 0.99 V bound and 0.164 V at the outputs
+       against 0.1 V. The run found one sample whose output sat on VSS, and
+       the OTA was mended (Nakim design failures, 4.8). A straight line
+       through the samples reaches 0.96 V on CA and 0.04 V at the outputs at
+       three sigma of the measured spread (1.173/1000), below both bounds.
+       That estimate lies beyond the samples drawn, and the case at three
+       sigma is not met by it.
+     - ``make crossings``, rows ``headroom_capacitor``,
+       ``headroom_follower`` and ``headroom_output`` (doc/crossings.md,
+       now).
    * - C3
      - A route that opens on the rising edge after the flag leaves no time to
        park ICPY in the 50 us interphase, so the second phase starts from the

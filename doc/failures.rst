@@ -284,6 +284,26 @@ were seen in schematic simulations.
    crossings and the three corners, and the phase margins at the corners did
    not move.
 
+4.8 Common-mode loop without reach under mismatch
+   The crossing run of case C2 on the OTA of 4.5 (``make crossings``, commit
+   9d8a013: ss, 0 C, 3.0 V, MIM and resistors at their low case, +5 % at
+   150 uA, 16 mismatch samples) met the capacitor and follower rows, but in
+   sample 16 OUTN sat on VSS from the first sampling to the end of the
+   record. The output common mode reached only 1.14 V by VALID against
+   1.50 V, and the reading lost 0.82 % of four pulse charges. The same deck
+   with Sparse 1.3 in place of KLU did the same. Cause: with VCMC at its low
+   end each folding sink still took 1.25 uA against the 1.5 uA of the pair's
+   half and the top source, a reach of 0.25 uA that the sample's mismatch
+   used up, so the loop could not raise the outputs. Fix: the CMFB part of
+   each folding sink carries 0.5 uA and the top sources 0.75 uA
+   (cells/fdota.sp). That doubles the reach and keeps the fixed part above
+   the pair's 1 uA (4.5). In the crossing run on commit fa17c29 sample 16
+   has its lowest output at 0.17 V and an error of -0.04 %, and the new row
+   ``headroom_output`` (lowest output at least 0.1 V) is met by all 16
+   samples. At typical the OTA's gain fell from 80.5 to 79.0 dB and the
+   common-mode phase margin rose from 92 to 95 degrees (``signoff sim``,
+   stability bench).
+
 5 Drawn core
 ============
 

@@ -435,7 +435,8 @@ def generator_folders(tmp_path, crashed=False):
                for index, low, ratio in ((1, 1.05, 1.02), (2, 0.97, 1.09))]
     values = [(row, f"ss_passives_low sample {index}", value)
               for index, low in ((1, 1.05), (2, 0.97))
-              for row, value in (("headroom_capacitor", low), ("headroom_follower", 0.6))]
+              for row, value in (("headroom_capacitor", low), ("headroom_follower", 0.6),
+                                 ("headroom_output", 0.3))]
     make_folder(head, samples, values)
     return main, head
 

@@ -206,7 +206,5 @@ The repository is laid out as below.
 
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
 over one record. `make crossings` and `make mismatch` run the longer sweeps
-outside CI and write doc/crossings.md and doc/mismatch.md. doc/mismatch.md
-comes from the design as committed; doc/crossings.md comes from commit 4a65a16,
-before the error amplifiers' output park, the OTA's folding-sink split and the
-bench supply order, and has not been rerun.
+outside CI and write doc/crossings.md and doc/mismatch.md, both from the
+design as committed.
