@@ -109,14 +109,14 @@ runs on the design as committed.
      - medium
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
-     - README run table: the residual deck (two records) took 250 s of CPU
-       at reltol = 1e-4 and xtrtol = 4, and the whole ``.ci/run`` took
-       36.7 min on 8 cores and 253 min of CPU (clean clone, commit 625dd3a),
-       above the 30 minutes that CI should take, with the linearity bench
-       (five records, 24 min) the longest run (now). The record took 200 s
-       before the route non-overlap lost its delay cells (Nakim design
-       failures, entry 4.3). The cost of xtrtol 4 against 7 on this design
-       was not measured apart from the other changes.
+     - README run table: the whole ``.ci/run`` took 28.2 min on 8 cores and
+       194 min of CPU (clean clone, commit b99b075), about 97 min on 2 cores
+       by that CPU time halved, with the linearity bench (five records,
+       19.0 min at slow) the longest run (now). The run on commit 625dd3a
+       had taken 36.7 min and 253 min of CPU; the whole-chain decks now
+       solve with KLU, and a residual record took 227 s of CPU with KLU
+       against 246 s with Sparse 1.3 (``make tolerance``). Nakim design
+       failures, entry 4.9, gives what else was tried.
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium

@@ -304,6 +304,21 @@ were seen in schematic simulations.
    common-mode phase margin rose from 92 to 95 degrees (``signoff sim``,
    stability bench).
 
+4.9 Whole run above CI's time
+   The clean-clone ``.ci/run`` on commit 625dd3a took 36.7 min on 8 cores
+   and 253 min of CPU, above the 30 minutes that CI should take and, halved,
+   above CI's 120 minutes on 2 cores. Cause: the whole-chain records on
+   transistors; a perf profile of one residual record put about 60 % of its
+   CPU in the PSP model's evaluation, and the clock edges gave about 30 % of
+   its time points. Fix: the decks on the bench stimulator solve with KLU
+   (benches/stimulator.inc); on residual sample 1 alone KLU took 200 s of
+   CPU against 232 s for Sparse 1.3. At xtrtol 7 it took 209 s, but that
+   setting stops the linearity bench (4.5). Clock edges of 1 us in place of
+   10 ns saved 6.5 % and were not taken. The run on commit b99b075 took 28.2 min
+   and 194 min of CPU. That fall is larger than the solver's share; the run
+   on 625dd3a shared its last 8 minutes with ``make tolerance``, and the
+   rest of the difference was not traced.
+
 5 Drawn core
 ============
 

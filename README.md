@@ -33,7 +33,7 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 The table below gives every row of the specification that has a bench now, with
 the rows that the design adds for itself. Every figure comes from one run of
 `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-22, commit 625dd3a), through the bench named in the last
+`.ci/run`, 2026-12-23, commit b99b075), through the bench named in the last
 column. In that run the copy, the integrator switches and the capacitor bank
 are simulated from the netlists that Magic extracted from their drawn layout
 (section 3), and every other block from its schematic; the view column says
@@ -41,44 +41,51 @@ which blocks a row's bench holds: "core extracted" for the whole meter with all
 three drawn cells extracted, "copy extracted" for a bench of the sink stage or
 the loops that holds the drawn copy, and "schematic" for a bench with no drawn
 cell. signoff's own table says "met on the schematic" for every row, as each
-bench also holds schematic cells. The overvoltage rows give the standing
-imbalances -5, -1, +1 and +5 % in that order. Rows that are not met or not
-built yet are listed in `signoff/pending`; every built row was met.
+bench also holds schematic cells. The start-up row gives the supply ramps of
+1 us, 10 us and 1 ms in that order, and the overvoltage rows the standing
+imbalances -5, -1, +1 and +5 %. Rows that are not met or not built yet are
+listed in `signoff/pending`; every built row was met.
 
 At typical the first record after reset (+1 % at 150 uA) reads
-+458.1 mV, the next record (-1 %) reads -472.1 mV, and the gain is
-163.3 mV/nC. A limit in percent gives a figure in percent, and a phase
++457.8 mV, the next record (-1 %) reads -471.9 mV, and the gain is
+163.2 mV/nC. A limit in percent gives a figure in percent, and a phase
 margin is in degrees.
 
 | row | limit | typical | slow | fast | view | bench |
 |---|---|---|---|---|---|---|
 | copy_ratio_15u | at most 0.1 % | 6.8e-05 | 4.76e-05 | 8.84e-05 | copy extracted | ratio |
 | copy_ratio_150u | at most 0.1 % | 5.62e-06 | 3.78e-06 | 7.59e-06 | copy extracted | ratio |
-| linearity_150u | at most 2 % of the 1% reading | 0.0222 | 0.0649 | 0.0169 | core extracted | linearity |
-| gain_flatness | at most 5 % | 0.0689 | 0.162 | 0.103 | core extracted | scale |
-| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0083, sigma 0.0194, mean and three sigma from -0.050 to 0.067 (16 samples) |  |  | core extracted | residual |
+| linearity_150u | at most 2 % of the 1% reading | 0.0245 | 0.0577 | 0.0195 | core extracted | linearity |
+| gain_flatness | at most 5 % | 0.0928 | 0.212 | 0.0359 | core extracted | scale |
+| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0040, sigma 0.0021, mean and three sigma from -0.0022 to 0.0102 (16 samples) |  |  | core extracted | residual |
 | pm_sink_15u | at least 50 degree | 79 | 81.6 | 76.8 | copy extracted | stability |
 | pm_sink_150u | at least 50 degree | 80.2 | 83.7 | 67.8 | copy extracted | stability |
 | pm_copy_15u | at least 50 degree | 81.3 | 84.3 | 75.7 | copy extracted | stability |
 | pm_copy_150u | at least 50 degree | 87.4 | 88.5 | 85.2 | copy extracted | stability |
 | pm_accumulator | at least 50 degree | 90.5 | 90.6 | 90.6 | copy extracted | stability |
-| pm_common_mode | at least 50 degree | 92.4 | 92.1 | 92.7 | copy extracted | stability |
-| reference_startup | at most 50 us | 0 | 0 | 0 | schematic | startup |
-| supply_power | at most 130 uW | 67.9 |  |  | core extracted | power |
+| pm_common_mode | at least 50 degree | 95 | 94.4 | 95.7 | copy extracted | stability |
+| reference_startup | at most 50 us | 0.482, 0.023, 0 | 0.463, 0.0552, 0 | 0.496, 0, 0 | schematic | startup |
+| supply_power | at most 130 uW | 69.6 |  |  | core extracted | power |
 | function_typical | 140 to 195 mV/nC | 163 |  |  | core extracted | chain |
 | function_corners | 110 to 230 mV/nC | 163 | 148 | 181 | core extracted | chain |
-| output_common_mode | at most 50 mV | 4.04 | 3.85 | 4.71 | core extracted | chain |
+| output_common_mode | at most 50 mV | 1.84 | 1.83 | 2.23 | core extracted | chain |
 | valid_strobe | 2 to 2 strobes | 2 | 2 | 2 | core extracted | chain |
 | clamp_offset_charge | at most 0.01 % of pulse charge | -4.5e-12 | 5.82e-11 | -9.48e-11 | copy extracted | clamp_offset |
-| park_before_phase | at most 10 mV | 1e-07 | 1e-07 | 1e-07 | core extracted | chain |
+| park_before_phase | at most 10 mV | 1e-07 | 1e-07 | 2e-07 | core extracted | chain |
 | break_before_make | at least 1 ns | 3.9 | 6.02 | 2.34 | core extracted | nonoverlap |
 | snkd_drain_source | at most 3.3 V | 2.43, 2.15, 2.15, 2.62 | 2.81, 1.86, 1.93, 2.99 | 2.3, 2.47, 2.48, 2.27 | copy extracted | overvoltage |
 | snkd_drain_gate | at most 3.3 V | 2.01, 2.14, 2.14, 2.14 | 2.11, 1.81, 1.81, 2.3 | 2.36, 2.51, 2.52, 2.52 | copy extracted | overvoltage |
 | parked_charge | at most 0.001 % of pulse charge | 0.000158 | 0.000136 | 0.000192 | copy extracted | clamp_offset |
-| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.00341 | 0.00514 | 0.00296 | core extracted | linearity |
-| transfer_common_mode | at most 50 mV | 10.8 | 11.4 | 8.5 | core extracted | chain |
-| reset_before_record | at most 1 mV | 0.189 | 0.142 | 0.249 | core extracted | chain |
+| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.00327 | 0.00514 | 0.00295 | core extracted | linearity |
+| transfer_common_mode | at most 50 mV | 8.75 | 11 | 5.37 | core extracted | chain |
+| reset_before_record | at most 1 mV | 0.188 | 0.142 | 0.249 | core extracted | chain |
 | pm_autozero | at least 50 degree | 101 | 101 | 100 | copy extracted | stability |
+
+The residual's spread is a tenth of the 0.0194 % sigma that the run on commit
+625dd3a gave. Between the two runs the cells changed only in the OTA's
+common-mode reach (Nakim design failures, 4.8), and the whole-chain decks
+moved to KLU; that run's per-sample figures were not kept, so which change
+narrowed the spread is not known.
 
 The plot below shows the first record of the chain bench at typical from the
 same run (copy, integrator and capacitor bank extracted, others schematic),
@@ -160,22 +167,22 @@ place of KLU. The table below gives what each read and its CPU time.
 The tighter settings move the figure by at most 0.00027 %, and the solver by
 0.00132 %, both inside the 0.005 % that the tolerance must hold. The
 whole-run figures below come from the run of section 2 on this machine's 8
-cores.
+cores, with nothing else running; the run times of single runs are the
+spans between a run folder's deck and its log.
 
 | run | time |
 |---|---|
-| residual deck (two records) as configured, CPU | 250 s |
-| the same at reltol = 5e-5, CPU | 299 s |
-| the same at xtrtol = 1, CPU | 331 s |
-| the same with a 0.5 us largest step, CPU | 350 s |
-| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`: eleven benches at up to three corners, 16 mismatch samples), wall | 36.7 min |
-| the same, CPU of all its processes | 253 min, so about 127 min on 2 cores |
-| longest single run (linearity, 5 records, typical corner), wall | 24.2 min |
-| one residual sample (2 records), wall | 5.0 to 5.3 min |
+| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`: eleven benches at up to three corners, 16 mismatch samples), wall | 28.2 min |
+| the same, CPU of all its processes | 194 core-min, so about 97 min on 2 cores |
+| `signoff run signoff/nakim.toml` alone, wall | 27.0 min |
+| longest single run (linearity, 5 records, slow corner), wall | 19.0 min |
+| scale (4 records), per corner, wall | 14.5 to 14.9 min |
+| chain (2 records), per corner, wall | 6.3 to 6.5 min |
+| one residual sample (1 record), wall | 3.6 to 4.2 min |
 
-For its last 8 minutes the CI run shared the machine with the four runs of
-`make tolerance`. The whole run is above the 30 minutes that CI should take
-on 8 cores; the linearity bench alone takes 24 min (Nakim design review, R10).
+The 2-core figure is the CPU time halved, an estimate: no run on 2 cores was
+made. The linearity runs, at 19 minutes each, are far shorter than that span,
+so they do not set it.
 
 ## 6 Interface rule
 
