@@ -314,10 +314,10 @@ were seen in schematic simulations.
    (benches/stimulator.inc); on residual sample 1 alone KLU took 200 s of
    CPU against 232 s for Sparse 1.3. At xtrtol 7 it took 209 s, but that
    setting stops the linearity bench (4.5). Clock edges of 1 us in place of
-   10 ns saved 6.5 % and were not taken. The run on commit b99b075 took 28.2 min
-   and 194 min of CPU. That fall is larger than the solver's share; the run
-   on 625dd3a shared its last 8 minutes with ``make tolerance``, and the
-   rest of the difference was not traced.
+   10 ns saved 6.5 % and were not taken. The run on commit b99b075 took
+   28.2 min and 194 min of CPU. That fall is larger than the solver's share;
+   the run on 625dd3a shared its last 8 minutes with ``make tolerance``, and
+   the rest of the difference was not traced.
 
 5 Drawn core
 ============
