@@ -110,9 +110,14 @@ runs on the design as committed.
      - Records spread over separate runs; faults on short benches; the CPU
        time of a record is measured.
      - README run table: the whole ``.ci/run`` took 28.2 min on 8 cores and
-       194 min of CPU (clean clone, commit b99b075), about 97 min on 2 cores
-       by that CPU time halved, with the linearity bench (five records,
-       19.0 min at slow) the longest run (now). The run on commit 625dd3a
+       194 min of CPU (clean clone, commit b99b075), and 34.2 min and
+       238 min of CPU in a second clean-clone run with the same figures
+       (commit d6ef563, documents only changed). Halved, that is 97 to
+       119 min on 2 cores, an estimate with little margin to CI's 120; the
+       linearity bench (five records, 19.0 to 23.9 min) is the longest run
+       (now). Chain, scale and linearity each simulate the +1 % and -1 %
+       records at 150 uA, as benches share no results; that repetition is
+       the largest saving left and is not taken. The run on commit 625dd3a
        had taken 36.7 min and 253 min of CPU; the whole-chain decks now
        solve with KLU, and a residual record took 227 s of CPU with KLU
        against 246 s with Sparse 1.3 (``make tolerance``). Nakim design

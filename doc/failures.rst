@@ -317,7 +317,10 @@ were seen in schematic simulations.
    10 ns saved 6.5 % and were not taken. The run on commit b99b075 took
    28.2 min and 194 min of CPU. That fall is larger than the solver's share;
    the run on 625dd3a shared its last 8 minutes with ``make tolerance``, and
-   the rest of the difference was not traced.
+   the rest of the difference was not traced. A second clean-clone run of
+   the same design (commit d6ef563) took 34.2 min and 238 min of CPU with
+   the same figures, so the machine's speed alone moves the cost by a fifth,
+   and the 2-core estimate ranges from 97 to 119 min.
 
 5 Drawn core
 ============

@@ -166,23 +166,30 @@ place of KLU. The table below gives what each read and its CPU time.
 
 The tighter settings move the figure by at most 0.00027 %, and the solver by
 0.00132 %, both inside the 0.005 % that the tolerance must hold. The
-whole-run figures below come from the run of section 2 on this machine's 8
-cores, with nothing else running; the run times of single runs are the
-spans between a run folder's deck and its log.
+whole-run figures below come from two clean-clone runs on this machine's 8
+cores with nothing else running: the run of section 2 (commit b99b075) and a
+second run on commit d6ef563, which differs from it in documents only and
+gave the same figures. The run times of single runs are the spans between a
+run folder's deck and its log.
 
-| run | time |
-|---|---|
-| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`: eleven benches at up to three corners, 16 mismatch samples), wall | 28.2 min |
-| the same, CPU of all its processes | 194 core-min, so about 97 min on 2 cores |
-| `signoff run signoff/nakim.toml` alone, wall | 27.0 min |
-| longest single run (linearity, 5 records, slow corner), wall | 19.0 min |
-| scale (4 records), per corner, wall | 14.5 to 14.9 min |
-| chain (2 records), per corner, wall | 6.3 to 6.5 min |
-| one residual sample (1 record), wall | 3.6 to 4.2 min |
+| run | b99b075 | d6ef563 |
+|---|---|---|
+| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`: eleven benches at up to three corners, 16 mismatch samples), wall | 28.2 min | 34.2 min |
+| the same, CPU of all its processes | 194 core-min | 238 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 97 min | 119 min |
+| `signoff run signoff/nakim.toml` alone, wall | 27.0 min | 33.0 min |
+| longest single run (linearity, 5 records), wall | 19.0 min (slow) | 23.9 min (fast) |
+| scale (4 records), per corner, wall | 14.5 to 14.9 min | 17.2 to 19.1 min |
+| chain (2 records), per corner, wall | 6.3 to 6.5 min | 6.9 to 7.4 min |
+| one residual sample (1 record), wall | 3.6 to 4.2 min | 4.2 to 5.2 min |
 
-The 2-core figure is the CPU time halved, an estimate: no run on 2 cores was
-made. The linearity runs, at 19 minutes each, are far shorter than that span,
-so they do not set it.
+The same work took 23 % more CPU in the second run; the machine's speed, not
+the design, moved it. No run on 2 cores was made, and by the second run's
+CPU time it would end within a minute of CI's 120-minute limit there. The
+records at +1 % and -1 % and 150 uA are simulated by three benches at each
+corner (chain, scale and linearity, two records each), because benches share
+no results; that repetition is the largest saving left (Nakim design review,
+R10).
 
 ## 6 Interface rule
 
