@@ -8,7 +8,7 @@ IVFLAGS  := -g2012 -Wall
 
 BUILD    := build
 
-.PHONY: all seq seq-demo setup layout layout-plot lvs-copy chain record-plot test tolerance clean
+.PHONY: all seq seq-demo logic setup layout layout-plot lvs-copy flow chain record-plot test tolerance clean
 
 all: seq layout
 
@@ -25,6 +25,10 @@ $(BUILD)/sequencer_demo.vvp: rtl/sequencer.sv rtl/sequencer_demo_tb.sv | $(BUILD
 
 seq-demo: $(BUILD)/sequencer_demo.vvp
 	$(VVP) -n $<
+
+# The sequencer's self-checking testbench, as the logic bench runs it
+logic: | $(BUILD)
+	SIGNOFF_DIR=$(BUILD)/logic bash benches/logic.sh
 
 # --- layout -------------------------------------------------------------------
 
@@ -67,11 +71,30 @@ tolerance: seq layout
 lvs-copy: layout
 	bash layout/lvs_copy.sh
 
+# The sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
+
 # The project's own tests, then every check of every configuration
 test: setup seq layout
 	$(PYTHON) -m pytest -q tests
 	bash layout/lvs_copy.sh
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# --- datasheet ----------------------------------------------------------------
+
+PYTHON_PLOT ?= python3
+RUN         ?= build/signoff/nakim
+LABEL       ?=
+
+.PHONY: datasheet
+
+# Generated parts of doc/datasheet.md and the curves in doc/datasheet/ from the
+# whole sign-off run in RUN, named by LABEL (needs matplotlib in PYTHON_PLOT)
+datasheet: layout
+	@test -n "$(LABEL)" || { echo "make datasheet needs LABEL, the name of the run in $(RUN)" >&2; exit 2; }
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON_PLOT) doc/datasheet.py $(RUN) --label "$(LABEL)" \
+	    --model $(BUILD)/model --layout $(LAYOUT)
 
 # --- housekeeping -------------------------------------------------------------
 
@@ -80,6 +103,7 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_demo.vvp
+	rm -rf $(BUILD)/logic
 
 # --- crossings and mismatch records, outside CI ----------------------------------
 
@@ -127,3 +151,22 @@ mismatch: setup seq layout $(OFFSET_METER)
 	$(PYTHON) crossings/mismatch.py $(BUILD)/mismatch/ratio $(BUILD)/mismatch/residual \
 	    $(BUILD)/mismatch/records doc/mismatch.md || status=1; \
 	exit $$status
+
+# --- model records, outside CI -----------------------------------------------------
+
+MODEL_FITS   ?= build/signoff/nakim/spec/model
+MODEL_SPREAD := $(BUILD)/model/spread
+
+.PHONY: model-spread model-records
+
+# The model's block fits over 30 mismatch samples at typical
+model-spread: setup seq layout
+	$(SIGNOFF) sim $(CROSSINGS) model_spread --corner typical --samples 30 \
+	    --out $(MODEL_SPREAD) -j $(JOBS)
+
+# Linearity to +-5 %, gain in ten steps, the balanced residual over 1000 draws and
+# 1000 pairs on one electrode, through the model fitted in MODEL_FITS and the
+# spread of make model-spread, into build/model and doc/model_records.md
+model-records:
+	$(PYTHON) -m nakim.longrecords $(MODEL_FITS) $(MODEL_SPREAD)/spec/model_spread $(BUILD)/model \
+	    doc/model_records.md

@@ -133,6 +133,9 @@ def printed(path):
                 failure = line.strip()
             match = FIGURE.match(line)
             if match:
+                # ngspice's own log holds "name = text" lines that are no
+                # figures; signoff reads only numbers too, and a figure that
+                # a row needs and never came fails in figure() above.
                 try:
                     figures.append((match.group(1), float(match.group(2))))
                 except ValueError:

@@ -45,7 +45,11 @@ runs on the design as committed.
        routes and the park.
      - ``chain`` and ``scale`` benches, and the ``nonoverlap`` bench with row
        ``break_before_make`` at the switch gates, at every corner (now). The
-       logic bench's check on conflicting controls is *later*.
+       ``logic`` bench checks at every clock that exactly one of RTA, RTB
+       and PARK is high and that autozero, sampling and transfer never
+       overlap or share an edge (now). Through the first 1.5 clocks of a
+       discard the strobes may share an edge; that record is already reset,
+       and the bench skips the rule there and says so.
    * - R3
      - After RSTN or a discard the first record integrates from undefined CA
        and CB and reads about 25 % low.
@@ -54,8 +58,9 @@ runs on the design as committed.
        discard, and a route arms only on a flag seen low and then high.
      - ``chain`` bench: the gain uses the first record after reset, and row
        ``reset_before_record`` reads CA and CB before its first phase (now).
-       Logic bench cases for reset during a phase and for a discard are
-       *later*.
+       The ``logic`` bench runs RSTN during a phase and every discard, each
+       followed by a good record, and counts X or Z outputs after reset
+       (rows ``logic_failures`` and ``logic_unknown_after_reset``, now).
    * - R4
      - At ss, 0 C, 3.0 V with MIM 10 % low and 5 % imbalance at 150 uA the
        follower's sink leaves saturation.
@@ -74,8 +79,10 @@ runs on the design as committed.
      - Units of 10 um / 1 um in weak inversion at both ends of the range.
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
        then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
-       mean and 0.72 % at three sigma (doc/mismatch.md, now). The model's
-       fits of it are *later*.
+       mean and 0.72 % at three sigma (doc/mismatch.md, now). The ``model``
+       bench fits the ratio against SNKD at 15 and 150 uA at each corner,
+       and ``make model-records`` draws the gain against amplitude in ten
+       steps (doc/model_records.md, now).
    * - R6
      - VXC relaxes through the copy's leakage between phases at 70 C and the
        two phases start from different states.
@@ -84,14 +91,20 @@ runs on the design as committed.
        closed.
      - ``make mismatch``: the balanced 15 uA record reads 0.0011 % at the
        fast corner and 0.0030 % at ff, 70 C, 3.0 V (doc/mismatch.md, now).
-       The model's leakage term is *later*.
+       The ``model`` bench's leakage term takes the current that holds CA
+       and CB at each level with every switch open, at the corner's
+       temperature, and prints its share of the balanced record (now).
    * - R7
      - Protocol errors (flags together, repeated polarity, long phases, early
        pairs) still give VALID.
      - medium
      - The sequencer discards the record on each error of architecture
        section 4.
-     - Logic bench case for each error is *later*.
+     - ``logic`` bench: each error of architecture section 4, followed by
+       no VALID and then a good record with VALID (row ``logic_failures``,
+       now). A discard seen while VALID is high now ends VALID at that
+       falling edge; an error after E+8 comes once VALID is over and
+       discards the next record only.
    * - R8
      - A mirror-load error amplifier saturates below the cascode gate voltage.
      - medium
@@ -103,7 +116,10 @@ runs on the design as committed.
      - Noise is missing from the budget; kT/Cs at 1 pF reaches 0.043 %.
      - medium
      - Cs of about 8 pF; noise is carried by the model from ``.noise``.
-     - The model's noise estimate is *later*.
+     - ``model`` bench: the noise of a record estimated from ``.noise`` of
+       the copy and follower and from kT/C, printed at 15 and 150 uA, and
+       the stretch row ``resolution_0p01pct`` (now; not met, listed in
+       ``signoff/pending``).
    * - R10
      - About 70 records may not fit CI's time.
      - medium
@@ -127,7 +143,7 @@ runs on the design as committed.
      - medium
      - Interface rule: SNKG at VSS within 1 us of the flag's fall, or the
        H-bridge open outside phases. The bench's DAC stand-in obeys it.
-     - The README states the rule, and the datasheet is *later*. ``make
+     - The README and the datasheet (doc/datasheet.md) state the rule. ``make
        mismatch`` runs a +1 % record with the gate released 5 us late: it
        moves by 0.00016 % of four pulse charges, because the route is still
        closed until the first falling clock edge after the flag
@@ -240,8 +256,10 @@ that exists and runs; *later* marks an item that stands in
      - medium-high
      - Not changed here. The copy and sink units keep their size, so no row
        moves, and the model must carry the 1/f term from ``.noise``.
-     - The model's noise estimate and the stretch row are *later*
-       (``model``, ``resolution-stretch``).
+     - ``model`` bench: the copy's error current from ``.noise`` (1/f
+       included) weighted by the record's phase windows, printed at every
+       corner with the stretch row (now). The stretch row is not met and
+       stands in ``signoff/pending`` (``resolution-stretch``).
    * - D3
      - With both cascode gates and sources on VREFX between phases, the
        parked sink passes 0.014 % of a 15 uA pulse for each gap at 70 C,
@@ -266,8 +284,9 @@ that exists and runs; *later* marks an item that stands in
      - The sequencer holds the reset for ten falling edges with both flags
        low before it arms a route, as long as a normal reset.
      - ``chain`` bench, row ``reset_before_record`` (within 1 mV), every
-       corner (now). The logic bench's case is *later*
-       (``sequencer-bench``).
+       corner (now). The ``logic`` bench checks that every capacitor reset,
+       after RSTN, after a discard and in a normal pair, lasts ten falling
+       edges (now).
    * - D6
      - The CMFB starts from its power-up charge, and the output common mode
        is 0.57 to 0.70 V at the first transfer.
@@ -310,8 +329,9 @@ that exists and runs; *later* marks an item that stands in
      - medium
      - It is the cell ``nonoverlap`` between the sequencer's requests and
        the level shifters.
-     - Row ``break_before_make`` on that cell (now). The stock flow of the
-       RTL alone is *later* (``sequencer-flow``).
+     - Row ``break_before_make`` on that cell (now). The RTL alone goes
+       through the kit's stock OpenROAD flow at its slow and fast corners
+       with a 5 % derate (``flow`` bench, rows ``flow_*``, now).
    * - D11
      - The top cell joins the shifters, followers, references and bias lines
        with no estimated load.

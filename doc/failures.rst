@@ -7,7 +7,8 @@ Nakim design failures
 =========================
 
 Each entry gives what failed, its cause and the fix now in the design. All
-were seen in schematic simulations.
+were seen in simulation: ngspice on the schematic or the extracted core,
+and Icarus for the sequencer (section 6).
 
 1 Current copy and error amplifier
 ==================================
@@ -358,3 +359,30 @@ were seen in schematic simulations.
    read -5.8 fC for -3.3 fC. The window is now 0.5 us after settling, less
    the current at its start.
 
+
+6 Model and sequencer
+=====================
+
+6.1 Follower table ended below VRST
+   The model bench swept the follower input and the ICPY level to 3.0 V,
+   while VRST is 0.92 VDD (3.04 V at typical, 3.31 V at fast). Reading the
+   table above its end returned its last value, so at fast the follower
+   slope over a 15 uA swing came to zero and the error budget divided by it
+   (not finite), and at typical the printed follower gain read 0.968. The
+   sweeps now reach 3.6 V, and the model refuses a level outside a fitted
+   table.
+
+6.2 Noise spectrum written from the wrong plot
+   ngspice numbers the plots of every analysis with one counter, so the
+   first ``.noise`` spectrum of the block deck was not plot noise1, and the
+   file named for 150 uA held the 15 uA spectrum. Each spectrum is now
+   written after ``setplot previous``, right after its own analysis.
+
+6.3 VALID kept after a discard
+   A new phase flag rising while VALID was high (a pair too early, seven
+   clocks after E of the fourth pair) discarded the next record but left
+   VALID high for its whole clock. VALID is now the AND of its rising-edge
+   flop and the inverted hold state, which falls at the falling edge that
+   registers the discard; the two inputs change on opposite edges, so VALID
+   cannot glitch. An error that comes after VALID has fallen discards only
+   the next record.

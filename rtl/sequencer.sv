@@ -77,7 +77,10 @@ module sequencer (
   assign ci    = ci_n;
   assign trf   = trf_p;
   assign ars   = ars_p;
-  assign valid = valid_p;
+
+  // A discard seen while VALID is high ends it at that falling edge, through
+  // hold rather than the raw error term, so VALID cannot glitch on a flag edge.
+  assign valid = valid_p & ~hold;
 
   // --- protocol -------------------------------------------------------------
 

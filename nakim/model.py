@@ -1,0 +1,447 @@
+# ------------------------------------------------------------------------------
+# model.py  behavioural model of the charge-imbalance meter
+# ------------------------------------------------------------------------------
+"""A record's reading from the charges of its phases.
+
+The reading of a four-pair record is the accumulator gain times the signed
+sum, over the ABBA order, of the difference of the two follower outputs
+after each pair:
+
+    V = G * sum_k s_k * (F_A(VRST - dV_A,k) - F_B(VRST - dV_B,k))
+
+with s = (-1, +1, +1, -1).  Each phase's copied charge lowers the capacitor
+that the order gives it by
+
+    dV = (Q_copy + q_inj + q_leak) / C
+
+and every term below sets one part of that sum.  A Fit holds the block
+figures at one corner (nakim/modelbench.py takes them from block
+simulations); a Mismatch holds the differences between the A and B sides,
+which are zero at a corner run.
+"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+# --- record timing ------------------------------------------------------------
+
+PAIRS = 4
+ORDER = (0, 1, 1, 0)           # 0: cathodic phase on A, 1: cathodic phase on B
+SIGN = (-1, +1, +1, -1)        # sampling sign of each pair
+PHASE = 500e-6
+GAP = 50e-6
+PAIR = 2e-3
+CLOCK = 50e-6
+SAMPLE_AFTER = 2 * CLOCK       # sampling at E+2
+RESET = 10 * CLOCK             # capacitor reset, E+6 to E+16
+
+# --- electrode and bridge -----------------------------------------------------
+
+RAIL = 3.6
+SERIES = 10e3                  # RS
+WALL = 100e-9                  # CW
+SHUNT = 1e6                    # RW
+BRIDGE = 20.0                  # each closed bridge switch
+
+
+class ModelError(Exception):
+    """A fit table or a record that the model cannot use."""
+
+
+# --- fitted blocks ------------------------------------------------------------
+
+@dataclass
+class Fit:
+    """Block figures at one corner; defaults describe an ideal meter."""
+
+    corner: str = "ideal"
+    temperature: float = 27.0                      # C
+    vrst: float = 2.76                             # capacitor reset level (V)
+    drain: np.ndarray = field(default_factory=lambda: np.array([1.0, 3.5]))
+    ratio_15u: np.ndarray = field(default_factory=lambda: np.array([1e-3, 1e-3]))
+    ratio_150u: np.ndarray = field(default_factory=lambda: np.array([1e-3, 1e-3]))
+    level: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
+    output_15u: np.ndarray = field(default_factory=lambda: np.array([1.0, 1.0]))
+    output_150u: np.ndarray = field(default_factory=lambda: np.array([1.0, 1.0]))
+    ca: float = 50e-12
+    cb: float = 50e-12
+    follower_in: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
+    follower_out: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
+    cs: float = 8e-12
+    ci: float = 1e-12
+    injection_level: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
+    injection: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    reset_charge: float = 0.0                      # left on each plate as its reset opens (C)
+    coupling: float = 0.0                          # share of one plate's fall that the other follows
+    leakage_level: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
+    leakage: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    parked: float = 0.0                            # current of the parked sink (A)
+    noise_frequency: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e8]))
+    copy_noise_15u: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    copy_noise_150u: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    follower_noise: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+
+    def gain(self):
+        """Accumulator gain G = Cs / Ci."""
+        return self.cs / self.ci
+
+
+@dataclass
+class Mismatch:
+    """B side against A side."""
+
+    capacitor: float = 0.0         # CB / CA - 1
+    follower_gain: float = 0.0     # g_B / g_A - 1
+    follower_offset: float = 0.0   # F_B - F_A at equal inputs (V)
+    copy_ratio: float = 0.0        # anodic against cathodic copy ratio - 1
+
+
+NO_MISMATCH = Mismatch()
+
+
+@dataclass
+class Phase:
+    charge: float      # charge of the phase at the electrode (C), positive
+    drain: float       # mean SNKD through the phase (V)
+
+
+@dataclass
+class Pair:
+    cathodic: Phase
+    anodic: Phase
+    cathodic_first: bool = True
+
+
+# Every term of the model, by name; a reading can be taken with any subset.
+TERMS = ("copy_ratio", "output_impedance", "capacitor_mismatch", "follower_mismatch",
+         "injection", "coupling", "leakage", "parked_sink")
+
+
+# --- terms --------------------------------------------------------------------
+
+def table_at(level, levels, values, name):
+    """A fitted table read at one level; a level outside the table's sweep fails."""
+    if not levels[0] <= level <= levels[-1]:
+        raise ModelError(f"{name}: {level:.4g} V lies outside its sweep ({levels[0]:.4g} to {levels[-1]:.4g} V)")
+    return float(np.interp(level, levels, values))
+
+
+def copy_ratio(fit, drain, current, terms=TERMS):
+    """Copy-to-sink ratio r(SNKD, I).
+
+    r is read from the DC sweep of SNKD from 1.0 to 3.5 V at 15 and 150 uA
+    (sink, copy and both loop amplifiers on the bias cell), and interpolated
+    in log current between the two.  Without the term, r is its value at
+    2.25 V.
+    """
+    if "copy_ratio" not in terms:
+        drain = 2.25
+    low = float(np.interp(drain, fit.drain, fit.ratio_15u))
+    high = float(np.interp(drain, fit.drain, fit.ratio_150u))
+    share = (math.log(current) - math.log(15e-6)) / (math.log(150e-6) - math.log(15e-6))
+    return low + (high - low) * float(np.clip(share, 0.0, 1.0))
+
+
+def output_factor(fit, level, current, terms=TERMS):
+    """Copy current at ICPY = level over its value at VRST, h(V) = I(V) / I(VRST).
+
+    From the DC sweep of the ICPY level at SNKD = 2.25 V.  The copy's finite
+    output impedance makes the copied charge depend on how far its capacitor
+    has fallen.
+    """
+    if "output_impedance" not in terms:
+        return 1.0
+    table = fit.output_150u if current > 47e-6 else fit.output_15u
+    reference = table_at(fit.vrst, fit.level, table, "copy output")
+    return table_at(level, fit.level, table, "copy output") / reference
+
+
+def copied_charge(fit, phase, current, capacitance, ratio_error=0.0, terms=TERMS):
+    """Charge that one phase takes from its capacitor.
+
+    Q_copy = r(SNKD) (1 + e) Q <h>, with <h> the mean of h(V) over the ramp
+    of the capacitor from VRST to VRST - dV, and dV = Q_copy / C solved by
+    repeated substitution.
+    """
+    copied = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge
+    for _ in range(3):
+        fall = copied / capacitance
+        ramp = np.linspace(fit.vrst, fit.vrst - fall, 9)
+        factor = float(np.mean([output_factor(fit, level, current, terms) for level in ramp]))
+        copied = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge * factor
+    return copied
+
+
+def injection(fit, level, terms=TERMS):
+    """Charge taken from a capacitor by its route closing and opening (C).
+
+    From the switch transient: a capacitor is routed to an ideal copy
+    stand-in for one phase, and q = C dV - I T is what is left once the
+    route opens, at the phase's end level, taken on the line through the
+    runs at 150 and 15 nA.  It holds the charge that ICPY's
+    own capacitance gives up as it follows the plate down, since park
+    recharges ICPY from VRST.
+    """
+    if "injection" not in terms:
+        return 0.0
+    (low, high), (at_low, at_high) = fit.injection_level, fit.injection
+    return float(at_low + (at_high - at_low) * (level - low) / (high - low))
+
+
+def reset_step(fit, terms=TERMS):
+    """Charge left on each plate as its reset switch opens (C), the same every pair."""
+    return fit.reset_charge if "injection" in terms else 0.0
+
+
+def coupling(fit, terms=TERMS):
+    """Share k of one plate's fall that the other follows through their coupling capacitance.
+
+    From the switch transient, where CB floats while CA takes a phase.  It
+    lowers the gain by k and cancels in a balanced record.
+    """
+    return fit.coupling if "coupling" in terms else 0.0
+
+
+def leaked_charge(fit, level, duration, terms=TERMS):
+    """Charge that leaks from a held capacitor, q = I_leak(V) t (C).
+
+    From the DC sweep of the held plates at the corner's temperature: the
+    current that holds each at every level with the integrator's switches
+    open.
+    """
+    if "leakage" not in terms:
+        return 0.0
+    return table_at(level, fit.leakage_level, fit.leakage, "leakage") * duration
+
+
+def follower(fit, level, side, mismatch=NO_MISMATCH, terms=TERMS):
+    """Follower output F(V) from the DC transfer; side B carries the mismatch."""
+    out = table_at(level, fit.follower_in, fit.follower_out, "follower")
+    if side == "B" and "follower_mismatch" in terms:
+        out = out * (1.0 + mismatch.follower_gain) + mismatch.follower_offset
+    return out
+
+
+def parked_charge(fit, terms=TERMS):
+    """Electrode charge through the parked sink over the gap after each pair (C).
+
+    From the operating point of the parked sink with SNKD at 3.3 V.  The
+    meter never sees it, so it is an error of the reading against the
+    electrode, in the anodic direction.
+    """
+    if "parked_sink" not in terms:
+        return 0.0
+    return fit.parked * (PAIR - 2 * PHASE - GAP)
+
+
+# --- electrode ----------------------------------------------------------------
+
+def drain_levels(current, charges, wall=0.0):
+    """Mean SNKD of each phase of a train of pairs, and the wall voltage after it.
+
+    charges is a list of (cathodic, anodic) electrode charges.  The wall
+    voltage u (EL2 against the electrode node) follows CW shunted by RW:
+    through a phase of charge Q it moves as
+
+        u(T) = u(0) e + (Q / T) RW (1 - e),   e = exp(-T / RW CW)
+
+    rising when cathodic and falling when anodic, and between phases it
+    decays through RW.  SNKD is the rail less the drops of RS and the
+    bridge, less u when cathodic and plus u when anodic, taken at the mean
+    of u over the phase.
+    """
+    tau = SHUNT * WALL
+    drop = current * (SERIES + 2 * BRIDGE)
+    through = math.exp(-PHASE / tau)
+    levels = []
+    for cathodic, anodic in charges:
+        end = wall * through + cathodic / PHASE * SHUNT * (1 - through)
+        mean_cathodic = RAIL - drop - 0.5 * (wall + end)
+        wall = end * math.exp(-GAP / tau)
+        end = wall * through - anodic / PHASE * SHUNT * (1 - through)
+        mean_anodic = RAIL - drop + 0.5 * (wall + end)
+        wall = end * math.exp(-(PAIR - 2 * PHASE - GAP) / tau)
+        levels.append((mean_cathodic, mean_anodic))
+    return levels, wall
+
+
+def record_pairs(current, imbalance, wall=0.0):
+    """The four pairs of a record at one current and imbalance, from a given wall voltage."""
+    cathodic = current * PHASE
+    anodic = cathodic * (1.0 - imbalance)
+    levels, wall = drain_levels(current, [(cathodic, anodic)] * PAIRS, wall)
+    pairs = [Pair(Phase(cathodic, drain_c), Phase(anodic, drain_a)) for drain_c, drain_a in levels]
+    return pairs, wall
+
+
+# --- record -------------------------------------------------------------------
+
+def capacitors(fit, mismatch=NO_MISMATCH, terms=TERMS):
+    cb = fit.cb * (1.0 + mismatch.capacitor) if "capacitor_mismatch" in terms else fit.ca
+    return {"A": fit.ca, "B": cb}
+
+
+def pair_difference(fit, pair, order, current, mismatch=NO_MISMATCH, terms=TERMS):
+    """F_A - F_B after one pair, with the order bit's routing."""
+    sizes = capacitors(fit, mismatch, terms)
+    cathodic_on = "A" if order == 0 else "B"
+    anodic_on = "B" if order == 0 else "A"
+    ratio_error = mismatch.copy_ratio if "copy_ratio" in terms else 0.0
+    phases = [(pair.cathodic, cathodic_on, 0.0), (pair.anodic, anodic_on, ratio_error)]
+    if not pair.cathodic_first:
+        phases.reverse()
+    fall = {side: reset_step(fit, terms) / sizes[side] for side in sizes}
+    share = coupling(fit, terms)
+    for index, (phase, side, error) in enumerate(phases):
+        taken = copied_charge(fit, phase, current, sizes[side], error, terms)
+        end = fit.vrst - taken / sizes[side]
+        taken += injection(fit, end, terms)
+        held = SAMPLE_AFTER + (PHASE + GAP if index == 0 else 0.0)
+        taken += leaked_charge(fit, end, held, terms)
+        fall[side] += taken / sizes[side]
+        fall["B" if side == "A" else "A"] += share * taken / sizes[side]
+    return (follower(fit, fit.vrst - fall["A"], "A", mismatch, terms)
+            - follower(fit, fit.vrst - fall["B"], "B", mismatch, terms))
+
+
+def reading(fit, pairs, current, mismatch=NO_MISMATCH, terms=TERMS, order=ORDER, sign=SIGN):
+    """Differential reading of a record of four pairs (V)."""
+    if len(pairs) != PAIRS:
+        raise ModelError(f"a record has {PAIRS} pairs, not {len(pairs)}")
+    total = 0.0
+    for pair, bit, weight in zip(pairs, order, sign):
+        total += weight * pair_difference(fit, pair, bit, current, mismatch, terms)
+    return fit.gain() * total
+
+
+def net_charge(pairs, fit=None, terms=TERMS):
+    """Net imbalance at the electrode over a record, with the parked sink's share (C)."""
+    net = sum(pair.cathodic.charge - pair.anodic.charge for pair in pairs)
+    if fit is not None:
+        net -= PAIRS * parked_charge(fit, terms)
+    return net
+
+
+def follower_slope(fit, current=150e-6):
+    """Mean follower gain g over a phase's swing at the given current."""
+    low = fit.vrst - current * PHASE * copy_ratio(fit, 2.25, current) / fit.ca
+    return (follower(fit, fit.vrst, "A") - follower(fit, low, "A")) / (fit.vrst - low)
+
+
+def ideal_gain(fit, current=150e-6):
+    """Reading per coulomb of net imbalance of the ideal equation, G g r / C (V/C)."""
+    return fit.gain() * follower_slope(fit, current) * copy_ratio(fit, 2.25, current) / fit.ca
+
+
+def gain(fit, current=150e-6, imbalance=0.01, terms=TERMS):
+    """Reading per coulomb from a +imbalance and a -imbalance record (V/C)."""
+    positive, _ = record_pairs(current, imbalance)
+    negative, _ = record_pairs(current, -imbalance)
+    charge = net_charge(positive) - net_charge(negative)
+    return (reading(fit, positive, current, terms=terms)
+            - reading(fit, negative, current, terms=terms)) / charge
+
+
+# --- error budget -------------------------------------------------------------
+
+def budget(fit, current, mismatch=NO_MISMATCH, imbalance=0.0):
+    """Each term's signed share of a balanced record, in % of four pulse charges.
+
+    A term's share is the reading with that term alone, turned into charge
+    with the record's own gain, less the electrode's net charge; "total"
+    takes every term at once.  The parked sink's share is charge that the
+    electrode takes and the meter never sees.
+    """
+    pairs, _ = record_pairs(current, imbalance)
+    pulse = PAIRS * current * PHASE
+    per_coulomb = gain(fit, current, terms=())
+    shares = {}
+    for term in TERMS:
+        seen = reading(fit, pairs, current, mismatch, terms=(term,)) / per_coulomb
+        shares[term] = (seen - net_charge(pairs, fit, terms=(term,))) / pulse * 100
+    seen = reading(fit, pairs, current, mismatch) / per_coulomb
+    shares["total"] = (seen - net_charge(pairs, fit)) / pulse * 100
+    return shares
+
+
+# --- noise --------------------------------------------------------------------
+
+def area(values, frequency):
+    """Trapezoidal integral over frequency."""
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(frequency)))
+
+
+def window_weight(frequency):
+    """|W(f)|^2 of the record's weighting: +1 through each cathodic phase, -1 through each anodic one."""
+    frequency = np.asarray(frequency, dtype=float)
+    total = np.zeros_like(frequency, dtype=complex)
+    for pair in range(PAIRS):
+        for offset, weight in ((0.0, 1.0), (PHASE + GAP, -1.0)):
+            start = pair * PAIR + offset
+            omega = 2 * np.pi * frequency
+            total += weight * (np.exp(-1j * omega * start) - np.exp(-1j * omega * (start + PHASE))) / (1j * omega)
+    return np.abs(total) ** 2
+
+
+def noise_sigma(fit, current):
+    """Estimated sigma of a record's reading (V), from .noise and kT/C.
+
+    The copy error current (copy less a thousandth of the sink, 1/f
+    included) is weighted by the record's phase windows; each pair adds the
+    kT/C of both capacitor resets, 4 kT/Cs of sampling and transfer, and
+    the follower noise on Cs above 1/(record) on both sides.  The OTA's own
+    noise is not included, and noise is taken as stationary through the
+    phases.  This is an estimate: ngspice has no periodic noise analysis.
+    """
+    frequency = fit.noise_frequency
+    density = fit.copy_noise_150u if current > 47e-6 else fit.copy_noise_15u
+    if np.any(frequency <= 0):
+        raise ModelError("noise frequencies must be positive")
+    charge = math.sqrt(area(density ** 2 * window_weight(frequency), frequency))
+    thermal = BOLTZMANN * (fit.temperature + 273.15)
+    slope = follower_slope(fit, current)
+    capacitor = PAIRS * 2 * thermal / fit.ca
+    sampling = PAIRS * 4 * thermal / fit.cs
+    above = frequency >= 1 / (PAIRS * PAIR)
+    follower_part = PAIRS * 2 * area(fit.follower_noise[above] ** 2, frequency[above])
+    inputs = (slope * charge / fit.ca) ** 2 + slope ** 2 * capacitor + sampling + follower_part
+    return fit.gain() * math.sqrt(inputs)
+
+
+def snr(fit, imbalance=1e-4, current=150e-6):
+    """Reading of an imbalance over the noise sigma of a record."""
+    pulse = PAIRS * current * PHASE
+    return abs(gain(fit, current) * imbalance * pulse) / noise_sigma(fit, current)
+
+
+# --- fit tables ---------------------------------------------------------------
+
+def fit_to_dict(fit):
+    return {name: (value.tolist() if isinstance(value, np.ndarray) else value)
+            for name, value in fit.__dict__.items()}
+
+
+def fit_from_dict(values):
+    """A Fit from its table; a missing, extra or non-numeric entry fails."""
+    names = set(Fit.__dataclass_fields__)
+    if set(values) != names:
+        missing = sorted(names - set(values))
+        extra = sorted(set(values) - names)
+        raise ModelError(f"fit table: missing {missing}, unknown {extra}")
+    fields = {}
+    for name, value in values.items():
+        if name == "corner":
+            fields[name] = str(value)
+            continue
+        try:
+            array = np.asarray(value, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"fit table: {name} is not numeric") from error
+        if not np.all(np.isfinite(array)):
+            raise ModelError(f"fit table: {name} is not finite")
+        fields[name] = float(array) if array.ndim == 0 else array
+    return Fit(**fields)

@@ -1,0 +1,369 @@
+# ------------------------------------------------------------------------------
+# modelbench.py  block fits, model record and agreement at one corner
+# ------------------------------------------------------------------------------
+"""The `model` command bench: `python3 -m nakim.modelbench`, from the project root.
+
+signoff runs it once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and the corner's values set.  It simulates the blocks in
+benches/model_blocks.sp and benches/model_switch.sp, fits the model's terms,
+simulates the +1 % record at 150 uA in benches/model_record.sp, and prints
+the agreement, the noise estimate and the error budget.  Every figure is
+also written to model.json in the run folder.
+"""
+
+import glob
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from nakim import measure, model, records
+
+ROOT = os.getcwd()
+BENCHES = os.path.join(ROOT, "benches")
+CELLS = os.path.join(ROOT, "cells")
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+TWO_PI = 2 * math.pi
+WEIGH_FREQUENCY = 10e3
+
+
+class BenchError(Exception):
+    """A simulation that failed or a table that the fits cannot use."""
+
+
+# --- environment --------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def number(name):
+    try:
+        return float(setting(name))
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_{name} is not a number") from error
+
+
+# --- run folder ---------------------------------------------------------------
+
+def spiceinit(pdk_root):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", f"{name}.osdi")
+        if not os.path.isfile(path):
+            raise BenchError(f"no {path}")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def capacitor_sizes(netlist_text):
+    """.param lines with the sizes of the accumulator's CSA and CIP."""
+    body = re.search(r"^\.subckt accumulator .*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if body is None:
+        raise BenchError("the netlist has no accumulator")
+    sizes = {}
+    for device, prefix in (("XCSA", "cs"), ("XCIP", "ci")):
+        line = re.search(rf"^{device}\s.*$", body.group(0), re.M | re.I)
+        if line is None:
+            raise BenchError(f"the accumulator has no {device}")
+        for key in ("w", "l"):
+            found = re.search(rf"\b{key}=([0-9.eE+-]+u?)", line.group(0))
+            if found is None:
+                raise BenchError(f"{device} has no {key}=")
+            sizes[f"{prefix}_{key}"] = found.group(1)
+    return ".param " + " ".join(f"{key}={value}" for key, value in sorted(sizes.items())) + "\n"
+
+
+def stdcell(name, library):
+    """One subcircuit of the kit's standard-cell netlist."""
+    with open(library) as handle:
+        text = handle.read()
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+    if found is None:
+        raise BenchError(f"{library} has no {name}")
+    return found.group(0) + "\n"
+
+
+def top_cell(netlist_text, pdk_root):
+    """The top cell and the sequencer's view, with $ROOT made absolute."""
+    with open(os.path.join(CELLS, "sequencer.sp")) as handle:
+        sequencer = handle.read().replace("$ROOT", ROOT)
+    with open(os.path.join(CELLS, "meter.sp")) as handle:
+        meter = handle.read()
+    meter = re.sub(r"^\.include \$ROOT/cells/sequencer\.sp\s*$", "", meter, flags=re.M)
+    library = os.path.join(pdk_root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    extra = ""
+    for cell in sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", sequencer, re.M))):
+        if not re.search(rf"^\.subckt {cell}\b", netlist_text, re.M | re.I):
+            extra += stdcell(cell, library)
+    return extra + sequencer + meter
+
+
+def prepare(folder, header, netlist, pdk_root):
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not os.path.isfile(source):
+            raise BenchError(f"no {source}")
+        target = os.path.join(folder, name)
+        if os.path.abspath(source) != os.path.abspath(target):
+            shutil.copyfile(source, target)
+    with open(netlist) as handle:
+        text = handle.read()
+    files = {
+        ".spiceinit": spiceinit(pdk_root),
+        "sizes.spice": capacitor_sizes(text),
+        "meter.spice": top_cell(text, pdk_root),
+    }
+    for name, content in files.items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(content)
+    decks = ("model_blocks.sp", "model_hold.sp", "model_switch.sp", "model_record.sp")
+    for name in ("dac.inc", "stimulator.inc") + decks:
+        shutil.copyfile(os.path.join(BENCHES, name), os.path.join(folder, name))
+
+
+def simulate(folder, deck, outputs):
+    log = os.path.join(folder, deck.replace(".sp", ".log"))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice {deck} ended with {done.returncode}; see {log}")
+    with open(log) as handle:
+        errors = [line.strip() for line in handle if line.lower().startswith("error")]
+    if errors:
+        raise BenchError(f"ngspice {deck}: {errors[0]}; see {log}")
+    for name in outputs:
+        if not os.path.isfile(os.path.join(folder, name)):
+            raise BenchError(f"ngspice {deck} wrote no {name}")
+
+
+# --- fits ---------------------------------------------------------------------
+
+def weighed(table, column):
+    """Capacitance of a node driven by 1 A of AC current, from its voltage."""
+    voltage = table[column]
+    if len(voltage) != 1 or abs(voltage[0]) == 0:
+        raise BenchError(f"no single AC point for {column}")
+    return 1.0 / (TWO_PI * WEIGH_FREQUENCY * abs(voltage[0]))
+
+
+def ratio_tables(table):
+    for column in ("i(vsd1)", "i(vsd2)"):
+        if np.any(table[column] <= 0):
+            raise BenchError(f"{column}: the sink carries no current somewhere in the sweep")
+    return table["i(vcp1)"] / table["i(vsd1)"], table["i(vcp2)"] / table["i(vsd2)"]
+
+
+def noise_density(folder, name, frequency=None):
+    data = measure.read_table(os.path.join(folder, name), ["frequency", "onoise_spectrum"])
+    if frequency is not None and (len(data["frequency"]) != len(frequency)
+                                  or np.any(np.abs(data["frequency"] / frequency - 1) > 1e-6)):
+        raise BenchError(f"{name}: frequencies differ from the copy's")
+    return data["frequency"], data["onoise_spectrum"]
+
+
+def switch_terms(table, capacitance, columns, current, duration):
+    """Route and reset charge, and CA-to-CB coupling, from one network of the switch transient."""
+    time = table["time"]
+    vrst, plate, other = (table[column] for column in columns)
+    before_reset = measure.value_at(time, plate, 19e-6)
+    before = measure.value_at(time, plate, 39e-6)
+    after = measure.value_at(time, plate, 590e-6)
+    fall = before - after
+    if fall <= 0:
+        raise BenchError(f"{columns[1]} did not fall through the phase")
+    other_fall = measure.value_at(time, other, 39e-6) - measure.value_at(time, other, 590e-6)
+    return {
+        "level": after,
+        "route": capacitance * fall - current * duration,
+        "reset": capacitance * (before_reset - before),
+        "coupling": other_fall / fall,
+    }
+
+
+def fit_blocks(folder, corner, temperature):
+    def table(name, columns):
+        return measure.read_table(os.path.join(folder, name), columns)
+
+    levels = measure.load(os.path.join(folder, "levels.txt"))
+    names, data = levels
+    if data.shape[0] != 1:
+        raise BenchError("levels.txt must hold one operating point")
+    level = dict(zip(names, data[0]))
+    drain = table("drain.txt", ["v-sweep", "i(vsd1)", "i(vcp1)", "i(vsd2)", "i(vcp2)"])
+    ratio_15u, ratio_150u = ratio_tables(drain)
+    capacitor = table("capacitor.txt", ["v-sweep", "i(vsd1)", "i(vcp1)", "i(vsd2)", "i(vcp2)"])
+    output_15u, output_150u = ratio_tables(capacitor)
+    follower = table("follower.txt", ["v-sweep", "v(fout1)"])
+    hold = table("hold.txt", ["v-sweep", "i(vha)", "i(vhb)"])
+    weigh = measure.read_complex_table(os.path.join(folder, "weigh.txt"), "frequency",
+                                       ["v(caa)", "v(cbb)", "v(ncs)", "v(nci)"])
+    frequency, copy_15u = noise_density(folder, "noise_15u.txt")
+    _, copy_150u = noise_density(folder, "noise_150u.txt", frequency)
+    _, follower_noise = noise_density(folder, "noise_follower.txt", frequency)
+    ca, cb = weighed(weigh, "v(caa)"), weighed(weigh, "v(cbb)")
+
+    switch = table("switch.txt", ["time", "v(vrst)", "v(ca1)", "v(cb1)", "v(vrst2)", "v(ca2)", "v(cb2)"])
+    high = switch_terms(switch, ca, ("v(vrst)", "v(ca1)", "v(cb1)"), 150e-9, 500.5e-6)
+    low = switch_terms(switch, ca, ("v(vrst2)", "v(ca2)", "v(cb2)"), 15e-9, 500.5e-6)
+
+    # The current that holds a plate is what it leaks away
+    leakage = 0.5 * (hold["i(vha)"] + hold["i(vhb)"])
+    return model.Fit(
+        corner=corner, temperature=temperature, vrst=float(level["v(vrst1)"]),
+        drain=drain["v-sweep"], ratio_15u=ratio_15u, ratio_150u=ratio_150u,
+        level=capacitor["v-sweep"], output_15u=output_15u, output_150u=output_150u,
+        ca=ca, cb=cb, follower_in=follower["v-sweep"], follower_out=follower["v(fout1)"],
+        cs=weighed(weigh, "v(ncs)"), ci=weighed(weigh, "v(nci)"),
+        injection_level=np.array([high["level"], low["level"]]),
+        injection=np.array([high["route"], low["route"]]),
+        reset_charge=0.5 * (high["reset"] + low["reset"]),
+        coupling=0.5 * (high["coupling"] + low["coupling"]),
+        leakage_level=hold["v-sweep"], leakage=leakage,
+        parked=float(level["i(vsd3)"]),
+        noise_frequency=frequency, copy_noise_15u=copy_15u, copy_noise_150u=copy_150u,
+        follower_noise=follower_noise,
+    )
+
+
+# --- record -------------------------------------------------------------------
+
+def record_pairs(table, vddd):
+    """The four pairs of the transistor record, with the charge of each phase from the electrode current.
+
+    A phase's window runs from LEAD before its flag to 25 us after it
+    falls, which holds the DAC's edges and ends before the next flag.
+    """
+    time = table["time"]
+    windows = records.phase_windows(table, vddd, model.PAIRS)
+    phases = []
+    for start, stop in windows:
+        charge = measure.integrate(time, table["iel"], start, stop - records.HOLD + 25e-6)
+        phases.append(abs(charge))
+    cathodic = phases[0::2]
+    anodic = phases[1::2]
+    levels, _ = model.drain_levels(150e-6, list(zip(cathodic, anodic)))
+    return [model.Pair(model.Phase(c, dc), model.Phase(a, da))
+            for c, a, (dc, da) in zip(cathodic, anodic, levels)]
+
+
+def agreement_pct(predicted, simulated):
+    if simulated == 0 or not math.isfinite(simulated):
+        raise BenchError("the transistor record reads zero")
+    return abs(predicted / simulated - 1) * 100
+
+
+# --- figures ------------------------------------------------------------------
+
+def figures(fit, simulated, pairs):
+    predicted = model.reading(fit, pairs, 150e-6)
+    found = {
+        "agreement_pct": agreement_pct(predicted, simulated),
+        "reading_mv": simulated * 1e3,
+        "reading_model_mv": predicted * 1e3,
+        "gain_model_mv_per_nc": model.gain(fit) * 1e-6,
+        "ca_pf": fit.ca * 1e12,
+        "cb_pf": fit.cb * 1e12,
+        "accumulator_gain": fit.gain(),
+        "follower_gain": model.follower_slope(fit),
+        "copy_ratio_150u": model.copy_ratio(fit, 2.25, 150e-6),
+        "coupling_pct": fit.coupling * 100,
+    }
+    budgets = {}
+    for label, current in (("15u", 15e-6), ("150u", 150e-6)):
+        budgets[label] = model.budget(fit, current)
+        for term, share in budgets[label].items():
+            found[f"budget_{label}_{term}_pct"] = share
+        found[f"noise_{label}_pct"] = (model.noise_sigma(fit, current)
+                                       / (model.gain(fit, current) * model.PAIRS * current * model.PHASE) * 100)
+    found["snr_0p01pct"] = model.snr(fit)
+    return found, budgets
+
+
+def block_figures(fit):
+    """Figures of the block fits alone, which the mismatch spread run prints."""
+    level = fit.vrst - 0.75
+    return {
+        "ca_pf": fit.ca * 1e12,
+        "cb_pf": fit.cb * 1e12,
+        "accumulator_gain": fit.gain(),
+        "follower_out_v": model.follower(fit, level, "A"),
+        "follower_gain": model.follower_slope(fit),
+        "copy_ratio_15u": model.copy_ratio(fit, 2.25, 15e-6),
+        "copy_ratio_150u": model.copy_ratio(fit, 2.25, 150e-6),
+        "coupling_pct": fit.coupling * 100,
+    }
+
+
+def write_json(folder, name, content):
+    with open(os.path.join(folder, name), "w") as handle:
+        json.dump(content, handle, indent=1)
+
+
+def show(found):
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(arguments):
+    blocks_only = arguments == ["--blocks"]
+    if arguments and not blocks_only:
+        raise BenchError(f"unknown arguments {arguments}")
+    folder = setting("DIR")
+    corner = setting("CORNER")
+    temperature = number("TEMP")
+    vddd = number("VDDD")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    prepare(folder, setting("HEADER"), setting("NETLIST"), pdk_root)
+
+    simulate(folder, "model_blocks.sp", ["levels.txt", "drain.txt", "capacitor.txt", "follower.txt",
+                                         "weigh.txt", "noise_15u.txt", "noise_150u.txt", "noise_follower.txt"])
+    simulate(folder, "model_hold.sp", ["hold.txt"])
+    simulate(folder, "model_switch.sp", ["switch.txt"])
+    fit = fit_blocks(folder, corner, temperature)
+    write_json(folder, "fit.json", model.fit_to_dict(fit))
+    if blocks_only:
+        show(block_figures(fit))
+        return
+
+    simulate(folder, "model_record.sp", ["record.txt"])
+    columns = {"time": "time", "v(valid)": "valid", "v(outp)": "outp", "v(outn)": "outn",
+               "i(vel)": "iel", "v(cath)": "cath", "v(anod)": "anod"}
+    raw = measure.read_table(os.path.join(folder, "record.txt"), list(columns))
+    table = {columns[name]: values for name, values in raw.items()}
+    (record,) = measure.records(table, vddd, 1)
+    found, budgets = figures(fit, record.reading, record_pairs(table, vddd))
+
+    imbalances = [-0.01, -0.005, 0.0, 0.005, 0.01]
+    transfer = [model.reading(fit, model.record_pairs(150e-6, value)[0], 150e-6) * 1e3 for value in imbalances]
+    write_json(folder, "model.json", {
+        "corner": corner,
+        "gain_mv_per_nc": found["gain_model_mv_per_nc"],
+        "agreement_pct": found["agreement_pct"],
+        "transfer": {"imbalance_pct": [value * 100 for value in imbalances], "reading_mv": transfer},
+        "budget": budgets,
+        "noise_sigma_pct": {"15u": found["noise_15u_pct"], "150u": found["noise_150u_pct"]},
+        "snr_0p01pct": found["snr_0p01pct"],
+    })
+    show(found)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, measure.MeasureError, model.ModelError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

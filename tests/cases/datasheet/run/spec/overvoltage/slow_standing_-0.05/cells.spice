@@ -1,0 +1,4 @@
+* The cells of bench overvoltage
+* copy
+.subckt copy ICPY VSS
+.ends

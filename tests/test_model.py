@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# test_model.py  the meter model and the model bench's measurements
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from nakim import model, modelbench
+
+CURRENT = 150e-6
+PLAIN_ORDER = (0, 0, 0, 0)
+PLAIN_SIGN = (-1, -1, -1, -1)
+
+
+def ideal():
+    return model.Fit()
+
+
+def balanced():
+    return model.record_pairs(CURRENT, 0.0)[0]
+
+
+# --- equations ----------------------------------------------------------------
+
+def test_ideal_meter_reads_gain_times_charge():
+    fit = ideal()
+    pairs, _ = model.record_pairs(CURRENT, 0.01)
+    # G r / C = 8 * 1e-3 / 50 pF = 160 mV/nC, over 4 x 1 % of 75 nC
+    assert model.reading(fit, pairs, CURRENT) == pytest.approx(0.160e9 * 3e-9, rel=1e-9)
+    assert model.gain(fit) == pytest.approx(0.160e9, rel=1e-9)
+
+
+def test_negative_imbalance_reads_negative():
+    pairs, _ = model.record_pairs(CURRENT, -0.01)
+    assert model.reading(ideal(), pairs, CURRENT) == pytest.approx(-0.48, rel=1e-9)
+
+
+def test_capacitor_ratio_cancels_over_abba_only():
+    fit = replace(ideal(), cb=55e-12)
+    assert model.reading(fit, balanced(), CURRENT) == pytest.approx(0.0, abs=1e-12)
+    plain = model.reading(fit, balanced(), CURRENT, order=PLAIN_ORDER, sign=PLAIN_SIGN)
+    # 4 x G r Q (1/CA - 1/CB), with r Q = 75 pC
+    assert plain == pytest.approx(4 * 8 * 75e-12 * (1 / 50e-12 - 1 / 55e-12), rel=1e-9)
+
+
+def test_follower_offset_and_gain_mismatch_cancel_over_abba():
+    mismatch = model.Mismatch(follower_gain=0.02, follower_offset=0.01)
+    assert model.reading(ideal(), balanced(), CURRENT, mismatch) == pytest.approx(0.0, abs=1e-12)
+    plain = model.reading(ideal(), balanced(), CURRENT, mismatch, order=PLAIN_ORDER, sign=PLAIN_SIGN)
+    assert abs(plain) > 1e-3
+
+
+def test_electrode_drain_levels():
+    levels, wall = model.drain_levels(CURRENT, [(75e-9, 75e-9)])
+    drop = CURRENT * (model.SERIES + 2 * model.BRIDGE)
+    # the wall rises by Q / CW less its decay through RW, 0.748 V
+    assert levels[0][0] == pytest.approx(model.RAIL - drop - 0.374, abs=5e-3)
+    assert levels[0][1] == pytest.approx(model.RAIL - drop + 0.368, abs=5e-3)
+    assert abs(wall) < 0.02
+
+
+# --- each term's sign follows its cause ---------------------------------------
+
+def share(fit, term, current=CURRENT):
+    return model.budget(fit, current)[term]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leakage_share_follows_its_sign(sign):
+    fit = replace(ideal(), leakage=np.array([sign * 2e-12, sign * 2e-12]))
+    found = share(fit, "leakage", 15e-6)
+    # the cathodic plate holds 550 us longer: 2 pA x 550 us against a 7.5 pC copy
+    assert found == pytest.approx(sign * 2e-12 * 550e-6 / 7.5e-12 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_copy_ratio_share_follows_its_slope(sign):
+    ratio = np.array([1e-3 * (1 - sign * 1e-3), 1e-3 * (1 + sign * 1e-3)])
+    fit = replace(ideal(), ratio_15u=ratio, ratio_150u=ratio)
+    found = share(fit, "copy_ratio")
+    # the anodic phase sits 0.75 V higher on SNKD, so a rising ratio copies it more
+    assert found == pytest.approx(-sign * 2e-3 / 2.5 * 0.75 * 100, rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_parked_sink_share_follows_its_current(sign):
+    fit = replace(ideal(), parked=sign * 1e-9)
+    found = share(fit, "parked_sink")
+    assert found == pytest.approx(sign * 1e-9 * 0.95e-3 / 75e-9 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitor_mismatch_share_follows_its_sign_in_a_plain_order(sign):
+    fit = replace(ideal(), cb=50e-12 * (1 + sign * 0.01))
+    plain = model.reading(fit, balanced(), CURRENT, terms=("capacitor_mismatch",),
+                          order=PLAIN_ORDER, sign=PLAIN_SIGN)
+    assert math.copysign(1, plain) == sign
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_injection_slope_moves_the_gain_with_its_sign(sign):
+    fit = replace(ideal(), injection=np.array([sign * 1e-13, -sign * 1e-13]))
+    assert math.copysign(1, model.gain(fit) - model.gain(ideal())) == sign
+
+
+def test_coupling_lowers_the_gain_by_its_share():
+    fit = replace(ideal(), coupling=0.01)
+    assert model.gain(fit) == pytest.approx(0.99 * model.gain(ideal()), rel=1e-9)
+    assert model.reading(fit, balanced(), CURRENT) == pytest.approx(0.0, abs=1e-12)
+
+
+# --- noise ---------------------------------------------------------------------
+
+def test_window_weight_passes_no_dc_and_weighs_a_phase():
+    low = model.window_weight(np.array([1e-3]))[0]
+    assert low < 1e-12
+    middle = model.window_weight(np.array([1 / (2 * (model.PHASE + model.GAP))]))[0]
+    assert middle > 0
+
+
+def test_thermal_noise_of_the_capacitors_alone():
+    fit = ideal()
+    sigma = model.noise_sigma(fit, CURRENT)
+    thermal = model.BOLTZMANN * 300.15
+    expected = fit.gain() * math.sqrt(4 * 2 * thermal / fit.ca + 4 * 4 * thermal / fit.cs)
+    assert sigma == pytest.approx(expected, rel=1e-6)
+
+
+# --- fit tables ----------------------------------------------------------------
+
+def test_fit_table_round_trip():
+    fit = replace(ideal(), ca=51e-12, corner="typical")
+    again = model.fit_from_dict(model.fit_to_dict(fit))
+    assert again.ca == 51e-12 and again.corner == "typical"
+
+
+def test_missing_fit_entry_fails():
+    table = model.fit_to_dict(ideal())
+    del table["ca"]
+    with pytest.raises(model.ModelError, match="ca"):
+        model.fit_from_dict(table)
+
+
+def test_garbled_fit_entry_fails():
+    table = model.fit_to_dict(ideal())
+    table["cs"] = "eight picofarad"
+    with pytest.raises(model.ModelError, match="cs"):
+        model.fit_from_dict(table)
+
+
+# --- the bench's measurements --------------------------------------------------
+
+NETLIST = """
+.subckt accumulator FA FB
+XCSA SUMN CSAL cap_cmim w=73.03u l=72.5u
+XCIP SUMN CIOP cap_cmim w=25.1u l=25.2u
+.ends accumulator
+"""
+
+
+def test_capacitor_sizes_from_the_netlist():
+    assert modelbench.capacitor_sizes(NETLIST) == ".param ci_l=25.2u ci_w=25.1u cs_l=72.5u cs_w=73.03u\n"
+
+
+def test_capacitor_sizes_without_the_device_fail():
+    with pytest.raises(modelbench.BenchError, match="XCIP"):
+        modelbench.capacitor_sizes(NETLIST.replace("XCIP", "XCIQ"))
+
+
+def test_weighed_capacitance():
+    volts = 1 / (2 * math.pi * 10e3 * 50e-12)
+    table = {"v(caa)": np.array([3.0 - 1j * volts])}
+    assert modelbench.weighed(table, "v(caa)") == pytest.approx(50e-12, rel=1e-3)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.weighed({"v(caa)": np.array([0j])}, "v(caa)")
+
+
+def switch_table(fall, other):
+    time = np.linspace(0, 600e-6, 6001)
+    plate = np.where(time < 40e-6, 2.76, np.where(time > 560e-6, 2.76 - fall, 2.76 - fall * (time - 40e-6) / 520e-6))
+    return {"time": time, "vrst": np.full_like(time, 2.76), "plate": plate, "other": 2.76 - other / fall * (2.76 - plate)}
+
+
+def test_switch_terms_known_answer():
+    table = switch_table(1.5, 0.009)
+    found = modelbench.switch_terms(table, 50e-12, ("vrst", "plate", "other"), 150e-9, 500e-6)
+    assert found["route"] == pytest.approx(50e-12 * 1.5 - 75e-12, abs=1e-16)
+    assert found["coupling"] == pytest.approx(0.006, rel=1e-6)
+    assert found["level"] == pytest.approx(1.26, rel=1e-9)
+
+
+def test_switch_terms_with_a_rising_plate_fail():
+    table = switch_table(-0.5, 0.0)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.switch_terms(table, 50e-12, ("vrst", "plate", "other"), 150e-9, 500e-6)
+
+
+def test_agreement_known_answer_and_zero():
+    assert modelbench.agreement_pct(0.470, 0.4578) == pytest.approx(2.665, rel=1e-3)
+    assert modelbench.agreement_pct(0.4578, 0.470) == pytest.approx(2.596, rel=1e-3)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.agreement_pct(0.47, 0.0)
+
+
+def record_table(imbalance=0.01):
+    """Four pairs as the benches drive them: flags 1 us after the clock, current inside each flag."""
+    step = 0.1e-6
+    time = np.arange(0, 8.2e-3, step)
+    cath = np.zeros_like(time)
+    anod = np.zeros_like(time)
+    iel = np.zeros_like(time)
+    for pair in range(4):
+        start = 601e-6 + pair * 2e-3
+        inside = (time >= start) & (time < start + 500e-6)
+        cath[inside] = 1.2
+        iel[inside] = -150e-6
+        later = (time >= start + 550e-6) & (time < start + 1050e-6)
+        anod[later] = 1.2
+        iel[later] = 150e-6 * (1 - imbalance)
+    return {"time": time, "cath": cath, "anod": anod, "iel": iel}
+
+
+def test_record_pairs_take_each_phase_charge():
+    pairs = modelbench.record_pairs(record_table(), 1.2)
+    assert len(pairs) == 4
+    for pair in pairs:
+        assert pair.cathodic.charge == pytest.approx(75e-9, rel=2e-3)
+        assert pair.anodic.charge == pytest.approx(74.25e-9, rel=2e-3)
+        assert pair.anodic.drain > pair.cathodic.drain
+
+
+def test_record_pairs_with_three_pairs_fail():
+    table = record_table()
+    table["cath"][table["time"] > 6.5e-3] = 0
+    with pytest.raises(Exception):
+        modelbench.record_pairs(table, 1.2)
+
+
+def test_level_outside_the_follower_sweep_fails():
+    fit = replace(ideal(), follower_in=np.array([0.8, 3.0]), follower_out=np.array([0.3, 2.5]), vrst=3.3)
+    pairs, _ = model.record_pairs(15e-6, 0.0)
+    with pytest.raises(model.ModelError, match="follower"):
+        model.reading(fit, pairs, 15e-6)
+
+
+def test_budget_total_holds_every_term():
+    fit = replace(ideal(), leakage=np.array([2e-12, 2e-12]), parked=1e-9)
+    shares = model.budget(fit, 15e-6)
+    assert shares["total"] == pytest.approx(shares["leakage"] + shares["parked_sink"], rel=1e-3)

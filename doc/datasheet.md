@@ -1,0 +1,223 @@
+# Nakim charge-imbalance meter datasheet
+
+## 1 Description
+
+Nakim is a charge-imbalance meter IP for the output stage of an implantable
+biphasic neural stimulator, built in IHP SG13G2 on 3.3 V sg13_hv devices. The
+stimulus current flows through the IP's own sink, and a 1:1000 copy of it is
+integrated on one 50 pF capacitor for each phase. After every pulse pair a
+fully differential switched-capacitor accumulator adds the difference of the
+two capacitors. Over a record of four pairs the capacitors swap phases in the
+order A, B, B, A and the accumulator's sign follows, so capacitor and follower
+mismatch cancel to first order. The differential output is proportional to
+the cathodic charge less the anodic charge of the record, and the stimulator
+can trim its next pulses from it. No trim is used, so every figure below is
+untrimmed.
+
+## 2 Block diagram
+
+The signal path is shown below.
+
+```
+ stimulator DAC ──► SNKG ────────┬──────────────────────────┐
+ H-bridge ──► SNKD ─ MCS ─ VXS ─ MSNK (1000 units)     MCPY (1 unit) ─ VXC ─ MCC ─ ICPY ─┬─ route A ─► CA ─ FA ─┐
+                      ▲     │                                    ▲                      ├─ route B ─► CB ─ FB ─┤
+                    AMP_S ◄─┴─ VREFX                  AMP_C ◄────┴─ VXS                 └─ park ───► VRST      │
+                                                                                                               │
+                               accumulator: Cs with sign swap, autozeroed fdota, Ci, CMFB ◄────────────────────┘
+                                      │
+                               OUTP, OUTN, VALID
+
+ reference ─► bias (mirrors, VREFX, VOCM, VRST)       sequencer (VDDD) ─► level shifters (VDDD to VDD) ─► switches
+```
+
+## 3 Ports
+
+The top cell `meter` has the ports listed below. Logic levels are VSS and
+VDDD.
+
+| port | direction | levels | range | function |
+|---|---|---|---|---|
+| VDD | supply | | 3.0 to 3.6 V | analog supply of every sg13_hv device |
+| VDDD | supply | | 1.08 to 1.32 V | supply of the sequencer (sg13g2_stdcell) and the low side of the level shifters |
+| VSS | ground | | 0 V | common ground and substrate |
+| SNKD | inout | analog | 1.0 to 3.5 V | drain of the stimulus sink, connected to the H-bridge |
+| SNKG | input | analog | set by the DAC, VSS between phases | gate of the sink and of its copy, driven by the stimulator DAC as a mirror input |
+| CLK | input | logic | 20 kHz | sequencer clock |
+| RSTN | input | logic | active low | asynchronous reset |
+| CATH | input | logic | high for the cathodic phase | cathodic phase flag |
+| ANOD | input | logic | high for the anodic phase | anodic phase flag |
+| OUTP, OUTN | output | analog | VDD/2 ± 0.75 V | differential reading, positive for excess cathodic charge |
+| VALID | output | logic | one clock a record | OUTP and OUTN are final while it is high |
+
+## 4 Operating conditions
+
+The meter is specified over the conditions in the table below. The electrode
+and the bridge rail are those of the testbenches.
+
+| parameter | value |
+|---|---|
+| analog supply VDD | 3.0 to 3.6 V |
+| logic supply VDDD | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| phase current | 15 to 150 uA |
+| phase length | 500 us |
+| interphase delay | 50 us |
+| pair period | 2 ms |
+| clock | 20 kHz |
+| electrode | RS = 10 kOhm in series with CW = 100 nF, CW shunted by RW = 1 MOhm |
+| H-bridge rail | 3.6 V |
+
+The phase flags change 1 us after a rising CLK edge. A pair is one cathodic
+and one anodic phase in either order, and a record is four pairs. Imbalance
+is the cathodic charge less the anodic charge of a pair over its cathodic
+charge, and the pulse charge is the charge of one phase. A record's reading
+in percent is the reading divided by the gain and by four pulse charges.
+
+## 5 Record timing
+
+Each pair is timed from clock E, the first falling CLK edge after its second
+phase flag falls. A phase is routed to CA or CB while its flag is high and
+until clock E or the next flag. The table below gives the schedule at 20 kHz.
+
+| clock | action |
+|---|---|
+| flag rises | the phase is routed to its capacitor (A or B by the order bit) |
+| first falling edge after the flag falls | the route opens and ICPY is parked on VRST |
+| E+2 | the follower outputs are sampled onto Cs with the pair's sign, with the OTA autozeroed |
+| E+3 | autozero opens, then sampling opens |
+| E+4 | transfer to Ci, with the input plates of Cs shorted together |
+| E+6 to E+16 | CA and CB are reset to VRST |
+| after the fourth transfer | VALID is high for one clock, and the accumulator is reset before the next record's first transfer |
+
+The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
+Routing follows the polarity of the flag, so a pair that starts with its
+anodic phase reads with the right sign. The plot below shows the first record
+after reset at +1 % imbalance and 150 uA.
+
+![One record at +1 % and 150 uA](datasheet/record.png)
+
+## 6 Interface rule
+
+The meter measures the charge of the sink within each phase flag and until
+the next falling clock edge. The stimulator must bring SNKG to VSS within
+1 us of the flag's fall, or open the H-bridge outside phases. Charge that
+flows later is not seen.
+
+## 7 Protocol errors
+
+Any of the following discards the record:
+
+- both flags high at once,
+- a second phase of the same polarity in one pair,
+- an interphase longer than 2 clocks,
+- a phase longer than 10 clocks,
+- a new phase before E+17.
+
+No VALID is given for a discarded record. CA, CB and the accumulator are
+reset and held in reset until both flags have been low for ten clocks, as
+after RSTN, and the next pair then starts a new record. A phase longer than
+10 clocks at 150 uA would drive CA below the range of its follower.
+
+## 8 Results
+
+<!-- BEGIN results: generated by doc/datasheet.py from the run in /work/clean/build/signoff/nakim (clean-clone CI on d6ef563); edit the generator, not this part -->
+The table below gives every row of the sign-off configuration with its figure
+at each corner. Every figure comes from the run clean-clone CI on d6ef563
+(/work/clean/build/signoff/nakim), through the bench named in the last column.
+The view says which blocks that bench simulates from their extracted layout.
+"extracted core" holds the copy, the integrator switches and the capacitor
+bank as extracted, "extracted copy" holds the copy alone as extracted, and
+every other block is a schematic. A row with several figures at a corner lists
+them in the order of its sweep.
+
+| row | limit | unit | typical | slow | fast | view | bench |
+|---|---|---|---|---|---|---|---|
+| copy_ratio_15u | at most 0.1 | % | 6.8e-05 | 4.76e-05 | 8.84e-05 | extracted copy | ratio |
+| copy_ratio_150u | at most 0.1 | % | 5.62e-06 | 3.78e-06 | 7.59e-06 | extracted copy | ratio |
+| linearity_150u | at most 2 | % of the 1% reading | 0.0245 | 0.0577 | 0.0195 | extracted core | linearity |
+| gain_flatness | at most 5 | % | 0.0928 | 0.212 | 0.0359 | extracted core | scale |
+| residual_15u | -0.1 to 0.1 | % of pulse charge | mean 0.004, sigma 0.00206, mean and three sigma from -0.00218 to 0.0102 (16 samples) |  |  | extracted core | residual |
+| pm_sink_15u | at least 50 | degree | 79 | 81.6 | 76.8 | extracted copy | stability |
+| pm_sink_150u | at least 50 | degree | 80.2 | 83.7 | 67.8 | extracted copy | stability |
+| pm_copy_15u | at least 50 | degree | 81.3 | 84.3 | 75.7 | extracted copy | stability |
+| pm_copy_150u | at least 50 | degree | 87.4 | 88.5 | 85.2 | extracted copy | stability |
+| pm_accumulator | at least 50 | degree | 90.5 | 90.6 | 90.6 | extracted copy | stability |
+| pm_common_mode | at least 50 | degree | 95 | 94.4 | 95.7 | extracted copy | stability |
+| reference_startup | at most 50 | us | 0.482, 0.023, 0 | 0.463, 0.0552, 0 | 0.496, 0, 0 | schematic | startup |
+| supply_power | at most 130 | uW | 69.6 |  |  | extracted core | power |
+| function_typical | 140 to 195 | mV/nC | 163 |  |  | extracted core | chain |
+| function_corners | 110 to 230 | mV/nC | 163 | 148 | 181 | extracted core | chain |
+| output_common_mode | at most 50 | mV | 1.84 | 1.83 | 2.23 | extracted core | chain |
+| valid_strobe | 2 | strobes | 2 | 2 | 2 | extracted core | chain |
+| model_agreement | at most 5 | % | not in this run |  |  | model | model |
+| resolution_0p01pct | at least 1 (stretch) | ratio | not in this run |  |  | model | model |
+| logic_failures | at most 0 | checks | not in this run |  |  | RTL in Icarus | logic |
+| logic_checks | at least 100 | checks | not in this run |  |  | RTL in Icarus | logic |
+| logic_unknown_after_reset | at most 0 | outputs | not in this run |  |  | RTL in Icarus | logic |
+| flow_setup_slow | at least 0 | ns | not in this run |  |  | routed netlist | flow |
+| flow_hold_slow | at least 0 | ns | not in this run |  |  | routed netlist | flow |
+| flow_setup_fast | at least 0 | ns | not in this run |  |  | routed netlist | flow |
+| flow_hold_fast | at least 0 | ns | not in this run |  |  | routed netlist | flow |
+| flow_routing | at most 0 | violations | not in this run |  |  | routed netlist | flow |
+| clamp_offset_charge | at most 0.01 | % of pulse charge | -4.5e-12 | 5.82e-11 | -9.48e-11 | extracted copy | clamp_offset |
+| park_before_phase | at most 10 | mV | 1e-07 | 1e-07 | 2e-07 | extracted core | chain |
+| break_before_make | at least 1 | ns | 3.9 | 6.02 | 2.34 | extracted core | nonoverlap |
+| snkd_drain_source | at most 3.3 | V | 2.43, 2.15, 2.15, 2.62 | 2.81, 1.86, 1.93, 2.99 | 2.3, 2.47, 2.48, 2.27 | extracted copy | overvoltage |
+| snkd_drain_gate | at most 3.3 | V | 2.01, 2.14, 2.14, 2.14 | 2.11, 1.81, 1.81, 2.3 | 2.36, 2.51, 2.52, 2.52 | extracted copy | overvoltage |
+| parked_charge | at most 0.001 | % of pulse charge | 0.000158 | 0.000136 | 0.000192 | extracted copy | clamp_offset |
+| balanced_150u | -0.01 to 0.01 | % of four pulse charges | 0.00327 | 0.00514 | 0.00295 | extracted core | linearity |
+| transfer_common_mode | at most 50 | mV | 8.75 | 11 | 5.37 | extracted core | chain |
+| reset_before_record | at most 1 | mV | 0.188 | 0.142 | 0.249 | extracted core | chain |
+| pm_autozero | at least 50 | degree | 101 | 101 | 100 | extracted copy | stability |
+
+At typical the +1 % record at 150 uA reads 458 mV, the -1 % record reads -472
+mV, and the gain is 163 mV/nC.
+<!-- END results -->
+
+The transfer of a four-pair record is plotted below against the imbalance.
+
+![Transfer](datasheet/transfer.png)
+
+The gain against the phase current is plotted below.
+
+![Gain against amplitude](datasheet/gain.png)
+
+The residual of a balanced record over mismatch is plotted below.
+
+![Residual over mismatch](datasheet/residual.png)
+
+## 9 Error budget
+
+<!-- BEGIN budget: generated by doc/datasheet.py from the run in /work/clean/build/signoff/nakim (clean-clone CI on d6ef563); edit the generator, not this part -->
+The error budget was not generated, because the generator was run with
+--without-model on a run that holds no model bench.
+<!-- END budget -->
+
+## 10 Noise
+
+<!-- BEGIN noise: generated by doc/datasheet.py from the run in /work/clean/build/signoff/nakim (clean-clone CI on d6ef563); edit the generator, not this part -->
+The noise estimate was not generated, because the generator was run with
+--without-model on a run that holds no model bench.
+<!-- END noise -->
+
+## 11 Drawn core
+
+The copy with its cascode, the integrator's route, park and reset switches
+and the capacitor bank are drawn on the PDK's PCells. Every other block is a
+schematic.
+
+<!-- BEGIN area: generated by doc/datasheet.py from the run in /work/clean/build/signoff/nakim (clean-clone CI on d6ef563); edit the generator, not this part -->
+The table below gives the bounding box of each drawn cell as layout/core.py
+writes it (build/layout). The cells are drawn apart, so the total of 0.139 mm2
+is the sum of the three boxes.
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| copy | 45.8 | 17.6 | 808 |
+| integrator | 13.0 | 17.6 | 229 |
+| capbank | 412.2 | 334.2 | 137757 |
+| total |  |  | 138794 |
+<!-- END area -->
+
+![The drawn core](datasheet/layout.png)
