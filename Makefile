@@ -155,6 +155,7 @@ mismatch: setup seq layout $(OFFSET_METER)
 # --- model records, outside CI -----------------------------------------------------
 
 MODEL_FITS   ?= build/signoff/nakim/spec/model
+MODEL_LABEL  ?=
 MODEL_SPREAD := $(BUILD)/model/spread
 
 .PHONY: model-spread model-records
@@ -169,4 +170,4 @@ model-spread: setup seq layout
 # spread of make model-spread, into build/model and doc/model_records.md
 model-records:
 	$(PYTHON) -m nakim.longrecords $(MODEL_FITS) $(MODEL_SPREAD)/spec/model_spread $(BUILD)/model \
-	    doc/model_records.md
+	    doc/model_records.md "$(MODEL_LABEL)"

@@ -31,7 +31,7 @@ DRAWN = ("copy", "integrator", "capbank")
 AMPLITUDES = ("15u", "150u")
 
 # Command benches, judged on no netlist, and the view each gives
-COMMAND_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "routed netlist"}
+COMMAND_VIEWS = {"model": "model against extracted core", "logic": "RTL in Icarus", "flow": "routed netlist"}
 
 # Benches that --without-model leaves out: the model and the parts built with it
 NOT_BUILT = ("model", "logic", "flow")
@@ -53,6 +53,13 @@ class DatasheetError(Exception):
 # ==============================================================================
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def figure_log(folder):
+    """The log that holds a run's figures: post.log after a deck, command.log of a command bench."""
+    post = os.path.join(folder, "post.log")
+    command = os.path.join(folder, "command.log")
+    return command if not os.path.exists(post) and os.path.exists(command) else post
 
 
 def read_post_log(path):
@@ -201,12 +208,12 @@ def corner_folders(bench_folder, corner, row):
 
 
 def row_figures(run, row, corner):
-    """Every value of a row's figure at one corner, from the post.log of each run."""
+    """Every value of a row's figure at one corner, from the figure log of each run."""
     bench, name = row["figure"].split(".", 1)
     bench_folder = os.path.join(run, "spec", bench)
     values = []
     for folder in corner_folders(bench_folder, corner, row):
-        path = os.path.join(folder, "post.log")
+        path = figure_log(folder)
         values.extend(figure_of(read_post_log(path), name, path))
     return values
 
@@ -364,9 +371,20 @@ def model_records(folder):
     return {"linearity": linearity, "gain": gain, "residual": residual}
 
 
+TOTAL = "total"
+
+
+def budget_terms(budget):
+    return [term for term in budget["15u"] if term != TOTAL]
+
+
 def budget_lines(budget):
-    lines = [[term, f"{budget['15u'][term]:+.4f}", f"{budget['150u'][term]:+.4f}"] for term in budget["15u"]]
-    lines.append(["sum", f"{sum(budget['15u'].values()):+.4f}", f"{sum(budget['150u'].values()):+.4f}"])
+    """One row a term, then the model with every term at once, or the sum where it gives none."""
+    lines = [[term, f"{budget['15u'][term]:+.2g}", f"{budget['150u'][term]:+.2g}"] for term in budget_terms(budget)]
+    if TOTAL in budget["15u"]:
+        lines.append(["every term at once", f"{budget['15u'][TOTAL]:+.2g}", f"{budget['150u'][TOTAL]:+.2g}"])
+    else:
+        lines.append(["sum", f"{sum(budget['15u'].values()):+.2g}", f"{sum(budget['150u'].values()):+.2g}"])
     return lines
 
 
@@ -471,8 +489,11 @@ At typical the +1 % record at 150 uA reads {number(chain['reading_pos_mv'])} mV,
 def budget_section(label, budget):
     intro = paragraph(f"""
 The table below gives the error terms of the model at typical from the run {label}, each as a signed share
-of the pulse charge in percent, for a balanced record at 15 uA and at 150 uA. The figures are the model's,
-not the transistors'.""")
+of the record's four pulse charges in percent, for a balanced record at 15 uA and at 150 uA. A term that the
+alternated order cancels reads zero. The two sides match at a corner, so the mismatch terms read zero
+there as well; the model's records draw them over mismatch (doc/model_records.md, section 3). The model
+carries no term for the settling of the sink and copy loops at the phase edges, which rows balanced_150u
+and residual_15u hold on transistors. The figures are the model's, not the transistors'.""")
     table = markdown_table(["term", "15 uA (%)", "150 uA (%)"], budget_lines(budget))
     return f"{intro}\n\n{table}\n\n![Error budget from the model](datasheet/budget.png)\n"
 
@@ -484,7 +505,8 @@ def noise_section(label, models):
 The noise figures below are estimates from ngspice .noise analyses of the blocks, which the model adds up
 over a record (run {label}). They are not measured in transient, because ngspice devices are silent there.
 The last column is a 0.01 % imbalance at 150 uA over that noise.""")
-    table = markdown_table(["corner", "sigma at 15 uA (% of pulse charge)", "sigma at 150 uA (% of pulse charge)",
+    table = markdown_table(["corner", "sigma at 15 uA (% of four pulse charges)",
+                            "sigma at 150 uA (% of four pulse charges)",
                             "0.01 % at 150 uA over noise"], lines)
     return f"{intro}\n\n{table}\n"
 
@@ -591,14 +613,14 @@ def plot_gain(path, label, note, view, bench, model_gain):
 def plot_budget(path, label, note, budget):
     plt = pyplot()
     shape, axes = figure(plt)
-    terms = list(budget["15u"])
+    terms = budget_terms(budget)
     places = range(len(terms))
     axes.barh([place - 0.2 for place in places], [budget["15u"][term] for term in terms], 0.4, label="15 uA")
     axes.barh([place + 0.2 for place in places], [budget["150u"][term] for term in terms], 0.4, label="150 uA")
     axes.set_yticks(list(places), terms, fontsize=7)
     axes.invert_yaxis()
     axes.axvline(0, color="black", linewidth=0.6)
-    axes.set_xlabel("share of pulse charge (%)")
+    axes.set_xlabel("share of four pulse charges (%)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, axis="x")
     axes.set_title("Error budget of a balanced record at typical", fontsize=10)
@@ -660,7 +682,7 @@ def run_tool(command, what, env=None):
 # ==============================================================================
 
 def bench_post(run, bench, corner):
-    path = os.path.join(run, "spec", bench, corner, "post.log")
+    path = figure_log(os.path.join(run, "spec", bench, corner))
     return read_post_log(path), path
 
 

@@ -123,21 +123,22 @@ runs on the design as committed.
    * - R10
      - About 70 records may not fit CI's time.
      - medium
-     - Records spread over separate runs; faults on short benches; the CPU
-       time of a record is measured.
-     - README run table: the whole ``.ci/run`` took 28.2 min on 8 cores and
-       194 min of CPU (clean clone, commit b99b075), and 34.2 min and
-       238 min of CPU in a second clean-clone run with the same figures
-       (commit d6ef563, documents only changed). Halved, that is 97 to
-       119 min on 2 cores, an estimate with little margin to CI's 120; the
-       linearity bench (five records, 19.0 to 23.9 min) is the longest run
-       (now). Chain, scale and linearity each simulate the +1 % and -1 %
-       records at 150 uA, as benches share no results; that repetition is
-       the largest saving left and is not taken. The run on commit 625dd3a
-       had taken 36.7 min and 253 min of CPU; the whole-chain decks now
-       solve with KLU, and a residual record took 227 s of CPU with KLU
-       against 246 s with Sparse 1.3 (``make tolerance``). Nakim design
-       failures, entry 4.9, gives what else was tried.
+     - Records spread over separate runs; faults on short benches where
+       they can be; the CPU time of a record is measured.
+     - README run table. Before the model, logic and flow benches, the
+       whole ``.ci/run`` took 28.2 and 34.2 min on 8 cores and 194 and
+       238 min of CPU in two clean-clone runs with the same figures
+       (commits b99b075 and d6ef563). With them (commit b90ea9b) it took
+       42.6 min and 268 min of CPU, about 134 min on 2 cores by the CPU
+       time halved; the aim of about 30 min on 8 cores and CI's 120 min
+       on 2 cores are both missed (``signoff/pending``, ``ci-time``). The
+       model bench adds a record at each corner, and its planted fault
+       must simulate it again at all three corners, 8.5 min after the
+       spec check. A record costs 4 to 6 min of one core, most of it in
+       evaluating the kit's devices. Chain, scale, linearity and the model
+       each simulate the +1 % record at 150 uA, as benches share no
+       results; that repetition is the largest saving left and is not
+       taken. Nakim design failures, entry 4.9, gives what else was tried.
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium

@@ -321,7 +321,13 @@ and Icarus for the sequencer (section 6).
    the rest of the difference was not traced. A second clean-clone run of
    the same design (commit d6ef563) took 34.2 min and 238 min of CPU with
    the same figures, so the machine's speed alone moves the cost by a fifth,
-   and the 2-core estimate ranges from 97 to 119 min.
+   and the 2-core estimate ranges from 97 to 119 min. With the model, logic
+   and flow benches and their two faults (commit b90ea9b) the run took
+   42.6 min and 268 min of CPU, so it misses both limits again and stands in
+   ``signoff/pending`` as ``ci-time``. The model bench's own record and its
+   fault's second simulation of it at every corner are most of the rise;
+   a record's time points follow the clock edges and its CPU is spent in
+   the devices, and no further fix was found.
 
 5 Drawn core
 ============

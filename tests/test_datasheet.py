@@ -91,7 +91,7 @@ def test_results_without_model_leaves_out_model_rows():
     with pytest.raises(DatasheetError, match="spec/model: no such bench folder"):
         datasheet.results(RUN, config, values)
     _, lines = datasheet.results(RUN, config, values, without_model=True)
-    assert lines[-1] == ["model_agreement", "at most 5", "%", "not in this run", "", "model", "model"]
+    assert lines[-1] == ["model_agreement", "at most 5", "%", "not in this run", "", "model against extracted core", "model"]
 
 
 def test_spread_known_answer():
@@ -123,8 +123,14 @@ def test_model_known_answer():
     model = datasheet.model_corner(os.path.join(CASES, "modelrun"), "typical")
     assert model["gain"] == 163.0
     assert model["budget"]["15u"] == {"copy ratio": 0.004, "leakage": -0.003}
-    assert datasheet.budget_lines(model["budget"])[-1] == ["sum", "+0.0010", "+0.0005"]
+    assert datasheet.budget_lines(model["budget"])[-1] == ["sum", "+0.001", "+0.0005"]
     assert model["noise"] == {"15u": 0.02, "150u": 0.01}
+
+
+def test_budget_total_is_its_own_row():
+    budget = {"15u": {"leakage": -0.003, "total": -0.0028}, "150u": {"leakage": 0.001, "total": 0.0012}}
+    lines = datasheet.budget_lines(budget)
+    assert lines == [["leakage", "-0.003", "+0.001"], ["every term at once", "-0.0028", "+0.0012"]]
 
 
 def test_model_missing_key_fails():
@@ -214,3 +220,12 @@ def test_sections_missing_marker_fails():
         text = handle.read()
     with pytest.raises(DatasheetError, match="0 marked sections noise"):
         datasheet.replace_sections(text, {"noise": "sigma"}, "build/signoff/nakim", "test run")
+
+
+def test_command_bench_figures_come_from_its_log(tmp_path):
+    (tmp_path / "command.log").write_text("failures = 0\nchecks = 120\n")
+    path = datasheet.figure_log(str(tmp_path))
+    assert path.endswith("command.log")
+    assert datasheet.read_post_log(path) == {"failures": [0.0], "checks": [120.0]}
+    (tmp_path / "post.log").write_text("checks = 7\n")
+    assert datasheet.figure_log(str(tmp_path)).endswith("post.log")

@@ -10,6 +10,9 @@ difference of the two capacitors over four pairs. The capacitors swap phases
 in the order A, B, B, A and the accumulator's sign follows, so capacitor and
 follower mismatch cancel to first order.
 
+The datasheet, doc/datasheet.md, gives the ports, operating conditions,
+timing, results, error budget and noise estimate with their curves.
+
 ## 1 Block diagram
 
 The signal path is shown below. Every block is a hand-written SPICE cell in
@@ -30,21 +33,30 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 
 ## 2 Results
 
-The table below gives every row of the specification that has a bench now, with
-the rows that the design adds for itself. Every figure comes from one run of
+The table below gives every row of the specification, with the rows that the
+design adds for itself. Every figure comes from one run of
 `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-23, commit b99b075), through the bench named in the last
+`.ci/run`, 2026-12-23, commit b90ea9b), through the bench named in the last
 column. In that run the copy, the integrator switches and the capacitor bank
 are simulated from the netlists that Magic extracted from their drawn layout
-(section 3), and every other block from its schematic; the view column says
+(section 5), and every other block from its schematic; the view column says
 which blocks a row's bench holds: "core extracted" for the whole meter with all
 three drawn cells extracted, "copy extracted" for a bench of the sink stage or
 the loops that holds the drawn copy, and "schematic" for a bench with no drawn
-cell. signoff's own table says "met on the schematic" for every row, as each
-bench also holds schematic cells. The start-up row gives the supply ramps of
+cell. The model rows compare the model with a record on the extracted core
+(section 3), the logic rows come from the RTL in Icarus and the flow rows from
+the routed sequencer (section 4). signoff's own table says "met on the
+schematic" for every analog row, as each bench also holds schematic cells. The start-up row gives the supply ramps of
 1 us, 10 us and 1 ms in that order, and the overvoltage rows the standing
-imbalances -5, -1, +1 and +5 %. Rows that are not met or not built yet are
-listed in `signoff/pending`; every built row was met.
+imbalances -5, -1, +1 and +5 %. Every row was met, and the run ended
+`SIGNOFF PASS` with its three planted faults caught: a ring on the sink's
+drain (`sink_ring_on_drain`, row snkd_drain_source), the follower outputs
+crossed at the accumulator (`meter_followers_crossed`, row model_agreement,
+which read 199.7 to 200.0 % under it) and an ABAB order in the sequencer
+(`sequencer_abab_order`, row logic_failures). The layout's planted fault is
+caught in signoff/capbank.toml, which also passed. The stretch row
+resolution_0p01pct, which gates nothing, was not met; it stands in
+`signoff/pending` with its figures.
 
 At typical the first record after reset (+1 % at 150 uA) reads
 +457.8 mV, the next record (-1 %) reads -471.9 mV, and the gain is
@@ -70,6 +82,16 @@ margin is in degrees.
 | function_corners | 110 to 230 mV/nC | 163 | 148 | 181 | core extracted | chain |
 | output_common_mode | at most 50 mV | 1.84 | 1.83 | 2.23 | core extracted | chain |
 | valid_strobe | 2 to 2 strobes | 2 | 2 | 2 | core extracted | chain |
+| model_agreement | at most 5 % | 0.0334 | 0.00518 | 0.258 | model against core extracted | model |
+| resolution_0p01pct (stretch) | at least 1 | 0.57 | 0.543 | 0.612 | model | model |
+| logic_failures | at most 0 checks | 0 |  |  | RTL in Icarus | logic |
+| logic_checks | at least 100 checks | 374739 |  |  | RTL in Icarus | logic |
+| logic_unknown_after_reset | at most 0 outputs | 0 |  |  | RTL in Icarus | logic |
+| flow_setup_slow | at least 0 ns | 23498 |  |  | routed sequencer | flow |
+| flow_hold_slow | at least 0 ns | 0.400 |  |  | routed sequencer | flow |
+| flow_setup_fast | at least 0 ns | 23499 |  |  | routed sequencer | flow |
+| flow_hold_fast | at least 0 ns | 0.131 |  |  | routed sequencer | flow |
+| flow_routing | at most 0 violations | 0 |  |  | routed sequencer | flow |
 | clamp_offset_charge | at most 0.01 % of pulse charge | -4.5e-12 | 5.82e-11 | -9.48e-11 | copy extracted | clamp_offset |
 | park_before_phase | at most 10 mV | 1e-07 | 1e-07 | 2e-07 | core extracted | chain |
 | break_before_make | at least 1 ns | 3.9 | 6.02 | 2.34 | core extracted | nonoverlap |
@@ -97,7 +119,92 @@ H-bridge SNKD rises to the rail plus the electrode's stored voltage for about
 
 ![One record at +1 % and 150 uA](doc/record.png)
 
-## 3 Drawn core
+## 3 Model
+
+nakim/model.py gives a record's reading from the charge of each of its
+phases. The reading is the accumulator gain Cs/Ci times the signed sum, over
+the order A, B, B, A, of the difference of the two follower outputs after
+each pair, and each phase lowers its capacitor by its copied charge over the
+capacitance. Its terms are fitted at each corner by the `model` bench
+(nakim/modelbench.py, decks benches/model_*.sp) on the same cells as the
+whole chain, with the copy, integrator and capacitor bank extracted. The
+table below gives each term with the block simulation that sets it.
+
+| term | block simulation |
+|---|---|
+| copy ratio against SNKD | DC sweep of SNKD from 1.0 to 3.5 V at 15 and 150 uA (sink, copy and loop amplifiers on the reference and bias cells) |
+| copy output impedance | DC sweep of the ICPY level at SNKD = 2.25 V |
+| CA and CB | AC weighing of each plate with its switches, followers and wire load |
+| Cs and Ci | AC weighing of the accumulator's capacitors at their sizes in the netlist |
+| follower transfer | DC sweep of a follower on its bias mirror |
+| route and reset charge, CA to CB coupling | transient of one phase into CA from an ideal copy stand-in of 150 nA and of 15 nA |
+| leakage of CA and CB | DC sweep of the held plates with the integrator's switches open |
+| parked sink | operating point of the parked sink and copy with SNKD on the 3.6 V rail |
+| noise | `.noise` of the copy's error current (copy less a thousandth of the sink, 1/f included) and of a follower on Cs, with kT/C of the resets and transfers |
+
+The bench then simulates the +1 % record at 150 uA on the whole meter and
+compares the model's reading, given the phase charges of that record, with
+the transistors'. In the run of section 2 they read 457.7 and 457.8 mV at
+typical, 402.3 and 402.3 mV at slow and 523.6 and 525.0 mV at fast, within
+0.26 % (row model_agreement, at most 5 %). The model carries no term for the
+settling of the sink and copy loops at the phase edges; rows balanced_150u
+and residual_15u hold that on transistors.
+
+The extracted bank couples CA and CB: the plate that is not routed follows
+the other one's fall by 0.68 % at typical (0.61 to 0.75 % over the corners,
+from the switch transient). This lowers the gain by that share and cancels in
+a balanced record. In a balanced record at typical, every term of the model
+together leaves +0.00017 % of four pulse charges at 15 uA and +0.000013 % at
+150 uA, nearly all of it charge that the parked sink draws between phases and
+the meter never sees. The terms of capacitor and follower mismatch, injection,
+coupling and output impedance cancel over the alternated order.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The copy's error current from `.noise` is
+weighted by the record's phase windows, and kT/C and the followers' noise on Cs
+are added. The estimated sigma of a record is 0.035 to 0.037 % of four pulse
+charges at 15 uA and 0.016 to 0.018 % at 150 uA over the corners, so a 0.01 %
+imbalance at 150 uA reads 0.54 to 0.61 times the noise, and the stretch row is
+not met. The copy's 1/f noise and the followers' noise dominate; the OTA's own
+noise is not in the estimate.
+
+Records too long for CI run through the model. `make model-spread` runs the
+model's block decks over 30 mismatch samples at typical, and `make
+model-records` then gives the linearity from -5 to +5 % at 15, 47 and 150 uA,
+the gain against amplitude in ten steps, the balanced residual over 1000
+mismatch draws at 15 and 150 uA, and 1000 pairs with the electrode carried to
+its steady state, in doc/model_records.md (model, fits of the run of section
+2). Over the ten amplitudes the gain changes by 0.07 to 0.15 %, and the
+deviation from a line over -5 to +5 % at 150 uA is at most 0.0027 % of the 5 %
+reading.
+
+## 4 Sequencer
+
+rtl/sequencer.sv is checked by the `logic` bench (benches/logic.sh), a
+self-checking Icarus testbench (rtl/sequencer_tb.sv) around a model of the
+schedule that it holds itself. It compares every output 5 us after every clock
+edge, and checks the order A, B, B, A and the sampling sign at each VALID,
+that exactly one of RTA, RTB and PARK is high, that autozero, sampling and
+transfer never overlap or share an edge, and that every capacitor reset lasts
+ten falling edges. Its records cover both orders of the phases, the limits of
+the protocol, every protocol error of the architecture with no VALID and then
+a good record, RSTN during a phase, a new phase at every clock from E+1 to
+E+16 after a record's fourth pair, and 60 records from fixed-seed random
+flags. A discard seen while VALID is high now ends VALID at that falling
+edge. The reset test counts X and Z outputs after RSTN. In the run of section
+2 it made 374739 checks with no failure and no unknown output, and the
+planted fault `sequencer_abab_order` (tests/faults/sequencer_order.patch, an
+order bit that follows the pair count's low bit) failed it.
+
+The `flow` bench (flow/run.sh) takes the RTL through the kit's stock OpenROAD
+flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate in
+every stage's SDC, and reads the worst slacks after the final extraction and
+the detailed router's violations. The routed block has 321 cells on a core of
+97 um by 94.5 um. The flow's own `make lvs` fails as installed and is not
+used, and no GDS of the sequencer is written.
+
+## 5 Drawn core
 
 The copy, the integrator's route, park and reset switches and the capacitor
 bank are drawn by one klayout.db script, layout/core.py, on the kit's PCells
@@ -113,7 +220,7 @@ lvs-copy` runs the kit's own KLayout LVS on the copy with its well instead
 
 ![The drawn core](doc/layout.png)
 
-## 4 Getting started
+## 6 Getting started
 
 Two commands on a fresh machine of this kind, from the project's root. The
 first runs the main job, the whole chain at the typical corner, and prints the
@@ -131,7 +238,7 @@ and then `signoff run` on every configuration in `signoff/`: the meter
 runs `.ci/run`, which installs its Debian and Python packages and then calls
 `make test`.
 
-## 5 Sign-off
+## 7 Sign-off
 
 The project needs the `signoff` command, the sign-off tool of this design
 flow, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog,
@@ -166,32 +273,47 @@ place of KLU. The table below gives what each read and its CPU time.
 
 The tighter settings move the figure by at most 0.00027 %, and the solver by
 0.00132 %, both inside the 0.005 % that the tolerance must hold. The
-whole-run figures below come from two clean-clone runs on this machine's 8
-cores with nothing else running: the run of section 2 (commit b99b075) and a
-second run on commit d6ef563, which differs from it in documents only and
-gave the same figures. The run times of single runs are the spans between a
-run folder's deck and its log.
+whole-run figures below come from three clean-clone runs on this machine's 8
+cores with nothing else running: two runs before the model, logic and flow
+benches existed (commit b99b075, and commit d6ef563, which differs from it in
+documents only and gave the same figures), and the run of section 2 (commit
+b90ea9b), which adds them and the two planted faults that go with them. The
+run times of single runs are the spans between a run folder's deck or command
+and its log.
 
-| run | b99b075 | d6ef563 |
-|---|---|---|
-| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`: eleven benches at up to three corners, 16 mismatch samples), wall | 28.2 min | 34.2 min |
-| the same, CPU of all its processes | 194 core-min | 238 core-min |
-| the same on 2 cores, estimated as the CPU time halved | 97 min | 119 min |
-| `signoff run signoff/nakim.toml` alone, wall | 27.0 min | 33.0 min |
-| longest single run (linearity, 5 records), wall | 19.0 min (slow) | 23.9 min (fast) |
-| scale (4 records), per corner, wall | 14.5 to 14.9 min | 17.2 to 19.1 min |
-| chain (2 records), per corner, wall | 6.3 to 6.5 min | 6.9 to 7.4 min |
-| one residual sample (1 record), wall | 3.6 to 4.2 min | 4.2 to 5.2 min |
+| run | b99b075 | d6ef563 | b90ea9b |
+|---|---|---|---|
+| whole `.ci/run` on a clean clone with an empty HOME (tests, kit LVS of the copy, the three drawn cells' configurations and `signoff run signoff/nakim.toml`), wall | 28.2 min | 34.2 min | 42.6 min |
+| the same, CPU of all its processes | 194 core-min | 238 core-min | 268 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 97 min | 119 min | 134 min |
+| `signoff run signoff/nakim.toml` alone, wall | 27.0 min | 33.0 min | 41.5 min |
+| its spec check, wall | | | 33.0 min |
+| its faults, after the spec check, wall | 13 s (one fault) | 13 s (one fault) | 8.5 min (three faults) |
+| longest single run (linearity, 5 records), wall | 19.0 min (slow) | 23.9 min (fast) | 24.2 min (typical) |
+| scale (4 records), per corner, wall | 14.5 to 14.9 min | 17.2 to 19.1 min | 17.7 to 18.8 min |
+| chain (2 records), per corner, wall | 6.3 to 6.5 min | 6.9 to 7.4 min | 8.1 to 8.3 min |
+| model (block decks and 1 record), per corner, wall | | | 4.9 to 6.3 min |
+| one residual sample (1 record), wall | 3.6 to 4.2 min | 4.2 to 5.2 min | 4.0 to 5.2 min |
+| flow (stock OpenROAD flow, 2 threads), wall | | | 2.6 min |
+| logic (Icarus), wall | | | 6 s |
 
-The same work took 23 % more CPU in the second run; the machine's speed, not
-the design, moved it. No run on 2 cores was made, and by the second run's
-CPU time it would end within a minute of CI's 120-minute limit there. The
-records at +1 % and -1 % and 150 uA are simulated by three benches at each
-corner (chain, scale and linearity, two records each), because benches share
-no results; that repetition is the largest saving left (Nakim design review,
-R10).
+The model bench adds one record at each corner, and its planted fault
+(`meter_followers_crossed`) simulates the model bench again at all three
+corners once the spec check is over, which is most of the 8.5 min of faults.
+The CI aim of about 30 minutes on 8 cores is therefore missed by about
+12 minutes, and by the CPU time halved a run on 2 cores would take about 134
+minutes, over CI's 120-minute limit; no run on 2 cores was made. The same work
+took 23 % more CPU in the second run than in the first, so the machine's speed
+alone moves these figures by a fifth. Every record costs 4 to 6 minutes of one
+core, nearly all of it in evaluating the kit's PSP and r3_cmc devices
+(ngspice's rusage over the chain deck's first record at typical: 153 s of
+185 s in loading the matrix), so the cost follows the number of records. The records at +1 % and -1 % and 150 uA are
+simulated by four benches at each corner (chain, scale, linearity and, for
++1 %, model), because benches share no results; that repetition is the
+largest saving left (Nakim design review, R10). `signoff/pending` lists the
+miss as `ci-time`.
 
-## 6 Interface rule
+## 8 Interface rule
 
 The meter measures the sink's charge within each phase flag and its extension
 to the next falling clock edge. The stimulator must bring SNKG to VSS within 1
@@ -202,7 +324,7 @@ reading's error moved by 0.00016 % of four pulse charges, because the route
 stays closed until the first falling clock edge after the flag, about 24 us
 later (doc/mismatch.md, section 4, schematic with the core extracted).
 
-## 7 Contents
+## 9 Contents
 
 The repository is laid out as below.
 
@@ -210,15 +332,20 @@ The repository is laid out as below.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the top cell `meter.sp` and the sequencer's ngspice view |
 | `layout/` | the drawn core's klayout.db script, its plot and the kit LVS of the copy |
-| `rtl/` | the sequencer in SystemVerilog, its d_cosim wrapper and a short demonstration bench |
-| `benches/` | plain ngspice decks, the stimulator, the DAC stand-in and the tolerance study |
+| `rtl/` | the sequencer in SystemVerilog, its d_cosim wrapper, its self-checking testbench and a short demonstration bench |
+| `benches/` | plain ngspice decks, the model's block decks, the stimulator, the DAC stand-in, the logic bench's script and the tolerance study |
+| `flow/` | the sequencer's stock OpenROAD flow: script, settings, SDC and report hooks |
 | `crossings/` | the configuration and table writers of the crossing and mismatch runs |
-| `nakim/` | measurement code that turns the benches' tables into figures |
+| `nakim/` | measurement code that turns the benches' tables into figures, the model, its bench and its long records |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the design failures, the crossing and mismatch records, and the plots with their generators |
+| `doc/` | the datasheet with its curves and generator, the design review, the design failures, the crossing, mismatch and model records, and the plots with their generators |
 
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
-over one record. `make crossings` and `make mismatch` run the longer sweeps
-outside CI and write doc/crossings.md and doc/mismatch.md, both from the
-design as committed.
+over one record, `make logic` runs its testbench and `make flow` its stock
+flow. `make crossings` and `make mismatch` run the longer sweeps outside CI
+and write doc/crossings.md and doc/mismatch.md, both from the design as
+committed, and `make model-spread` and `make model-records` write
+doc/model_records.md (section 3). `make datasheet RUN=... LABEL=...` draws
+doc/datasheet.md's generated sections and its curves from a named sign-off
+run; it needs matplotlib, which CI does not install.
