@@ -323,7 +323,8 @@ and Icarus for the sequencer (section 6).
    the same figures, so the machine's speed alone moves the cost by a fifth,
    and the 2-core estimate ranges from 97 to 119 min. With the model, logic
    and flow benches and their two faults (commit b90ea9b) the run took
-   42.6 min and 268 min of CPU, so it misses both limits again and stands in
+   42.6 min and 268 min of CPU (46.5 min and 296 min on commit 3d2e73d, with
+   the same figures), so it misses both limits again and stands in
    ``signoff/pending`` as ``ci-time``. The model bench's own record and its
    fault's second simulation of it at every corner are most of the rise;
    a record's time points follow the clock edges and its CPU is spent in

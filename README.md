@@ -297,6 +297,11 @@ and its log.
 | flow (stock OpenROAD flow, 2 threads), wall | | | 2.6 min |
 | logic (Icarus), wall | | | 6 s |
 
+A further clean-clone run on commit 3d2e73d, which changes documents, the
+datasheet's generator and its tests on top of b90ea9b, gave the same figures
+and verdicts in 46.5 min and 296 min of CPU (about 148 min on 2 cores by the
+CPU time halved), with its spec check taking 36.4 min and its faults 8.7 min.
+
 The model bench adds one record at each corner, and its planted fault
 (`meter_followers_crossed`) simulates the model bench again at all three
 corners once the spec check is over, which is most of the 8.5 min of faults.
