@@ -131,8 +131,9 @@ runs on the design as committed.
        (commits b99b075 and d6ef563). With them (commit b90ea9b) it took
        42.6 min and 268 min of CPU, about 134 min on 2 cores by the CPU
        time halved, and 46.5 min and 296 min of CPU in a further run with
-       the same figures (commit 3d2e73d); the aim of about 30 min on 8 cores and CI's 120 min
-       on 2 cores are both missed (``signoff/pending``, ``ci-time``). The
+       the same figures (commit 3d2e73d); the aim of about 30 min on 8
+       cores and CI's 120 min on 2 cores are both missed
+       (``signoff/pending``, ``ci-time``). The
        model bench adds a record at each corner, and its planted fault
        must simulate it again at all three corners, 8.5 min after the
        spec check. A record costs 4 to 6 min of one core, most of it in
