@@ -20,13 +20,13 @@ Xnext  outp outn 0 next_stage
 Vamplitude  amplitude    0          150u
 Vimbalance  imbalance    0          0.01
 
-.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(snkd)
+.save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5u 8.15m uic
-wrdata record.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(snkd)
+wrdata record.txt v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 .endc
 
 .end

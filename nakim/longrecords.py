@@ -130,9 +130,9 @@ def steady_pairs(fit, imbalance, current=150e-6, count=STEADY_PAIRS):
     """Records of a long train of pairs, the electrode carrying its wall voltage from one to the next."""
     wall = 0.0
     readings, walls = [], []
+    per_coulomb = model.gain(fit, current)
     for _ in range(count // model.PAIRS):
         pairs, wall = model.record_pairs(current, imbalance, wall)
-        per_coulomb = model.gain(fit, current)
         readings.append((model.reading(fit, pairs, current) / per_coulomb - model.net_charge(pairs, fit))
                         / (model.PAIRS * current * model.PHASE) * 100)
         walls.append(wall)

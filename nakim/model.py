@@ -21,7 +21,7 @@ which are zero at a corner run.
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -167,12 +167,11 @@ def copied_charge(fit, phase, current, capacitance, ratio_error=0.0, terms=TERMS
     of the capacitor from VRST to VRST - dV, and dV = Q_copy / C solved by
     repeated substitution.
     """
-    copied = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge
+    plain = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge
+    copied = plain
     for _ in range(3):
-        fall = copied / capacitance
-        ramp = np.linspace(fit.vrst, fit.vrst - fall, 9)
-        factor = float(np.mean([output_factor(fit, level, current, terms) for level in ramp]))
-        copied = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge * factor
+        ramp = np.linspace(fit.vrst, fit.vrst - copied / capacitance, 9)
+        copied = plain * float(np.mean([output_factor(fit, level, current, terms) for level in ramp]))
     return copied
 
 

@@ -5,13 +5,12 @@
 
 signoff runs it once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and the corner's values set.  It simulates the blocks in
-benches/model_blocks.sp and benches/model_switch.sp, fits the model's terms,
+benches/model_blocks.sp, model_hold.sp and model_switch.sp, fits the model's terms,
 simulates the +1 % record at 150 uA in benches/model_record.sp, and prints
 the agreement, the noise estimate and the error budget.  Every figure is
 also written to model.json in the run folder.
 """
 
-import glob
 import json
 import math
 import os
@@ -22,7 +21,7 @@ import sys
 
 import numpy as np
 
-from nakim import measure, model, records
+from nakim import measure, model, post, records
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
@@ -44,13 +43,6 @@ def setting(name):
     if not value:
         raise BenchError(f"SIGNOFF_{name} is not set")
     return value
-
-
-def number(name):
-    try:
-        return float(setting(name))
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_{name} is not a number") from error
 
 
 # --- run folder ---------------------------------------------------------------
@@ -173,13 +165,13 @@ def noise_density(folder, name, frequency=None):
 def switch_terms(table, capacitance, columns, current, duration):
     """Route and reset charge, and CA-to-CB coupling, from one network of the switch transient."""
     time = table["time"]
-    vrst, plate, other = (table[column] for column in columns)
+    plate, other = (table[column] for column in columns)
     before_reset = measure.value_at(time, plate, 19e-6)
     before = measure.value_at(time, plate, 39e-6)
     after = measure.value_at(time, plate, 590e-6)
     fall = before - after
     if fall <= 0:
-        raise BenchError(f"{columns[1]} did not fall through the phase")
+        raise BenchError(f"{columns[0]} did not fall through the phase")
     other_fall = measure.value_at(time, other, 39e-6) - measure.value_at(time, other, 590e-6)
     return {
         "level": after,
@@ -211,9 +203,9 @@ def fit_blocks(folder, corner, temperature):
     _, follower_noise = noise_density(folder, "noise_follower.txt", frequency)
     ca, cb = weighed(weigh, "v(caa)"), weighed(weigh, "v(cbb)")
 
-    switch = table("switch.txt", ["time", "v(vrst)", "v(ca1)", "v(cb1)", "v(vrst2)", "v(ca2)", "v(cb2)"])
-    high = switch_terms(switch, ca, ("v(vrst)", "v(ca1)", "v(cb1)"), 150e-9, 500.5e-6)
-    low = switch_terms(switch, ca, ("v(vrst2)", "v(ca2)", "v(cb2)"), 15e-9, 500.5e-6)
+    switch = table("switch.txt", ["time", "v(ca1)", "v(cb1)", "v(ca2)", "v(cb2)"])
+    high = switch_terms(switch, ca, ("v(ca1)", "v(cb1)"), 150e-9, 500.5e-6)
+    low = switch_terms(switch, ca, ("v(ca2)", "v(cb2)"), 15e-9, 500.5e-6)
 
     # The current that holds a plate is what it leaks away
     leakage = 0.5 * (hold["i(vha)"] + hold["i(vhb)"])
@@ -322,8 +314,8 @@ def main(arguments):
         raise BenchError(f"unknown arguments {arguments}")
     folder = setting("DIR")
     corner = setting("CORNER")
-    temperature = number("TEMP")
-    vddd = number("VDDD")
+    temperature = post.supply("temp")
+    vddd = post.supply("vddd")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -340,11 +332,7 @@ def main(arguments):
         return
 
     simulate(folder, "model_record.sp", ["record.txt"])
-    columns = {"time": "time", "v(valid)": "valid", "v(outp)": "outp", "v(outn)": "outn",
-               "i(vel)": "iel", "v(cath)": "cath", "v(anod)": "anod"}
-    raw = measure.read_table(os.path.join(folder, "record.txt"), list(columns))
-    table = {columns[name]: values for name, values in raw.items()}
-    (record,) = measure.records(table, vddd, 1)
+    (record,), table = post.run(folder, "record", 1, vddd)
     found, budgets = figures(fit, record.reading, record_pairs(table, vddd))
 
     imbalances = [-0.01, -0.005, 0.0, 0.005, 0.01]

@@ -181,12 +181,12 @@ def test_weighed_capacitance():
 def switch_table(fall, other):
     time = np.linspace(0, 600e-6, 6001)
     plate = np.where(time < 40e-6, 2.76, np.where(time > 560e-6, 2.76 - fall, 2.76 - fall * (time - 40e-6) / 520e-6))
-    return {"time": time, "vrst": np.full_like(time, 2.76), "plate": plate, "other": 2.76 - other / fall * (2.76 - plate)}
+    return {"time": time, "plate": plate, "other": 2.76 - other / fall * (2.76 - plate)}
 
 
 def test_switch_terms_known_answer():
     table = switch_table(1.5, 0.009)
-    found = modelbench.switch_terms(table, 50e-12, ("vrst", "plate", "other"), 150e-9, 500e-6)
+    found = modelbench.switch_terms(table, 50e-12, ("plate", "other"), 150e-9, 500e-6)
     assert found["route"] == pytest.approx(50e-12 * 1.5 - 75e-12, abs=1e-16)
     assert found["coupling"] == pytest.approx(0.006, rel=1e-6)
     assert found["level"] == pytest.approx(1.26, rel=1e-9)
@@ -195,7 +195,7 @@ def test_switch_terms_known_answer():
 def test_switch_terms_with_a_rising_plate_fail():
     table = switch_table(-0.5, 0.0)
     with pytest.raises(modelbench.BenchError):
-        modelbench.switch_terms(table, 50e-12, ("vrst", "plate", "other"), 150e-9, 500e-6)
+        modelbench.switch_terms(table, 50e-12, ("plate", "other"), 150e-9, 500e-6)
 
 
 def test_agreement_known_answer_and_zero():
