@@ -393,3 +393,19 @@ and Icarus for the sequencer (section 6).
    registers the discard; the two inputs change on opposite edges, so VALID
    cannot glitch. An error that comes after VALID has fallen discards only
    the next record.
+
+6.4 Leakage read as rounding
+   The first hold deck held CA and CB with the capacitor bank in place, and
+   the holding current read about 0.4 pA of either sign at 27 C, moving in
+   steps of 14 fA and unchanged by abstol. The bank's MIM devices alone gave
+   that pattern, while the switches alone gave a smooth few fA. The hold deck
+   (benches/model_hold.sp) now holds the integrator's switches alone with
+   abstol at 1e-17, and the leakage at 70 C reads 1 to 3.6 pA below 1.4 V.
+
+6.5 Model read a kink at zero imbalance
+   The route charge was read from its two fitted levels with clamping, so a
+   phase whose end level lay past either level took the end value. At 15
+   and 150 uA the imbalance moved the level across that end, and the model's
+   linearity from -1 to +1 % read 0.026 to 0.028 % of the full reading at both
+   currents and almost nothing at 47 uA. The charge is now taken on the line
+   through the two levels, and the same records read 0.0004 % or less.

@@ -56,3 +56,16 @@ def test_garbled_fit_file_fails(tmp_path):
     path.write_text("{not json")
     with pytest.raises(longrecords.RecordError):
         longrecords.load_fit(path)
+
+
+def test_spread_known_answer(tmp_path):
+    ratios = [1.0 + 0.001 * (index - 4.5) for index in range(10)]
+    for index, ratio in enumerate(ratios):
+        folder = tmp_path / f"typical_sample_{index}"
+        folder.mkdir()
+        fit = model.Fit(cb=50e-12 * ratio)
+        (folder / "fit.json").write_text(json.dumps(model.fit_to_dict(fit)))
+    found = longrecords.spread(tmp_path)
+    assert found["samples"] == 10
+    assert found["capacitor"] == pytest.approx(np.std(ratios, ddof=1), rel=1e-6)
+    assert found["follower_offset"] == pytest.approx(0.0, abs=1e-12)

@@ -250,3 +250,27 @@ def test_budget_total_holds_every_term():
     fit = replace(ideal(), leakage=np.array([2e-12, 2e-12]), parked=1e-9)
     shares = model.budget(fit, 15e-6)
     assert shares["total"] == pytest.approx(shares["leakage"] + shares["parked_sink"], rel=1e-3)
+
+
+def test_ratio_tables_known_answer():
+    table = {"i(vsd1)": np.array([15e-6, 15e-6]), "i(vcp1)": np.array([15e-9, 14.9e-9]),
+             "i(vsd2)": np.array([150e-6, 150e-6]), "i(vcp2)": np.array([151e-9, 150e-9])}
+    low, high = modelbench.ratio_tables(table)
+    assert low == pytest.approx([1e-3, 0.99333e-3], rel=1e-4)
+    assert high == pytest.approx([1.00667e-3, 1e-3], rel=1e-4)
+
+
+def test_ratio_tables_without_sink_current_fail():
+    table = {"i(vsd1)": np.array([15e-6, 0.0]), "i(vcp1)": np.array([15e-9, 0.0]),
+             "i(vsd2)": np.array([150e-6, 150e-6]), "i(vcp2)": np.array([150e-9, 150e-9])}
+    with pytest.raises(modelbench.BenchError, match="vsd1"):
+        modelbench.ratio_tables(table)
+
+
+def test_noise_spectra_on_other_frequencies_fail(tmp_path):
+    (tmp_path / "copy.txt").write_text(" frequency onoise_spectrum\n 1 2e-12\n 10 1e-12\n")
+    (tmp_path / "other.txt").write_text(" frequency onoise_spectrum\n 1 2e-12\n 20 1e-12\n")
+    frequency, density = modelbench.noise_density(str(tmp_path), "copy.txt")
+    assert list(frequency) == [1, 10] and list(density) == [2e-12, 1e-12]
+    with pytest.raises(modelbench.BenchError, match="frequencies"):
+        modelbench.noise_density(str(tmp_path), "other.txt", frequency)

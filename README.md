@@ -150,9 +150,9 @@ typical, 402.3 and 402.3 mV at slow and 523.6 and 525.0 mV at fast, within
 settling of the sink and copy loops at the phase edges; rows balanced_150u
 and residual_15u hold that on transistors.
 
-The extracted bank couples CA and CB: the plate that is not routed follows
-the other one's fall by 0.68 % at typical (0.61 to 0.75 % over the corners,
-from the switch transient). This lowers the gain by that share and cancels in
+The extracted bank couples CA and CB: in the run of section 2 the plate that
+is not routed follows the other one's fall by 0.68 % at typical (0.61 to
+0.75 % over the corners, from the switch transient). This lowers the gain by that share and cancels in
 a balanced record. In a balanced record at typical, every term of the model
 together leaves +0.00017 % of four pulse charges at 15 uA and +0.000013 % at
 150 uA, nearly all of it charge that the parked sink draws between phases and
@@ -162,8 +162,8 @@ coupling and output impedance cancel over the alternated order.
 Noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The copy's error current from `.noise` is
 weighted by the record's phase windows, and kT/C and the followers' noise on Cs
-are added. The estimated sigma of a record is 0.035 to 0.037 % of four pulse
-charges at 15 uA and 0.016 to 0.018 % at 150 uA over the corners, so a 0.01 %
+are added. In the run of section 2 the estimated sigma of a record is 0.035
+to 0.037 % of four pulse charges at 15 uA and 0.016 to 0.018 % at 150 uA over the corners, so a 0.01 %
 imbalance at 150 uA reads 0.54 to 0.61 times the noise, and the stretch row is
 not met. The copy's 1/f noise and the followers' noise dominate; the OTA's own
 noise is not in the estimate.
@@ -200,8 +200,8 @@ The `flow` bench (flow/run.sh) takes the RTL through the kit's stock OpenROAD
 flow ($FLOW_HOME, platform ihp-sg13g2) to a routed block, with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate in
 every stage's SDC, and reads the worst slacks after the final extraction and
-the detailed router's violations. The routed block has 321 cells on a core of
-97 um by 94.5 um. The flow's own `make lvs` fails as installed and is not
+the detailed router's violations. In the run of section 2 the routed block has
+321 cells on a core of 97 um by 94.5 um. The flow's own `make lvs` fails as installed and is not
 used, and no GDS of the sequencer is written.
 
 ## 5 Drawn core
