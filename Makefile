@@ -8,7 +8,7 @@ IVFLAGS  := -g2012 -Wall
 
 BUILD    := build
 
-.PHONY: all seq seq-demo logic setup layout layout-plot lvs-copy flow chain record-plot test tolerance clean
+.PHONY: all seq seq-demo logic setup layout layout-plot lvs-copy flow chain record-plot records test tolerance clean
 
 all: seq layout
 
@@ -55,7 +55,7 @@ setup:
 # Every configuration in signoff/, the locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The whole chain at typical: +1 % and -1 % records at 150 uA and the gain
+# The whole chain at typical: its seven records, the readings and the gain
 chain: setup seq layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical
 
@@ -75,8 +75,13 @@ lvs-copy: layout
 flow:
 	bash flow/run.sh
 
+# Four-pair records that the sign-off run holds, counted from its configuration
+records:
+	$(PYTHON) -m nakim.cirecords $(CONFIG)
+
 # The project's own tests, then every check of every configuration
 test: setup seq layout
+	$(PYTHON) -m nakim.cirecords $(CONFIG)
 	$(PYTHON) -m pytest -q tests
 	bash layout/lvs_copy.sh
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

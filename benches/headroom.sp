@@ -23,7 +23,7 @@ Vprobe_sense probe_source probe_drive 0
 Rprobe      probe_drive  probe_ca   1k
 Xprobe      probe_ca     0          0            capbank
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod) v(xmeter.ca) v(xmeter.cb) v(xmeter.fa) v(xmeter.fb) v(probe_ca) i(vprobe_sense)
 
 .control

@@ -19,7 +19,7 @@ Xnext  outp outn 0 next_stage
 Vamplitude  amplitude    0          150u
 Vimbalance  imbalance    0          0.01
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 
 .control

@@ -12,7 +12,7 @@ Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
 Vamplitude  amplitude    0          150u
 Vimbalance  imbalance    0          0
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(xmeter.rta) v(xmeter.rtab) v(xmeter.rtb) v(xmeter.rtbb)
 + v(xmeter.park) v(xmeter.parkb) v(vdd)
 

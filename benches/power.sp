@@ -12,7 +12,7 @@ Xnext  outp outn 0 next_stage
 
 Vamplitude  amplitude    0          150u
 Vimbalance  imbalance    0          0
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(vdd) v(vddd) i(vsupply) i(vlogic) v(cath)
 
 * The stimulus flows from the bench rail through the sink to VSS, so VDD and

@@ -14,7 +14,7 @@ Xnext  outp outn 0 next_stage
 Vamplitude  amplitude    0          15u
 Vimbalance  imbalance    0          0
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(valid) v(outp) v(outn) i(vel) v(cath) v(anod)
 
 .control

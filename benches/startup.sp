@@ -3,7 +3,7 @@ reference start-up on three supply ramps
 * startup.sp  reference start-up on 1 us, 10 us and 1 ms supply ramps
 * ------------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+.option method=gear
 
 * --- ramps --------------------------------------------------------------------
 

@@ -588,7 +588,7 @@ def plot_transfer(path, label, note, view, bench, models, linearity):
         axes[1].grid(alpha=0.3)
     shape.suptitle("Transfer of a four-pair record", fontsize=10)
     lines = "Lines: model." if models else "No model in this run."
-    finish(plt, shape, path, f"Run {label}. Points: linearity bench, {view}. {lines}", note)
+    finish(plt, shape, path, f"Run {label}. Points: chain bench, {view}. {lines}", note)
 
 
 def plot_gain(path, label, note, view, bench, model_gain):
@@ -607,7 +607,7 @@ def plot_gain(path, label, note, view, bench, model_gain):
     axes.grid(alpha=0.3, which="both")
     axes.set_title("Gain against stimulus amplitude", fontsize=10)
     lines = "Line: model." if model_gain else "No model in this run."
-    finish(plt, shape, path, f"Run {label}. Points: scale bench, {view}. {lines}", note)
+    finish(plt, shape, path, f"Run {label}. Points: chain bench, {view}. {lines}", note)
 
 
 def plot_budget(path, label, note, budget):
@@ -702,21 +702,18 @@ def gather(arguments):
                      for name in ("reading_pos_mv", "reading_neg_mv", "gain_mv_per_nc")}
 
     data["linearity"] = {}
-    for corner in corners:
-        figures, path = bench_post(run, "linearity", corner)
-        data["linearity"][corner] = [(imbalance, single(figures, f"reading_{name}_mv", path))
-                                     for name, imbalance in LINEARITY]
     data["scale"] = {}
     for corner in corners:
-        figures, path = bench_post(run, "scale", corner)
+        figures, path = bench_post(run, "chain", corner)
+        data["linearity"][corner] = [(imbalance, single(figures, f"reading_{name}_mv", path))
+                                     for name, imbalance in LINEARITY]
         data["scale"][corner] = [single(figures, f"gain_{amplitude}_mv_per_nc", path) for amplitude in AMPLITUDES]
 
     residual_row = next(row for row in config["spec"] if row["name"] == "residual_15u")
     data["residual"] = row_figures(run, residual_row, "typical")
     data["residual_limit"] = residual_row["max"]
 
-    data["views"] = {bench: view_of(os.path.join(run, "spec", bench)) for bench in ("linearity", "scale",
-                                                                                    "residual", "chain")}
+    data["views"] = {bench: view_of(os.path.join(run, "spec", bench)) for bench in ("residual", "chain")}
     data["chain_table"] = os.path.join(run, "spec", "chain", "typical", "chain.txt")
     if not os.path.isfile(data["chain_table"]):
         raise DatasheetError(f"{data['chain_table']}: no such file")
@@ -737,9 +734,9 @@ def write_curves(arguments, data, label, note):
     models, records = data["models"], data["records"]
     views = data["views"]
 
-    plot_transfer(os.path.join(folder, "transfer.png"), label, note, views["linearity"], data["linearity"],
+    plot_transfer(os.path.join(folder, "transfer.png"), label, note, views["chain"], data["linearity"],
                   models, records["linearity"] if records else None)
-    plot_gain(os.path.join(folder, "gain.png"), label, note, views["scale"], data["scale"],
+    plot_gain(os.path.join(folder, "gain.png"), label, note, views["chain"], data["scale"],
               records["gain"] if records else None)
     if models:
         plot_budget(os.path.join(folder, "budget.png"), label, note, models["typical"]["budget"])

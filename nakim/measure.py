@@ -216,6 +216,23 @@ def gain_mv_per_nc(positive, negative):
     return (positive.reading - negative.reading) / charge * 1e-6
 
 
+PHASE = 500e-6
+
+
+def check_record(record, name, imbalance, current):
+    """Fail a record whose pulse or imbalance is not the one the deck sets.
+
+    The pulse charge must be within 10 % of the phase current times 500 us,
+    and the net charge must carry the imbalance's sign, so that a deck whose
+    records moved cannot give figures under the wrong names.
+    """
+    expected = current * PHASE
+    if abs(record.pulse_charge / expected - 1) > 0.1:
+        raise MeasureError(f"record {name}: pulse charge {record.pulse_charge:.4g} C, {expected:.4g} C expected")
+    if imbalance != 0 and np.sign(record.net_charge) != np.sign(imbalance):
+        raise MeasureError(f"record {name}: net charge {record.net_charge:.4g} C against an imbalance of {imbalance:g}")
+
+
 def worst_common_mode_error(records, vdd):
     """Largest distance of a record's output common mode from VDD/2 (V)."""
     if not records:

@@ -64,39 +64,52 @@ def show_record(name, one):
 
 # --- whole-chain benches ------------------------------------------------------
 
-def chain(folder, vdd, vddd):
-    (positive, negative), table = run(folder, "chain", 2, vddd, CHAIN)
-    show("valid_count", measure.strobe_count(table, vddd))
-    show("park_error_mv", measure.worst_park_error(table, vddd) * 1e3)
-    show("reset_error_mv", measure.reset_error(table, positive) * 1e3)
-    show("cm_transfer_error_mv", measure.worst_transfer_common_mode(table, positive, vdd) * 1e3)
-    show_record("pos", positive)
-    show_record("neg", negative)
-    show("gain_mv_per_nc", measure.gain_mv_per_nc(positive, negative))
-    show("cm_error_mv", measure.worst_common_mode_error([positive, negative], vdd) * 1e3)
-
-
-def scale(folder, vdd, vddd):
-    (low_pos, low_neg, high_pos, high_neg), _ = run(folder, "scale", 4, vddd)
-    low = measure.gain_mv_per_nc(low_pos, low_neg)
-    high = measure.gain_mv_per_nc(high_pos, high_neg)
-    show("gain_15u_mv_per_nc", low)
-    show("gain_150u_mv_per_nc", high)
-    show("gain_change_pct", measure.change_pct(low, high))
-
-
+# The chain bench's records in time order: imbalance and phase current
+CHAIN_RECORDS = [("p100", 0.01, 150e-6), ("m100", -0.01, 150e-6), ("m050", -0.005, 150e-6),
+                 ("zero", 0.0, 150e-6), ("p050", 0.005, 150e-6), ("p100_15u", 0.01, 15e-6),
+                 ("m100_15u", -0.01, 15e-6)]
 LINEARITY = ["m100", "m050", "zero", "p050", "p100"]
 
 
-def linearity(folder, vdd, vddd):
-    found, _ = run(folder, "linearity", len(LINEARITY), vddd)
-    for name, one in zip(LINEARITY, found):
+def chain(folder, vdd, vddd):
+    """Every transfer row from the chain bench's seven records.
+
+    The first record follows reset, so the reset and transfer rows read it.
+    The gain at 150 uA comes from the +1 % and -1 % records, the line and the
+    balanced error from the five records at 150 uA, and the flatness from
+    the gain at 15 uA against it.
+    """
+    found, table = run(folder, "chain", len(CHAIN_RECORDS), vddd, CHAIN)
+    for (name, imbalance, current), one in zip(CHAIN_RECORDS, found):
+        measure.check_record(one, name, imbalance, current)
+    named = {name: one for (name, _, _), one in zip(CHAIN_RECORDS, found)}
+    first = found[0]
+    show("valid_count", measure.strobe_count(table, vddd))
+    show("park_error_mv", measure.worst_park_error(table, vddd) * 1e3)
+    show("reset_error_mv", measure.reset_error(table, first) * 1e3)
+    show("cm_transfer_error_mv", measure.worst_transfer_common_mode(table, first, vdd) * 1e3)
+    show("cm_error_mv", measure.worst_common_mode_error(found, vdd) * 1e3)
+
+    show_record("pos", named["p100"])
+    show_record("neg", named["m100"])
+    high = measure.gain_mv_per_nc(named["p100"], named["m100"])
+    show("gain_mv_per_nc", high)
+
+    line = [named[name] for name in LINEARITY]
+    for name, one in zip(LINEARITY, line):
         show_record(name, one)
-    charges = [one.net_charge for one in found]
-    readings = [one.reading for one in found]
+    charges = [one.net_charge for one in line]
+    readings = [one.reading for one in line]
     show("deviation_pct", measure.straight_line_deviation_pct(charges, readings, LINEARITY.index("p100")))
     slope, _ = measure.straight_line(charges, readings)
-    show("balanced_error_pct", measure.charge_error_pct(found[LINEARITY.index("zero")], slope))
+    show("balanced_error_pct", measure.charge_error_pct(named["zero"], slope))
+
+    low = measure.gain_mv_per_nc(named["p100_15u"], named["m100_15u"])
+    show_record("pos_15u", named["p100_15u"])
+    show_record("neg_15u", named["m100_15u"])
+    show("gain_15u_mv_per_nc", low)
+    show("gain_150u_mv_per_nc", high)
+    show("gain_change_pct", measure.change_pct(low, high))
 
 
 def residual(folder, vdd, vddd):
@@ -244,7 +257,7 @@ def copy_alone(folder, vdd, vddd):
     show("icpy_a", float(np.interp(2.0, table["cap"], table["icpy"])))
 
 
-BENCHES = {"chain": chain, "scale": scale, "linearity": linearity, "residual": residual,
+BENCHES = {"chain": chain, "residual": residual,
            "nonoverlap": nonoverlap, "stability": stability, "startup": startup, "ratio": ratio,
            "overvoltage": overvoltage, "clamp_offset": clamp_offset, "power": power,
            "copy_alone": copy_alone}

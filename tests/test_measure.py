@@ -307,33 +307,11 @@ def test_park_error_known_answer():
     assert measure.worst_park_error(with_park(synthetic_table()), VDDD) == pytest.approx(0, abs=1e-12)
 
 
-def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "chain.txt", with_plates(with_park(synthetic_table((POSITIVE, NEGATIVE)), early=3.035)),
-                {**post.COLUMNS, **post.CHAIN})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    assert post.main(["chain"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["gain_mv_per_nc"]) == pytest.approx(1000 / 6, rel=0.015)
-    assert float(figures["valid_count"]) == 2
-    assert float(figures["cm_error_mv"]) == pytest.approx(0, abs=1e-6)
-    assert float(figures["park_error_mv"]) == pytest.approx(5, rel=1e-6)
-
-
-def test_chain_post_with_one_record_fails(tmp_path, monkeypatch):
-    write_table(tmp_path / "chain.txt", with_plates(with_park(synthetic_table())), {**post.COLUMNS, **post.CHAIN})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    assert post.main(["chain"]) == 1
-
-
 def test_post_without_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    assert post.main(["scale"]) == 1
+    assert post.main(["chain"]) == 1
 
 
 # --- post ---------------------------------------------------------------------
@@ -346,26 +324,83 @@ def run_post(bench, folder, monkeypatch, capsys):
     return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def chain_table(path, records, offsets=(0, 0, 0, 0), ca=3.04, cb=3.04):
-    table = with_plates(with_park(transfer_offsets(synthetic_table(records), offsets)), ca, cb)
+GAIN = 1.6e8
+
+
+def record_at(imbalance, current, gain=GAIN, error=0.0):
+    """A record of the chain's shape: reading = gain (net charge + error)."""
+    net = 4 * current * imbalance * 500e-6
+    reading = gain * (net + error)
+    return (current, current * (1 - imbalance), 1.65 + reading / 2, 1.65 - reading / 2)
+
+
+def chain_records(low_gain=GAIN, zero_error=0.0):
+    return [record_at(imbalance, current, low_gain if current < 100e-6 else GAIN,
+                      zero_error if imbalance == 0 else 0.0)
+            for _, imbalance, current in post.CHAIN_RECORDS]
+
+
+def chain_table(path, records, offsets=(0, 0, 0, 0), ca=3.04, cb=3.04, early=None):
+    table = with_plates(with_park(transfer_offsets(synthetic_table(records), offsets), early=early), ca, cb)
     write_table(path, table, {**post.COLUMNS, **post.CHAIN})
 
 
-def test_chain_post_records_in_time_order(tmp_path, monkeypatch, capsys):
-    chain_table(tmp_path / "chain.txt", (POSITIVE, NEGATIVE))
+def test_chain_post_known_answer(tmp_path, monkeypatch, capsys):
+    # 30 pC on the balanced record is 0.01 % of four 75 nC pulses; 15 uA reads 3 % low
+    chain_table(tmp_path / "chain.txt", chain_records(low_gain=0.97 * GAIN, zero_error=30e-12), early=3.035)
     status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert float(figures["reading_pos_mv"]) == pytest.approx(500, abs=1e-6)
-    assert float(figures["reading_neg_mv"]) == pytest.approx(-500, abs=1e-6)
-    chain_table(tmp_path / "chain.txt", (NEGATIVE, POSITIVE))
+    assert float(figures["valid_count"]) == 7
+    assert float(figures["park_error_mv"]) == pytest.approx(5, rel=1e-6)
+    assert float(figures["cm_error_mv"]) == pytest.approx(0, abs=1e-6)
+    # the fit takes the measured net charges, which the DAC edges on the grid move a little
+    assert float(figures["gain_mv_per_nc"]) == pytest.approx(160, rel=0.015)
+    assert float(figures["reading_pos_mv"]) == pytest.approx(GAIN * 3e-9 * 1e3, rel=1e-6)
+    assert float(figures["reading_neg_mv"]) == pytest.approx(-GAIN * 3e-9 * 1e3, rel=1e-6)
+    assert float(figures["balanced_error_pct"]) == pytest.approx(0.01, rel=0.01)
+    # 4.8 mV off the line at zero against the 480 mV of the +1 % record, less the fit's share
+    assert 0.6 < float(figures["deviation_pct"]) < 1.0
+    assert float(figures["gain_change_pct"]) == pytest.approx(3, rel=0.02)
+    assert float(figures["gain_15u_mv_per_nc"]) < float(figures["gain_150u_mv_per_nc"])
+
+
+def test_chain_post_flatness_either_way(tmp_path, monkeypatch, capsys):
+    chain_table(tmp_path / "chain.txt", chain_records(low_gain=1.03 * GAIN))
     status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert float(figures["reading_pos_mv"]) == pytest.approx(-500, abs=1e-6)
-    assert float(figures["net_pos_nc"]) < 0
+    assert float(figures["gain_change_pct"]) == pytest.approx(3, rel=0.02)
+    assert float(figures["gain_15u_mv_per_nc"]) > float(figures["gain_150u_mv_per_nc"])
+    assert float(figures["deviation_pct"]) == pytest.approx(0, abs=0.05)
+
+
+def test_chain_post_balanced_error_sign(tmp_path, monkeypatch, capsys):
+    chain_table(tmp_path / "chain.txt", chain_records(zero_error=-30e-12))
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["balanced_error_pct"]) == pytest.approx(-0.01, rel=0.01)
+
+
+def test_chain_post_records_out_of_order_fail(tmp_path, monkeypatch, capsys):
+    records = chain_records()
+    records[0], records[1] = records[1], records[0]
+    chain_table(tmp_path / "chain.txt", records)
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+    records = chain_records()
+    records[5], records[4] = records[4], records[5]
+    chain_table(tmp_path / "chain.txt", records)
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+
+
+def test_chain_post_with_six_records_fails(tmp_path, monkeypatch, capsys):
+    chain_table(tmp_path / "chain.txt", chain_records()[:6])
+    status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
+    assert status == 1 and figures == {}
 
 
 def test_chain_post_transfer_and_reset(tmp_path, monkeypatch, capsys):
-    chain_table(tmp_path / "chain.txt", (POSITIVE, NEGATIVE), offsets=(0, 0.012, 0, -0.004), ca=3.043, cb=3.038)
+    chain_table(tmp_path / "chain.txt", chain_records(), offsets=(0, 0.012, 0, -0.004), ca=3.043, cb=3.038)
     status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert float(figures["cm_transfer_error_mv"]) == pytest.approx(12, abs=1e-6)
@@ -373,24 +408,21 @@ def test_chain_post_transfer_and_reset(tmp_path, monkeypatch, capsys):
 
 
 def test_chain_post_without_transfer_column_fails(tmp_path, monkeypatch, capsys):
-    table = with_plates(with_park(synthetic_table((POSITIVE, NEGATIVE))))
+    table = with_plates(with_park(synthetic_table(chain_records())))
     write_table(tmp_path / "chain.txt", table, {**post.COLUMNS, **post.PARK})
     status, figures = run_post("chain", tmp_path, monkeypatch, capsys)
     assert status == 1 and figures == {}
 
 
-def test_linearity_post_balanced_error(tmp_path, monkeypatch, capsys):
-    imbalances = (-0.01, -0.005, 0.0, 0.005, 0.01)
-    gain = 1.6e8
-    records = [(150e-6, 150e-6 * (1 - imbalance), 1.65 + gain * 0.3e-6 * imbalance / 2,
-                1.65 - gain * 0.3e-6 * imbalance / 2) for imbalance in imbalances]
-    # the balanced record reads 30 pC, 0.01 % of four 75 nC pulses
-    records[2] = (150e-6, 150e-6, 1.65 + gain * 15e-12, 1.65 - gain * 15e-12)
-    write_table(tmp_path / "linearity.txt", synthetic_table(records))
-    status, figures = run_post("linearity", tmp_path, monkeypatch, capsys)
-    assert status == 0
-    # the fit takes the measured net charges, which the DAC edges on the grid move a little
-    assert float(figures["balanced_error_pct"]) == pytest.approx(0.01, rel=0.01)
+def test_record_check_known_answer():
+    (one,) = measure.records(synthetic_table(), VDDD, 1)
+    measure.check_record(one, "p100", 0.01, 150e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.check_record(one, "m100", -0.01, 150e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.check_record(one, "p100_15u", 0.01, 15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.check_record(one, "p100", 0.01, 300e-6)
 
 
 def test_residual_post_known_answer(tmp_path, monkeypatch, capsys):
