@@ -108,7 +108,7 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_demo.vvp
-	rm -rf $(BUILD)/logic
+	rm -rf $(BUILD)/logic $(BUILD)/mutants
 
 # --- crossings and mismatch records, outside CI ----------------------------------
 
@@ -176,3 +176,16 @@ model-spread: setup seq layout
 model-records:
 	$(PYTHON) -m nakim.longrecords $(MODEL_FITS) $(MODEL_SPREAD)/spec/model_spread $(BUILD)/model \
 	    doc/model_records.md "$(MODEL_LABEL)"
+
+# --- sequencer mutants and record pair, outside CI -------------------------------
+
+.PHONY: mutants record-pair
+
+# Planted slips of the sequencer against its testbench, into doc/mutants.md
+mutants: | $(BUILD)
+	MUTANTS_DIR=$(BUILD)/mutants bash benches/mutants.sh doc/mutants.md
+
+# Two balanced records at 15 uA in one run, at the three sign-off corners
+record-pair: setup seq layout
+	$(SIGNOFF) sim $(CROSSINGS) record_pair --corner typical,slow,fast --samples 0 \
+	    --out $(BUILD)/record_pair -j 3

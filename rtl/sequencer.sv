@@ -45,6 +45,7 @@ module sequencer (
   logic [3:0] len;
   logic [1:0] gap;
   logic [3:0] settle;
+  logic       strobe;
 
   logic       ci_n, az_n, rst_n, smpd_n, smpx_n;
 
@@ -78,17 +79,19 @@ module sequencer (
   assign trf   = trf_p;
   assign ars   = ars_p;
 
-  // A discard seen while VALID is high ends it at that falling edge, through
-  // hold rather than the raw error term, so VALID cannot glitch on a flag edge.
-  assign valid = valid_p & ~hold;
+  assign valid = valid_p;
 
   // --- protocol -------------------------------------------------------------
 
-  logic end_c, end_a, both_done, error;
+  logic end_c, end_a, both_done, error, finish;
 
   assign end_c     = on_c & ~cath;
   assign end_a     = on_a & ~anod;
   assign both_done = (done_c | end_c) & (done_a | end_a);
+
+  // The fourth pair enters the hold at E+6, so every record starts from the
+  // same common-mode preset as the first after reset.
+  assign finish    = sched && step == 5'd6 && pair == 2'd3;
 
   always_comb begin
     error = 1'b0;
@@ -126,15 +129,17 @@ module sequencer (
       len    <= '0;
       gap    <= '0;
       settle <= '0;
+      strobe <= 1'b0;
       ci_n   <= 1'b0;
       az_n   <= 1'b1;
       rst_n  <= 1'b1;
       smpd_n <= 1'b0;
       smpx_n <= 1'b0;
-    end else if (hold || error) begin
-      // Discard: park, reset the capacitors and the accumulator, and wait
-      // until both flags have been seen low for the length of a normal
-      // capacitor reset before arming a new record.
+    end else if (hold || error || finish) begin
+      // Hold, after a finished record or a discard: park, reset the
+      // capacitors and preset the accumulator, and wait until both flags
+      // have been seen low for the length of a normal capacitor reset before
+      // arming a new record.
       sched  <= 1'b0;
       step   <= '0;
       pair   <= '0;
@@ -144,9 +149,14 @@ module sequencer (
       done_a <= 1'b0;
       len    <= '0;
       gap    <= '0;
-      ci_n   <= 1'b0;
+      strobe <= finish & ~error;
       az_n   <= 1'b1;
       smpx_n <= 1'b0;
+
+      // CI stays closed while a transfer or VALID is under way, so the
+      // outputs hold the reading. AZ and ARS follow on the next rising edge
+      // with CI open, and SMPD on the falling edge after AZ.
+      ci_n   <= ci_n & (trf_p | strobe | (finish & ~error));
       if (hold && !error && !cath && !anod && settle == 4'(HOLD_LAST)) begin
         hold   <= 1'b0;
         arm_c  <= 1'b1;
@@ -157,13 +167,13 @@ module sequencer (
       end else begin
         // The sampling capacitors track the followers through the hold, so
         // the first sampling of a record does not kick the summing nodes
-        // from their power-up charge. SMPD waits one edge after SMPX opens.
+        // from their power-up charge.
         hold   <= 1'b1;
         arm_c  <= 1'b0;
         arm_a  <= 1'b0;
         rst_n  <= 1'b1;
         settle <= (hold && !error && !cath && !anod) ? settle + 4'd1 : '0;
-        smpd_n <= ~smpx_n;
+        smpd_n <= hold & az_p & ~ci_n;
       end
     end else if (sched) begin
       step <= step + 5'd1;
@@ -231,22 +241,20 @@ module sequencer (
       rst_p     <= 1'b1;
       smp_off_p <= 1'b0;
     end else if (hold) begin
-      az_p      <= 1'b1;
-      ars_p     <= 1'b1;
       trf_p     <= 1'b0;
-      valid_p   <= 1'b0;
+      valid_p   <= strobe;
       rst_p     <= 1'b1;
       smp_off_p <= 1'b0;
+      if (!ci_n) begin
+        az_p  <= 1'b1;
+        ars_p <= 1'b1;
+      end
     end else begin
       rst_p     <= 1'b1;
       smp_off_p <= 1'b0;
       if (sched) begin
         case (step)
-          5'd2: begin
-            az_p <= 1'b1;
-            if (pair == 2'd0)
-              ars_p <= 1'b1;
-          end
+          5'd2: az_p <= 1'b1;
           5'd3: ars_p <= 1'b0;
           5'd4: begin
             az_p      <= 1'b0;
@@ -254,8 +262,6 @@ module sequencer (
           end
           5'd5: trf_p   <= 1'b1;
           5'd6: trf_p   <= 1'b0;
-          5'd7: valid_p <= (pair == 2'd3);
-          5'd8: valid_p <= 1'b0;
           5'd16: rst_p  <= 1'b0;
           default: ;
         endcase

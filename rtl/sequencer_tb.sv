@@ -9,7 +9,7 @@ module sequencer_tb;
   localparam real CLOCK_NS       = 50_000.0;
   localparam real FLAG_NS        = 1_000.0;    // flags change 1 us after a rising edge
   localparam real SAMPLE_NS      = 5_000.0;    // outputs are compared 5 us after each edge
-  localparam int  MAX_CLOCKS     = 40_000;     // watchdog; the run takes about 16 300
+  localparam int  MAX_CLOCKS     = 40_000;     // watchdog; the run takes about 17 300
   localparam int  SEED           = 1;
   localparam int  RANDOM_RECORDS = 60;
   localparam int  NOTED_MAX      = 30;         // failures printed in full
@@ -70,6 +70,7 @@ module sequencer_tb;
   localparam int PHASE_CLOCKS = 10;
   localparam int GAP_CLOCKS   = 2;
   localparam int QUIET_EDGES  = 10;
+  localparam int FINISH_HALF  = 12;
   localparam int LAST_HALF    = 32;
 
   mode_t mode = HOLD;
@@ -80,8 +81,7 @@ module sequencer_tb;
   int    gap;              // low falling edges since the first phase ended
   bit    done_c, done_a;   // phase of this polarity over in this pair
   bit    held_c, held_a;   // route kept until the falling edge after the flag
-  bit    loose;            // hold entry: RST AZ ARS TRF SMPD settle by the next falling edge
-  realtime discarded = -1.0e12;
+  bit    valid_due;        // record finished, VALID at the next rising edge
 
   bit m_rst, m_ci, m_az, m_ars, m_smpd, m_smpx, m_trf, m_valid;
 
@@ -123,7 +123,7 @@ module sequencer_tb;
     quiet   = 0;
     pair    = 0;
     half    = 0;
-    loose   = 0;
+    valid_due = 0;
     model_clear_pair();
     m_rst   = 1;
     m_ci    = 0;
@@ -135,19 +135,33 @@ module sequencer_tb;
     m_valid = 0;
   endfunction
 
-  // Discard: park at once, VALID off at this edge, capacitors into reset
-  function automatic void model_discard();
-    mode    = HOLD;
-    quiet   = 0;
-    pair    = 0;
-    loose   = 1;
+  // Hold entry after the fourth pair at E+6, or at a discard. The routes
+  // park at once and the capacitors go into reset. CI stays closed while a
+  // transfer or VALID is under way, AZ and ARS rise at the first rising edge
+  // with CI open, and SMPD at the falling edge after AZ.
+  function automatic void model_enter_hold();
+    mode   = HOLD;
+    quiet  = 0;
+    pair   = 0;
     model_clear_pair();
-    m_rst   = 1;
-    m_ci    = 0;
-    m_smpx  = 0;
-    m_valid = 0;
+    m_smpx = 0;
+    m_smpd = 0;
+  endfunction
+
+  function automatic void model_finish();
+    model_enter_hold();
+    m_rst     = 1;
+    valid_due = 1;
+  endfunction
+
+  // RST that fell on the last rising edge of a pair's schedule rises again
+  // on the next rising edge.
+  function automatic void model_discard();
+    if (!(mode == SCHEDULE && half == LAST_HALF))
+      m_rst = 1;
+    model_enter_hold();
+    if (!m_trf) m_ci = 0;
     discards++;
-    discarded = $realtime;
   endfunction
 
   function automatic bit protocol_error();
@@ -163,7 +177,6 @@ module sequencer_tb;
   endfunction
 
   function automatic void model_fall();
-    loose = 0;
     case (mode)
 
       HOLD: begin
@@ -175,7 +188,8 @@ module sequencer_tb;
           m_rst  = 0;
           m_smpd = 0;
         end else begin
-          m_smpd = 1;
+          if (m_az && !m_ci) m_smpd = 1;
+          if (!m_trf && !m_valid && !valid_due) m_ci = 0;
         end
       end
 
@@ -220,7 +234,9 @@ module sequencer_tb;
             12: m_rst = 1;
             default: ;
           endcase
-          if (half == LAST_HALF) begin
+          if (half == FINISH_HALF && pair == 3) begin
+            model_finish();
+          end else if (half == LAST_HALF) begin
             mode = PHASES;
             pair = (pair + 1) % 4;
             model_clear_pair();
@@ -235,19 +251,20 @@ module sequencer_tb;
     case (mode)
 
       HOLD: begin
-        m_az    = 1;
-        m_ars   = 1;
-        m_trf   = 0;
-        m_valid = 0;
+        m_trf     = 0;
+        m_rst     = 1;
+        m_valid   = valid_due;
+        valid_due = 0;
+        if (!m_ci) begin
+          m_az  = 1;
+          m_ars = 1;
+        end
       end
 
       SCHEDULE: begin
         half++;
         case (half)
-          3: begin
-            m_az = 1;
-            if (pair == 0) m_ars = 1;
-          end
+          3:  m_az  = 1;
           5:  m_ars = 0;
           7: begin
             m_smpd = 0;
@@ -255,8 +272,6 @@ module sequencer_tb;
           end
           9:  m_trf   = 1;
           11: m_trf   = 0;
-          13: m_valid = (pair == 3);
-          15: m_valid = 0;
           31: m_rst   = 0;
           default: ;
         endcase
@@ -296,13 +311,11 @@ module sequencer_tb;
     compare_output("CI",    ci,    m_ci);
     compare_output("SMPX",  smpx,  m_smpx);
     compare_output("VALID", valid, m_valid);
-    if (!loose) begin
-      compare_output("RST",  rst,  m_rst);
-      compare_output("AZ",   az,   m_az);
-      compare_output("ARS",  ars,  m_ars);
-      compare_output("TRF",  trf,  m_trf);
-      compare_output("SMPD", smpd, m_smpd);
-    end
+    compare_output("RST",   rst,   m_rst);
+    compare_output("AZ",    az,    m_az);
+    compare_output("ARS",   ars,   m_ars);
+    compare_output("TRF",   trf,   m_trf);
+    compare_output("SMPD",  smpd,  m_smpd);
   endfunction
 
   always @(clk) begin
@@ -337,20 +350,30 @@ module sequencer_tb;
   always @(smpx) changed_smpx = $realtime;
   always @(trf)  changed_trf  = $realtime;
 
-  // The rules hold for the schedule. A discard moves these strobes to their
-  // hold levels within a clock and a half, and is left out.
+  // The rules hold at every edge, hold entries included.
   function automatic bit strobes_judged();
-    return compare_on && rstn === 1'b1 && $realtime - discarded > 1.5 * CLOCK_NS;
+    return compare_on && rstn === 1'b1;
+  endfunction
+
+  function automatic void strobe_levels();
+    check(!(smpd && smpx), "SMPD and SMPX high together");
+    check(!(trf && (smpd || smpx)), "TRF high with a sampling strobe");
+    check(!(trf && az), "TRF high with AZ");
+    check(!(trf && !ci), "TRF high with CI open");
+    check(!(az && ci), "AZ high with CI closed");
   endfunction
 
   function automatic void strobe_rules(input string name, input realtime moment,
                                        input realtime first, input realtime second, input realtime third);
-    check(!(smpd && smpx), "SMPD and SMPX high together");
-    check(!(trf && (smpd || smpx)), "TRF high with a sampling strobe");
-    check(!(trf && az), "TRF high with AZ");
+    strobe_levels();
     check(moment != first && moment != second && moment != third,
           $sformatf("%s changes on the edge of another strobe", name));
   endfunction
+
+  always @(ci) begin
+    #1;
+    if (strobes_judged()) strobe_levels();
+  end
 
   always @(az) begin
     #1;
@@ -463,6 +486,66 @@ module sequencer_tb;
       check(anod_routes == BAAB, {"anodic routes ", route_text(anod_routes), ", not BAAB"});
       check(signs == SIGNS, {"sampling signs ", sign_text(signs), ", not -++-"});
     end
+  end
+
+  // --- VALID ------------------------------------------------------------------
+
+  // VALID lasts exactly one clock, and the outputs hold the reading while it
+  // is high: CI closed, AZ, ARS and TRF low.
+  realtime valid_rose = 0.0;
+
+  always @(posedge valid) valid_rose = $realtime;
+
+  always @(negedge valid)
+    if (compare_on && rstn === 1'b1)
+      check($realtime - valid_rose == CLOCK_NS,
+            $sformatf("VALID lasted %0.3f us, one clock expected", ($realtime - valid_rose) / 1000.0));
+
+  always @(clk) begin
+    #(SAMPLE_NS);
+    if (compare_on && rstn === 1'b1 && valid === 1'b1)
+      check(ci && !az && !ars && !trf, $sformatf("VALID with CI %b AZ %b ARS %b TRF %b", ci, az, ars, trf));
+  end
+
+  // --- preset before every record ---------------------------------------------
+
+  // The hold state (capacitors in reset, accumulator preset with AZ, ARS and
+  // SMPD on, CI, SMPX and TRF off) must last at least seven clocks before
+  // each record, with no transfer between it and the record's first one.
+  localparam int PRESET_SAMPLES = 14;
+  localparam int NO_PRESET      = 1_000;
+
+  int preset_run = 0;
+  int transfers  = NO_PRESET;
+  int presets    = 0;
+
+  always @(clk) begin
+    #(SAMPLE_NS);
+    if (compare_on && rstn === 1'b1) begin
+      if (rst && ars && az && smpd && !smpx && !ci && !trf && !valid)
+        preset_run++;
+      else
+        preset_run = 0;
+      if (preset_run == PRESET_SAMPLES) begin
+        transfers = 0;
+        presets++;
+      end
+    end
+  end
+
+  always @(posedge trf) begin
+    #1;
+    if (compare_on && rstn === 1'b1) begin
+      check(transfers < 4, "a fifth transfer, or one with no preset before its record");
+      transfers++;
+    end
+  end
+
+  always @(posedge valid) begin
+    #1;
+    if (compare_on && rstn === 1'b1)
+      check(transfers == 4, $sformatf("VALID after %0d transfers since the last preset, 4 expected",
+                                       transfers == NO_PRESET ? -1 : transfers));
   end
 
   // ============================================================================
@@ -621,33 +704,84 @@ module sequencer_tb;
     flags(1, 0, 5);
     idle(0);
     if (late == 3 && tail >= 7) begin
-      // VALID rose before the flag, so the record keeps its strobe, which
-      // must be low from the next falling edge on
-      check(valid_rises == valid_mark + 1, $sformatf("%s: VALID before the flag", name));
-      valid_mark = valid_rises;
+      // The record finished at E+6 and keeps its VALID. The flag is no
+      // protocol error, only a phase in the hold that the hold ignores.
+      idle(12);
+      check(valid_rises == valid_mark + 1, $sformatf("%s: %0d VALID strobes, 1 expected",
+                                                     name, valid_rises - valid_mark));
+      check(discards == discard_mark, $sformatf("%s: the model saw a discard", name));
+      good_record(4'b0000, {name, ", next record"});
+    end else begin
+      after_error(valid_mark, discard_mark, name);
     end
-    after_error(valid_mark, discard_mark, name);
   endtask
 
-  // VALID up at E+7 and a flag 1 us later: VALID must fall at E+7.5
-  task automatic valid_cut_short();
-    int valid_mark, discard_mark;
+  // VALID up at E+7 and a flag 1 us later: VALID still lasts a full clock
+  task automatic valid_full_clock();
+    int valid_mark;
     for (int index = 0; index < 3; index++)
       run_pair(index[0], 10, 1, 10, 19);
+    valid_mark = valid_rises;
     run_pair(1, 10, 1, 10, 7);
     check(valid === 1'b1, "VALID high at E+7");
     cath = 1'b1;
     @(negedge clk);
     #(SAMPLE_NS);
-    check(valid === 1'b0, "VALID still high after a phase at E+7");
+    check(valid === 1'b1, "VALID cut by a phase at E+7");
     @(posedge clk);
-    #(FLAG_NS);
-    flags(1, 0, 3);
-    valid_mark   = valid_rises;
-    discard_mark = discards;
+    #(SAMPLE_NS);
+    check(valid === 1'b0, "VALID still high a clock after E+7");
+    #(FLAG_NS - SAMPLE_NS + CLOCK_NS);
+    flags(1, 0, 2);
     idle(12);
-    check(valid_rises == valid_mark, "phase at E+7: VALID again after the error");
+    check(valid_rises == valid_mark + 1, "phase at E+7: VALID strobes other than the record's own");
     good_record(4'b0000, "phase at E+7, next record");
+  endtask
+
+  // --- hold release -------------------------------------------------------------
+
+  // A cathodic flag rises after `quiet` quiet falling edges of a hold: after
+  // RSTN, after a discard, or after a record's fourth pair, whose hold counts
+  // from E+7. A flag that is high at the tenth edge restarts the hold, and a
+  // record whose first phase rises in the hold gives no VALID.
+  typedef enum int {AFTER_RSTN, AFTER_DISCARD, AFTER_RECORD} entry_t;
+
+  task automatic hold_release(input entry_t entry, input int quiet);
+    int strobes, expected;
+    string name;
+    name = $sformatf("flag after %0d quiet clocks %s", quiet,
+                     entry == AFTER_RSTN ? "after RSTN" : entry == AFTER_DISCARD ? "after a discard" : "after a record");
+    expected = (quiet >= QUIET_EDGES) ? 1 : 0;
+    case (entry)
+      AFTER_RSTN: begin
+        rstn = 1'b0;
+        repeat (2) @(posedge clk);
+        #(FLAG_NS);
+        rstn = 1'b1;
+        idle(quiet);
+      end
+      AFTER_DISCARD: begin
+        run_pair(0, 10, 1, 10, 19);
+        flags(1, 1, 2);
+        idle(quiet);
+      end
+      default: begin
+        for (int index = 0; index < 3; index++)
+          run_pair(index[0], 10, 1, 10, 19);
+        strobes = valid_rises;
+        run_pair(1, 10, 1, 10, quiet + 7);
+        check(valid_rises == strobes + 1, {name, ": no VALID for the record before"});
+      end
+    endcase
+    strobes = valid_rises;
+    run_record(4'b0000);
+    check(valid_rises == strobes + expected, $sformatf("%s: %0d VALID strobes, %0d expected",
+                                                       name, valid_rises - strobes, expected));
+
+    // The pairs after an ignored phase start a record that both flags end
+    flags(1, 1, 1);
+    idle(12);
+    good_record(4'b0110, {name, ", next record"});
   endtask
 
   // --- boundaries that are no errors --------------------------------------------
@@ -780,7 +914,14 @@ module sequencer_tb;
     error_early_phase(2, 9);
     for (int tail = 1; tail <= 16; tail++)
       error_early_phase(3, tail);
-    valid_cut_short();
+    valid_full_clock();
+
+    // hold release with a flag rising around the tenth quiet edge
+    for (int quiet = 8; quiet <= 10; quiet++) begin
+      hold_release(AFTER_RSTN, quiet);
+      hold_release(AFTER_DISCARD, quiet);
+      hold_release(AFTER_RECORD, quiet);
+    end
 
     // RSTN during a phase
     reset_in_phase();
@@ -789,8 +930,9 @@ module sequencer_tb;
     random_records(RANDOM_RECORDS);
     good_record(4'b1001, "last record");
 
-    // reset lengths seen
+    // reset lengths and presets seen
     check(reset_lengths.size() > 0, "no capacitor reset seen");
+    check(presets > RANDOM_RECORDS, $sformatf("%0d presets seen", presets));
     report_and_finish();
     $finish;
   end
