@@ -49,8 +49,18 @@ Vimbalance  imbalance    0          {standing}
 + - (1 - standing)*exp(-(tpair - tphase - tgap - tphase/2)/tau_el))/(1 - exp(-tpair/tau_el))}
 .ic v(el2)=3.6 v(electrode)={3.6 - v_start}
 
-.option method=gear reltol=1e-4
-.save v(snkd) v(cath) v(vdd) v(xsink.nq) v(xsink.np) v(xsink.vg2) v(xsink.vpl) v(xsink.gs) v(vxs)
+* --- compliance -----------------------------------------------------------------
+* The sink is in regulation while its loop holds VXS on VREFX. Each phase
+* starts with the cascode gate parked on VSS, and the loop takes about 10 us
+* to pick up the current, so a phase is judged from one clock after its flag.
+.param tsettle = 50u
+.csparam cathodic_from = {tfirst + tsettle}
+.csparam cathodic_to   = {tfirst + tphase}
+.csparam anodic_from   = {tfirst + tphase + tgap + tsettle}
+.csparam anodic_to     = {tfirst + 2*tphase + tgap}
+
+.option method=gear
+.save v(snkd) v(cath) v(vdd) v(xsink.nq) v(xsink.np) v(xsink.vg2) v(xsink.vpl) v(xsink.gs) v(vxs) v(vrefx)
 
 * The run covers the anodic reversal of the pair and the cathodic reversal of
 * the next, 2 ms after the first flag.
@@ -59,6 +69,20 @@ set wr_singlescale
 set wr_vecnames
 tran 1u 2.65m uic
 wrdata overvoltage.txt v(snkd) v(cath) v(xsink.nq) v(xsink.np) v(xsink.vg2) v(xsink.vpl) v(xsink.gs) v(vxs)
+
+* lowest VXS - VREFX in each phase
+let regulation = v(vxs) - v(vrefx)
+meas tran low_cathodic min regulation from=$&cathodic_from to=$&cathodic_to
+meas tran low_anodic   min regulation from=$&anodic_from to=$&anodic_to
+let cathodic_mv = low_cathodic*1e3
+let anodic_mv = low_anodic*1e3
+echo "compliance_cathodic_mv = $&cathodic_mv"
+echo "compliance_anodic_mv = $&anodic_mv"
+if low_cathodic < low_anodic
+  echo "compliance_mv = $&cathodic_mv"
+else
+  echo "compliance_mv = $&anodic_mv"
+end
 .endc
 
 .end

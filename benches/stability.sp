@@ -4,7 +4,8 @@ stability: loop gains of the cascode loops and of the accumulator
 * ------------------------------------------------------------------------------
 
 .param swing = 0
-.option method=gear reltol=1e-4
+.param drain = 1.0
+.option method=gear
 
 * ==============================================================================
 * Bias
@@ -32,13 +33,15 @@ VDD    VDD    0      {vdd}
 
 * Four independent stages: the sink loop and the copy loop, each broken at
 * its amplifier's inverting input, at 15 uA and at 150 uA. The electrode is
-* RS from a rail set for the drain level, and ICPY sits on a capacitor level.
+* RS from a rail that puts SNKD at the drain level for the nominal current,
+* and ICPY sits on a capacitor level. The run takes every loop at SNKD 1.0 V
+* and 3.5 V, the ends of the ratio rows' range.
 
 * --- levels -------------------------------------------------------------------
 VPARK  PARK   0      0
 VPARKB PARKB  0      {vdd}
-VRL1   RAIL1  0      3.55
-VRL2   RAIL2  0      3.2
+VRL1   RAIL1  0      {drain + 15u*10k}
+VRL2   RAIL2  0      {drain + 150u*10k}
 VCP1   CAP1   0      2.9
 VCP2   CAP2   0      2.4
 
@@ -223,29 +226,52 @@ ac lin 1 1 1
 let gain = (v(outp5) - v(outn5)) / (v(dm_inp) - v(dm_inn))
 wrdata ota_high.txt gain
 
-* --- operating point ----------------------------------------------------------
+* --- operating point and cascode loops, SNKD at 1.0 V ----------------------------
 alterparam swing = 0
+alterparam drain = 1.0
 reset
 op
 echo "ibias_amp_a = $&i(vmb1)"
-echo "snkd_15u_v = $&v(snkd1)"
-echo "snkd_150u_v = $&v(snkd3)"
-echo "gcs_15u_v = $&v(gcs1)"
-echo "gcs_150u_v = $&v(gcs3)"
-echo "gcc_15u_v = $&v(gcc2)"
-echo "gcc_150u_v = $&v(gcc4)"
-echo "vcmc_v = $&v(vcmc5)"
-
-* --- loop gains ---------------------------------------------------------------
+echo "snkd_15u_1v0_v = $&v(snkd1)"
+echo "snkd_150u_1v0_v = $&v(snkd3)"
+echo "gcs_15u_1v0_v = $&v(gcs1)"
+echo "gcs_150u_1v0_v = $&v(gcs3)"
+echo "gcc_15u_1v0_v = $&v(gcc2)"
+echo "gcc_150u_1v0_v = $&v(gcc4)"
 ac dec 40 1 1g
 let lg_sink_15u  = -v(vxs1)/v(inn1)
 let lg_copy_15u  = -v(vxc2)/v(inn2)
 let lg_sink_150u = -v(vxs3)/v(inn3)
 let lg_copy_150u = -v(vxc4)/v(inn4)
-let lg_acc_dm    = -(v(sump5) - v(sumn5))/(v(dm_inp) - v(dm_inn))
-let lg_acc_cm    = -v(vcmca6)/v(vcmco6)
-let lg_acc_az    = -(v(sump7) - v(sumn7))/(v(az_inp) - v(az_inn))
-wrdata stability.txt lg_sink_15u lg_copy_15u lg_sink_150u lg_copy_150u lg_acc_dm lg_acc_cm lg_acc_az
+set lowplot = $curplot
+
+* --- operating point and every loop, SNKD at 3.5 V -------------------------------
+alterparam drain = 3.5
+reset
+op
+echo "snkd_15u_3v5_v = $&v(snkd1)"
+echo "snkd_150u_3v5_v = $&v(snkd3)"
+echo "gcs_15u_3v5_v = $&v(gcs1)"
+echo "gcs_150u_3v5_v = $&v(gcs3)"
+echo "gcc_15u_3v5_v = $&v(gcc2)"
+echo "gcc_150u_3v5_v = $&v(gcc4)"
+echo "vcmc_v = $&v(vcmc5)"
+ac dec 40 1 1g
+let lg_sink_15u_3v5  = -v(vxs1)/v(inn1)
+let lg_copy_15u_3v5  = -v(vxc2)/v(inn2)
+let lg_sink_150u_3v5 = -v(vxs3)/v(inn3)
+let lg_copy_150u_3v5 = -v(vxc4)/v(inn4)
+let lg_acc_dm        = -(v(sump5) - v(sumn5))/(v(dm_inp) - v(dm_inn))
+let lg_acc_cm        = -v(vcmca6)/v(vcmco6)
+let lg_acc_az        = -(v(sump7) - v(sumn7))/(v(az_inp) - v(az_inn))
+
+* The table keeps the bare loop names for SNKD at 1.0 V.
+let lg_sink_15u  = {$lowplot}.lg_sink_15u
+let lg_copy_15u  = {$lowplot}.lg_copy_15u
+let lg_sink_150u = {$lowplot}.lg_sink_150u
+let lg_copy_150u = {$lowplot}.lg_copy_150u
+wrdata stability.txt lg_sink_15u lg_copy_15u lg_sink_150u lg_copy_150u
++ lg_sink_15u_3v5 lg_copy_15u_3v5 lg_sink_150u_3v5 lg_copy_150u_3v5 lg_acc_dm lg_acc_cm lg_acc_az
 .endc
 
 .end

@@ -26,7 +26,9 @@
 * holds its reset for ten clocks before the first flag.  VDDD is up before
 * VDD starts, so each level shifter follows a defined input as VDD rises;
 * with both ramping together the shifters' latches resolved at a point of the
-* ramp set by mismatch (Nakim design failures, 4.6).
+* ramp set by mismatch (Nakim design failures, 4.6).  The shifters now hold
+* the reset state while VDDD is low (benches/supply_order.sp), but the
+* whole-chain decks keep this order.
 .param tramp     = 5u
 .param tvdd      = {2*tramp}
 Vsupply     vdd_source   0          pwl(0 0 {tramp} 0 {tvdd} {vdd})

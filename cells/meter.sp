@@ -30,16 +30,21 @@ Xota        SUMP SUMN OUTP OUTN VCMC IOTA VDD VSS VCMR              fdota
 * --- sequencer and level shifters ------------------------------------------------------
 Xsequencer  CLK RSTN CATH ANOD QRTA QRTB QPARK LRST LSMPD LSMPX LAZ LCI LTRF LARS VALID VDDD VSS  sequencer
 Xnonoverlap QRTA QRTB QPARK LRTA LRTB LPARK VDDD VSS                nonoverlap
-Xshift_rta  LRTA  RTA  RTAB  VDDD VDD VSS                           levelshift
-Xshift_rtb  LRTB  RTB  RTBB  VDDD VDD VSS                           levelshift
-Xshift_park LPARK PARK PARKB VDDD VDD VSS                           levelshift
-Xshift_rst  LRST  RST  RSTB  VDDD VDD VSS                           levelshift
-Xshift_smpd LSMPD SMPD SMPDB VDDD VDD VSS                           levelshift
-Xshift_smpx LSMPX SMPX SMPXB VDDD VDD VSS                           levelshift
-Xshift_az   LAZ   AZ   AZB   VDDD VDD VSS                           levelshift
-Xshift_ci   LCI   CI   CIB   VDDD VDD VSS                           levelshift
-Xshift_trf  LTRF  TRF  TRFB  VDDD VDD VSS                           levelshift
-Xshift_ars  LARS  ARS  ARSB  VDDD VDD VSS                           levelshift
+Xshift_rta  LRTA  RTA  RTAB  VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_rtb  LRTB  RTB  RTBB  VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_park LPARK PARK PARKB VDDD VDD VSS POR VDD VSS               levelshift
+Xshift_rst  LRST  RST  RSTB  VDDD VDD VSS POR VDD VSS               levelshift
+Xshift_smpd LSMPD SMPD SMPDB VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_smpx LSMPX SMPX SMPXB VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_az   LAZ   AZ   AZB   VDDD VDD VSS POR VDD VSS               levelshift
+Xshift_ci   LCI   CI   CIB   VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_trf  LTRF  TRF  TRFB  VDDD VDD VSS POR VSS VDD               levelshift
+Xshift_ars  LARS  ARS  ARSB  VDDD VDD VSS POR VDD VSS               levelshift
+
+* --- power-on hold --------------------------------------------------------------
+* POR is high while VDDD is under about 0.6 V and holds every shifter at the
+* line's level in the sequencer's reset.
+Xpor        VDDD POR VDD VSS                                        por
 
 * --- estimated wire loads ------------------------------------------------------
 * Lines between cells, at about 0.1 fF/um of route over a floorplan with the

@@ -132,7 +132,12 @@ def nonoverlap(folder, vdd, vddd):
     show("gap_ns", gaps.min())
 
 
-LOOPS = ["sink_15u", "copy_15u", "sink_150u", "copy_150u", "acc_dm", "acc_cm", "acc_az"]
+# The sink and copy loops are taken at SNKD 1.0 V, under their bare names, and
+# at 3.5 V, under the suffix; the accumulator loops once.
+CASCODES = ["sink_15u", "copy_15u", "sink_150u", "copy_150u"]
+DRAIN_LEVELS = {"1v0": "", "3v5": "_3v5"}
+ACCUMULATOR = ["acc_dm", "acc_cm", "acc_az"]
+LOOPS = [name + suffix for suffix in DRAIN_LEVELS.values() for name in CASCODES] + ACCUMULATOR
 SWINGS = ["low", "mid", "high"]
 
 
@@ -158,8 +163,19 @@ def stability(folder, vdd, vddd):
     show("ota_gain_db", loop.worst_gain_db(swing))
     table = measure.read_complex_table(os.path.join(folder, "stability.txt"), "frequency",
                                        [f"lg_{name}" for name in LOOPS])
-    for name in LOOPS:
-        found = loop.margin(table["frequency"], table[f"lg_{name}"])
+    margins = {name: loop.margin(table["frequency"], table[f"lg_{name}"]) for name in LOOPS}
+
+    # each drain level's own figures, then the worst margin of the two
+    for name in CASCODES:
+        for level, suffix in DRAIN_LEVELS.items():
+            found = margins[name + suffix]
+            show(f"dcgain_{name}_{level}_db", found.dc_gain_db)
+            show(f"ugf_{name}_{level}_khz", found.unity_hz * 1e-3)
+            show(f"pm_{name}_{level}_deg", found.phase_margin_deg)
+        show(f"pm_{name}_deg", min(margins[name + suffix].phase_margin_deg for suffix in DRAIN_LEVELS.values()))
+
+    for name in ACCUMULATOR:
+        found = margins[name]
         show(f"dcgain_{name}_db", found.dc_gain_db)
         show(f"ugf_{name}_khz", found.unity_hz * 1e-3)
         show(f"pm_{name}_deg", found.phase_margin_deg)
@@ -257,10 +273,67 @@ def copy_alone(folder, vdd, vddd):
     show("icpy_a", float(np.interp(2.0, table["cap"], table["icpy"])))
 
 
+CLOCK_PERIOD = 50e-6
+
+# Levels of the true control lines (1 for VDD) in the sequencer's reset, which
+# the shifters also hold while VDDD is low, and in the first cathodic phase
+CONTROLS = ["rta", "rtb", "park", "rst", "smpd", "smpx", "az", "ci", "trf", "ars"]
+RESET_STATE = {"rta": 0, "rtb": 0, "park": 1, "rst": 1, "smpd": 0, "smpx": 0, "az": 1, "ci": 0, "trf": 0, "ars": 1}
+FIRST_PHASE = {**RESET_STATE, "rta": 1, "park": 0, "rst": 0}
+
+
+def state_error(table, span, state):
+    """Largest distance of a control line or its complement from its level in state over span (V)."""
+    if not np.any(span):
+        raise measure.MeasureError("a window of the supply-order run holds no sample")
+    worst = 0.0
+    for name in CONTROLS:
+        for column, level in ((name, state[name]), (f"{name}b", 1 - state[name])):
+            target = table["vdd"][span] * level
+            worst = max(worst, float(np.max(np.abs(table[column][span] - target))))
+    return worst
+
+
+def supply_order(folder, vdd, vddd):
+    """Control lines with VDD up before VDDD, through reset into the first phase.
+
+    While VDDD is below 90 % of its level the lines must hold the reset state,
+    and so they must once it is up, until RSTN rises. From one clock after the
+    first cathodic flag they must show the first phase.
+    """
+    columns = {"time": "time", "v(vdd)": "vdd", "v(vddd)": "vddd", "v(rstn)": "rstn", "v(cath)": "cath"}
+    for name in CONTROLS:
+        columns[f"v(xmeter.{name})"] = name
+        columns[f"v(xmeter.{name}b)"] = f"{name}b"
+    table = table_of(folder, "supply_order", columns)
+    time = table["time"]
+
+    powered = measure.rising_edges(time, table["vdd"], 0.9 * vdd)
+    logic_up = measure.rising_edges(time, table["vddd"], 0.9 * vddd)
+    releases = measure.rising_edges(time, table["rstn"], vddd / 2)
+    flags = measure.rising_edges(time, table["cath"], vddd / 2)
+    if len(powered) == 0 or len(logic_up) == 0:
+        raise measure.MeasureError("VDD or VDDD never reaches 90 % of its level")
+    if len(releases) == 0 or len(flags) == 0:
+        raise measure.MeasureError("RSTN never rises or no cathodic flag comes")
+    if not powered[0] < logic_up[0] < releases[0] < flags[0]:
+        raise measure.MeasureError("the run does not raise VDD, VDDD, RSTN and the flag in that order")
+
+    unpowered = (time >= powered[0]) & (time < logic_up[0])
+    held = (time >= logic_up[0]) & (time < releases[0])
+    phase = time >= flags[0] + CLOCK_PERIOD
+    errors = [state_error(table, unpowered, RESET_STATE), state_error(table, held, RESET_STATE),
+              state_error(table, phase, FIRST_PHASE)]
+    show("unpowered_error_v", errors[0])
+    show("held_error_v", errors[1])
+    show("first_phase_error_v", errors[2])
+    show("state_error_v", max(errors))
+
+
 BENCHES = {"chain": chain, "residual": residual,
            "nonoverlap": nonoverlap, "stability": stability, "startup": startup, "ratio": ratio,
            "overvoltage": overvoltage, "clamp_offset": clamp_offset, "power": power,
-           "copy_alone": copy_alone}
+           "copy_alone": copy_alone, "supply_order": supply_order}
 
 
 def dispatch(arguments, benches, module):
