@@ -68,13 +68,31 @@ XCPY3  VRST3  SNKG3  VXS3   VXC3   GCC3   VREFX3 PARKB  PARK  VDD 0 copy
 XCW3   VXC3   VDD    0      copywell
 XAMC3  GCC3   VXS3   VXC3   IAMPC3 PARKB  VDD    0      rcamp
 
-* --- follower transfer and noise -----------------------------------------------------
-* FOUT1 carries the swept input; FOUT2 sits at a mid level with its sampling
-* capacitor, for .noise.
+* --- follower transfer -----------------------------------------------------------
 VFIN   FIN    0      {0.6*vdd}
 XFOL1  FIN    FOUT1  IFOLA1 VDD    0      follower
-XFOL2  CAP    FOUT2  IFOLB1 VDD    0      follower
-XCSF   FOUT2  0      cap_cmim w={cs_w} l={cs_l}
+
+* --- sampling of FA - FB for .noise ---------------------------------------------------
+* Both followers on their bias mirrors from one reference, as in the top cell,
+* each tracked onto a Cs through the accumulator's closed sampling switches.
+* A noiseless source holds the summing nodes, which the autozeroed OTA holds
+* in the meter, so the OTA's own noise is left out.
+VFIN4  FIN4   0      {0.6*vdd} ac 1
+XREF4  VBP4   VDD    0      reference
+XBIAS4 VBP4   IAMPS4 IAMPC4 IFOLA4 IFOLB4 IOTA4 VREFX4 VOCM4 VRST4 VDD 0 bias
+XFOLA4 FIN4   FA4    IFOLA4 VDD    0      follower
+XFOLB4 FIN4   FB4    IFOLB4 VDD    0      follower
+CWFA4  FA4    0      50f
+CWFB4  FB4    0      50f
+XMSAN  CSAL4  VDD    FA4    0      sg13_hv_nmos  w=2u   l=0.5u
+XMSAP  CSAL4  0      FA4    VDD    sg13_hv_pmos  w=2u   l=0.5u
+XMSBN  CSBL4  VDD    FB4    0      sg13_hv_nmos  w=2u   l=0.5u
+XMSBP  CSBL4  0      FB4    VDD    sg13_hv_pmos  w=2u   l=0.5u
+XCSA4  SUM4   CSAL4  cap_cmim w={cs_w} l={cs_l}
+XCSB4  SUM4   CSBL4  cap_cmim w={cs_w} l={cs_l}
+CWAL4  CSAL4  0      150f
+CWBL4  CSBL4  0      150f
+VSUM4  SUM4   0      {vdd/2}
 
 * --- capacitor nodes ---------------------------------------------------------------
 * Each of CA and CB with its switches, followers and wire load, in hold, and
@@ -132,9 +150,9 @@ noise v(nerr2) idac2 dec 10 0.1 100meg
 setplot previous
 wrdata noise_150u.txt onoise_spectrum
 setplot const
-noise v(fout2) vcap dec 10 0.1 100meg
+noise v(csal4,csbl4) vfin4 dec 10 0.1 100meg
 setplot previous
-wrdata noise_follower.txt onoise_spectrum
+wrdata noise_sampled.txt onoise_spectrum
 .endc
 
 .end

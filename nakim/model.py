@@ -80,10 +80,13 @@ class Fit:
     leakage_level: np.ndarray = field(default_factory=lambda: np.array([0.0, 3.6]))
     leakage: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
     parked: float = 0.0                            # current of the parked sink (A)
+    settling_cathodic: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))  # at 15 and 150 uA
+    settling_anodic: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    readout: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))           # at 15 and 150 uA (V)
     noise_frequency: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e8]))
     copy_noise_15u: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
     copy_noise_150u: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
-    follower_noise: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
+    sampled_noise: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))
 
     def gain(self):
         """Accumulator gain G = Cs / Ci."""
@@ -118,7 +121,7 @@ class Pair:
 
 # Every term of the model, by name; a reading can be taken with any subset.
 TERMS = ("copy_ratio", "output_impedance", "capacitor_mismatch", "follower_mismatch",
-         "injection", "coupling", "leakage", "parked_sink")
+         "injection", "coupling", "leakage", "parked_sink", "settling", "readout")
 
 
 # --- terms --------------------------------------------------------------------
@@ -128,6 +131,12 @@ def table_at(level, levels, values, name):
     if not levels[0] <= level <= levels[-1]:
         raise ModelError(f"{name}: {level:.4g} V lies outside its sweep ({levels[0]:.4g} to {levels[-1]:.4g} V)")
     return float(np.interp(level, levels, values))
+
+
+def by_current(values, current):
+    """A figure fitted at 15 and 150 uA, read on the line through both in log current."""
+    share = (math.log(current) - math.log(15e-6)) / (math.log(150e-6) - math.log(15e-6))
+    return float(values[0] + (values[1] - values[0]) * float(np.clip(share, 0.0, 1.0)))
 
 
 def copy_ratio(fit, drain, current, terms=TERMS):
@@ -160,14 +169,30 @@ def output_factor(fit, level, current, terms=TERMS):
     return table_at(level, fit.level, table, "copy output") / reference
 
 
-def copied_charge(fit, phase, current, capacitance, ratio_error=0.0, terms=TERMS):
+def settling(fit, cathodic, current, terms=TERMS):
+    """Share s of a phase's copied charge that the sink and copy loops add at its edges.
+
+    s = Q_cp / (r(V) h Q) - 1, from the edges transient: the sink and copy
+    with their loop amplifiers on the bias cell, parked and released by the
+    sequencer, carry the second of two balanced pairs from the bench
+    stimulator's DAC, bridge and electrode, with ICPY held in the middle of
+    its ramp.  Q_cp is the copy's charge of the phase, Q the electrode's,
+    r(V) the DC ratio at the phase's mean SNKD and h the output factor at
+    the held level.  Taken at 15 and 150 uA for each kind of phase.
+    """
+    if "settling" not in terms:
+        return 0.0
+    return by_current(fit.settling_cathodic if cathodic else fit.settling_anodic, current)
+
+
+def copied_charge(fit, phase, current, capacitance, ratio_error=0.0, terms=TERMS, start=0.0):
     """Charge that one phase takes from its capacitor.
 
-    Q_copy = r(SNKD) (1 + e) Q <h>, with <h> the mean of h(V) over the ramp
-    of the capacitor from VRST to VRST - dV, and dV = Q_copy / C solved by
-    repeated substitution.
+    Q_copy = r(SNKD) (1 + e) (1 + s) Q <h>, with s the phase's settling
+    share, <h> the mean of h(V) over the ramp of the capacitor from VRST to
+    VRST - dV, and dV = Q_copy / C solved by repeated substitution.
     """
-    plain = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * phase.charge
+    plain = copy_ratio(fit, phase.drain, current, terms) * (1.0 + ratio_error) * (1.0 + start) * phase.charge
     copied = plain
     for _ in range(3):
         ramp = np.linspace(fit.vrst, fit.vrst - copied / capacitance, 9)
@@ -223,6 +248,18 @@ def follower(fit, level, side, mismatch=NO_MISMATCH, terms=TERMS):
     if side == "B" and "follower_mismatch" in terms:
         out = out * (1.0 + mismatch.follower_gain) + mismatch.follower_offset
     return out
+
+
+def readout_residue(fit, current, terms=TERMS):
+    """Reading that the accumulator adds to a record by itself (V).
+
+    V_acc is the reading of a record on the readout alone (reference, bias,
+    followers, accumulator, OTA, sequencer and level shifters) with both
+    plates held on one source at the level a balanced pair leaves them, at
+    15 and 150 uA.  It holds the charge of the sampling, transfer,
+    autozero and reset switches and the OTA offset that the autozero leaves.
+    """
+    return by_current(fit.readout, current) if "readout" in terms else 0.0
 
 
 def parked_charge(fit, terms=TERMS):
@@ -290,13 +327,14 @@ def pair_difference(fit, pair, order, current, mismatch=NO_MISMATCH, terms=TERMS
     cathodic_on = "A" if order == 0 else "B"
     anodic_on = "B" if order == 0 else "A"
     ratio_error = mismatch.copy_ratio if "copy_ratio" in terms else 0.0
-    phases = [(pair.cathodic, cathodic_on, 0.0), (pair.anodic, anodic_on, ratio_error)]
+    phases = [(pair.cathodic, cathodic_on, 0.0, settling(fit, True, current, terms)),
+              (pair.anodic, anodic_on, ratio_error, settling(fit, False, current, terms))]
     if not pair.cathodic_first:
         phases.reverse()
     fall = {side: reset_step(fit, terms) / sizes[side] for side in sizes}
     share = coupling(fit, terms)
-    for index, (phase, side, error) in enumerate(phases):
-        taken = copied_charge(fit, phase, current, sizes[side], error, terms)
+    for index, (phase, side, error, start) in enumerate(phases):
+        taken = copied_charge(fit, phase, current, sizes[side], error, terms, start)
         end = fit.vrst - taken / sizes[side]
         taken += injection(fit, end, terms)
         held = SAMPLE_AFTER + (PHASE + GAP if index == 0 else 0.0)
@@ -314,7 +352,7 @@ def reading(fit, pairs, current, mismatch=NO_MISMATCH, terms=TERMS, order=ORDER,
     total = 0.0
     for pair, bit, weight in zip(pairs, order, sign):
         total += weight * pair_difference(fit, pair, bit, current, mismatch, terms)
-    return fit.gain() * total
+    return fit.gain() * total + readout_residue(fit, current, terms)
 
 
 def net_charge(pairs, fit=None, terms=TERMS):
@@ -369,46 +407,111 @@ def budget(fit, current, mismatch=NO_MISMATCH, imbalance=0.0):
 
 # --- noise --------------------------------------------------------------------
 
+FINE_STEP = 2.0                # Hz, linear grid below FINE_TOP
+FINE_TOP = 100e3               # Hz
+TAIL_POINTS = 1000             # a decade, geometric grid above FINE_TOP
+
+
+def phase_edges():
+    """Times and steps of the copy's weighting: +1 through each cathodic phase, -1 through each anodic one."""
+    times, steps = [], []
+    for pair in range(PAIRS):
+        for offset, weight in ((0.0, 1.0), (PHASE + GAP, -1.0)):
+            start = pair * PAIR + offset
+            times += [start, start + PHASE]
+            steps += [weight, -weight]
+    return np.array(times), np.array(steps)
+
+
+def sample_times():
+    """Times and signs at which the accumulator samples FA - FB over a record."""
+    return np.arange(PAIRS) * PAIR, np.array(SIGN, dtype=float)
+
+
+def window_weight(frequency):
+    """|W(f)|^2 of the copy's weighting, W(f) = sum_j c_j exp(-j w t_j) / (j w) over its steps c_j."""
+    return spectral_weight(frequency, *phase_edges(), order=1)
+
+
+def spectral_weight(frequency, times, weights, order):
+    """|sum_j c_j exp(-j w t_j)|^2 / w^(2 order): order 1 for steps of a window, 0 for samples."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    total = np.zeros_like(omega, dtype=complex)
+    for time, weight in zip(times, weights):
+        total += weight * np.exp(-1j * omega * time)
+    return np.abs(total) ** 2 / omega ** (2 * order)
+
+
+def weighted_variance(frequency, density, times, weights, order):
+    """Variance of a noise weighted in time, integral of S(f) |W(f)|^2 over f.
+
+    S is the one-sided power density, density squared, taken between the
+    points of `.noise dec 10` by interpolation in log-log.  |W|^2 ripples
+    every 1/(record) in frequency, so below FINE_TOP it is taken exactly on
+    a linear grid of FINE_STEP; above, it is replaced by its band average,
+    sum c_j^2 / w^(2 order), on a geometric grid.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise ModelError("a noise density needs one value at each of two or more frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("noise frequencies must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("a noise density must be finite and not negative")
+
+    def power(at):
+        floor = np.maximum(density ** 2, 1e-300)
+        return np.exp(np.interp(np.log(at), np.log(frequency), np.log(floor)))
+
+    top = min(FINE_TOP, frequency[-1])
+    fine = np.arange(frequency[0], top, FINE_STEP)
+    fine = np.append(fine, top)
+    total = area(power(fine) * spectral_weight(fine, times, weights, order), fine)
+    if frequency[-1] > top:
+        decades = math.log10(frequency[-1] / top)
+        tail = np.geomspace(top, frequency[-1], max(2, int(decades * TAIL_POINTS) + 1))
+        average = np.sum(np.asarray(weights) ** 2) / (2 * np.pi * tail) ** (2 * order)
+        total += area(power(tail) * average, tail)
+    return total
+
+
 def area(values, frequency):
     """Trapezoidal integral over frequency."""
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(frequency)))
 
 
-def window_weight(frequency):
-    """|W(f)|^2 of the record's weighting: +1 through each cathodic phase, -1 through each anodic one."""
-    frequency = np.asarray(frequency, dtype=float)
-    total = np.zeros_like(frequency, dtype=complex)
-    for pair in range(PAIRS):
-        for offset, weight in ((0.0, 1.0), (PHASE + GAP, -1.0)):
-            start = pair * PAIR + offset
-            omega = 2 * np.pi * frequency
-            total += weight * (np.exp(-1j * omega * start) - np.exp(-1j * omega * (start + PHASE))) / (1j * omega)
-    return np.abs(total) ** 2
+def noise_variances(fit, current):
+    """Each noise source's variance at the sampled FA - FB of a record (V^2).
+
+    copy: the copy's error current (copy less a thousandth of the sink, 1/f
+    included) weighted by the phase windows, through C and the follower
+    gain.  capacitor: kT/C of both capacitor resets each pair.  sampling:
+    the density of FA - FB as tracked on Cs through the sampling switches
+    (followers on their bias mirrors), at the four sampling instants with
+    the record's signs; it holds the switches' kT/Cs.  transfer: 2 kT/Cs
+    a pair, of the switch that shorts the input plates of both Cs.
+    """
+    density = fit.copy_noise_150u if current > 47e-6 else fit.copy_noise_15u
+    charge = weighted_variance(fit.noise_frequency, density, *phase_edges(), order=1)
+    thermal = BOLTZMANN * (fit.temperature + 273.15)
+    slope = follower_slope(fit, current)
+    return {
+        "copy": (slope / fit.ca) ** 2 * charge,
+        "capacitor": slope ** 2 * PAIRS * 2 * thermal / fit.ca,
+        "sampling": weighted_variance(fit.noise_frequency, fit.sampled_noise, *sample_times(), order=0),
+        "transfer": PAIRS * 2 * thermal / fit.cs,
+    }
 
 
 def noise_sigma(fit, current):
     """Estimated sigma of a record's reading (V), from .noise and kT/C.
 
-    The copy error current (copy less a thousandth of the sink, 1/f
-    included) is weighted by the record's phase windows; each pair adds the
-    kT/C of both capacitor resets, 4 kT/Cs of sampling and transfer, and
-    the follower noise on Cs above 1/(record) on both sides.  The OTA's own
-    noise is not included, and noise is taken as stationary through the
-    phases.  This is an estimate: ngspice has no periodic noise analysis.
+    The OTA's own noise is not included, and noise is taken as stationary
+    through the phases.  This is an estimate: ngspice has no periodic noise
+    analysis.
     """
-    frequency = fit.noise_frequency
-    density = fit.copy_noise_150u if current > 47e-6 else fit.copy_noise_15u
-    if np.any(frequency <= 0):
-        raise ModelError("noise frequencies must be positive")
-    charge = math.sqrt(area(density ** 2 * window_weight(frequency), frequency))
-    thermal = BOLTZMANN * (fit.temperature + 273.15)
-    slope = follower_slope(fit, current)
-    capacitor = PAIRS * 2 * thermal / fit.ca
-    sampling = PAIRS * 4 * thermal / fit.cs
-    above = frequency >= 1 / (PAIRS * PAIR)
-    follower_part = PAIRS * 2 * area(fit.follower_noise[above] ** 2, frequency[above])
-    inputs = (slope * charge / fit.ca) ** 2 + slope ** 2 * capacitor + sampling + follower_part
-    return fit.gain() * math.sqrt(inputs)
+    return fit.gain() * math.sqrt(sum(noise_variances(fit, current).values()))
 
 
 def snr(fit, imbalance=1e-4, current=150e-6):

@@ -100,6 +100,41 @@ def top_cell(netlist_text, pdk_root):
     return extra + sequencer + meter
 
 
+FRONT_END = ("sink", "rcamp", "copy", "copywell", "integrator", "capbank")
+
+
+def readout_cell(top_text):
+    """The top cell as `readout`, without its front end and with CA and CB as ports.
+
+    Instances of the front-end cells go, and so does every wire load left
+    on a node that no remaining instance touches.
+    """
+    body = re.search(r"^\.subckt meter (.*?)$(.*?)^\.ends", top_text, re.M | re.S | re.I)
+    if body is None:
+        raise BenchError("the top cell has no .subckt meter")
+    ports = body.group(1).split()
+    for port in ("SNKD", "SNKG", "CLK"):
+        if port not in ports:
+            raise BenchError(f"the top cell has no port {port}")
+    ports = [port for port in ports if port not in ("SNKD", "SNKG")]
+    ports[ports.index("CLK"):ports.index("CLK")] = ["CA", "CB"]
+
+    kept, loads, removed = [], [], set()
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].lower() in FRONT_END:
+            removed.add(words[-1].lower())
+            continue
+        (loads if words and words[0][0] in "Cc" else kept).append(line)
+    if removed != set(FRONT_END):
+        raise BenchError(f"the top cell has no {', '.join(sorted(set(FRONT_END) - removed))}")
+    used = {word.upper() for line in kept for word in line.split()[1:] if not line.startswith("*")}
+    kept += [line for line in loads if line.split()[1].upper() in used]
+    rest = top_text[body.end():].split("\n", 1)
+    return (top_text[:body.start()] + f".subckt readout {' '.join(ports)}" + "\n".join(kept)
+            + "\n.ends readout\n" + (rest[1] if len(rest) > 1 else ""))
+
+
 def prepare(folder, header, netlist, pdk_root):
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         if not os.path.isfile(source):
@@ -200,7 +235,7 @@ def fit_blocks(folder, corner, temperature):
                                        ["v(caa)", "v(cbb)", "v(ncs)", "v(nci)"])
     frequency, copy_15u = noise_density(folder, "noise_15u.txt")
     _, copy_150u = noise_density(folder, "noise_150u.txt", frequency)
-    _, follower_noise = noise_density(folder, "noise_follower.txt", frequency)
+    _, sampled_noise = noise_density(folder, "noise_sampled.txt", frequency)
     ca, cb = weighed(weigh, "v(caa)"), weighed(weigh, "v(cbb)")
 
     switch = table("switch.txt", ["time", "v(ca1)", "v(cb1)", "v(ca2)", "v(cb2)"])
@@ -222,7 +257,7 @@ def fit_blocks(folder, corner, temperature):
         leakage_level=hold["v-sweep"], leakage=leakage,
         parked=float(level["i(vsd3)"]),
         noise_frequency=frequency, copy_noise_15u=copy_15u, copy_noise_150u=copy_150u,
-        follower_noise=follower_noise,
+        sampled_noise=sampled_noise,
     )
 
 
@@ -274,10 +309,19 @@ def figures(fit, simulated, pairs):
         budgets[label] = model.budget(fit, current)
         for term, share in budgets[label].items():
             found[f"budget_{label}_{term}_pct"] = share
-        found[f"noise_{label}_pct"] = (model.noise_sigma(fit, current)
-                                       / (model.gain(fit, current) * model.PAIRS * current * model.PHASE) * 100)
+        scale = model.gain(fit, current) * model.PAIRS * current * model.PHASE / fit.gain() / 100
+        found[f"noise_{label}_pct"] = model.noise_sigma(fit, current) / fit.gain() / scale
+        for source, variance in model.noise_variances(fit, current).items():
+            found[f"noise_{label}_{source}_pct"] = math.sqrt(variance) / scale
+    found["sampled_noise_kt_cs"] = sampled_over_thermal(fit)
     found["snr_0p01pct"] = model.snr(fit)
     return found, budgets
+
+
+def sampled_over_thermal(fit):
+    """Noise of FA - FB tracked on Cs, integrated over frequency, against the switches' 2 kT/Cs."""
+    variance = model.weighted_variance(fit.noise_frequency, fit.sampled_noise, [0.0], [1.0], order=0)
+    return variance / (2 * model.BOLTZMANN * (fit.temperature + 273.15) / fit.cs)
 
 
 def block_figures(fit):
@@ -322,7 +366,7 @@ def main(arguments):
     prepare(folder, setting("HEADER"), setting("NETLIST"), pdk_root)
 
     simulate(folder, "model_blocks.sp", ["levels.txt", "drain.txt", "capacitor.txt", "follower.txt",
-                                         "weigh.txt", "noise_15u.txt", "noise_150u.txt", "noise_follower.txt"])
+                                         "weigh.txt", "noise_15u.txt", "noise_150u.txt", "noise_sampled.txt"])
     simulate(folder, "model_hold.sp", ["hold.txt"])
     simulate(folder, "model_switch.sp", ["switch.txt"])
     fit = fit_blocks(folder, corner, temperature)

@@ -114,6 +114,36 @@ def test_coupling_lowers_the_gain_by_its_share():
 
 # --- noise ---------------------------------------------------------------------
 
+NOISE_FREQUENCY = np.logspace(-1, 8, 91)         # .noise dec 10 0.1 100meg
+
+
+def phase_intervals():
+    intervals = []
+    for pair in range(model.PAIRS):
+        start = pair * model.PAIR
+        intervals += [(start, start + model.PHASE, 1.0),
+                      (start + model.PHASE + model.GAP, start + 2 * model.PHASE + model.GAP, -1.0)]
+    return intervals
+
+
+def flicker_reference(constant):
+    """Variance of a 1/f current K/f weighted by the phase windows, in the time domain.
+
+    Its autocorrelation is -K ln|t| plus a constant, which the balanced window
+    cancels, so the variance is -K times the double integral of w(t) w(t')
+    ln|t - t'| over the windows, summed from the corners of each pair of
+    intervals with x^2 ln|x| / 2 - 3 x^2 / 4, whose second derivative is ln|x|.
+    """
+    def corner(x):
+        x = abs(x)
+        return 0.0 if x == 0 else x * x * math.log(x) / 2 - 0.75 * x * x
+    total = 0.0
+    for a, b, first in phase_intervals():
+        for c, d, second in phase_intervals():
+            total += first * second * (corner(b - c) - corner(a - c) - corner(b - d) + corner(a - d))
+    return -constant * total
+
+
 def test_window_weight_passes_no_dc_and_weighs_a_phase():
     low = model.window_weight(np.array([1e-3]))[0]
     assert low < 1e-12
@@ -121,11 +151,51 @@ def test_window_weight_passes_no_dc_and_weighs_a_phase():
     assert middle > 0
 
 
+def test_white_copy_noise_integrates_to_s_times_2_ms():
+    density = np.full_like(NOISE_FREQUENCY, 1e-13)
+    found = model.weighted_variance(NOISE_FREQUENCY, density, *model.phase_edges(), order=1)
+    # one-sided S over eight phases of 0.5 ms: S / 2 x 4 ms
+    assert found == pytest.approx(1e-26 * 2e-3, rel=0.01)
+
+
+def test_flicker_copy_noise_against_the_time_domain():
+    constant = 1e-24
+    density = np.sqrt(constant / NOISE_FREQUENCY)
+    found = model.weighted_variance(NOISE_FREQUENCY, density, *model.phase_edges(), order=1)
+    assert found == pytest.approx(flicker_reference(constant), rel=0.01)
+
+
+def test_white_sampled_noise_on_cs_adds_four_samples():
+    corner = 1e6
+    density = np.sqrt(1e-16 / (1 + (NOISE_FREQUENCY / corner) ** 2))
+    found = model.weighted_variance(NOISE_FREQUENCY, density, *model.sample_times(), order=0)
+    # a pole at fc passes S pi fc / 2 at each sample; four samples, uncorrelated
+    assert found == pytest.approx(4 * 1e-16 * math.pi * corner / 2, rel=0.01)
+
+
+def test_sampled_drift_cancels_over_the_signs():
+    density = np.sqrt(1e-10 / NOISE_FREQUENCY ** 4)
+    found = model.weighted_variance(NOISE_FREQUENCY, density, *model.sample_times(), order=0)
+    plain = model.weighted_variance(NOISE_FREQUENCY, density, model.sample_times()[0], np.ones(4), order=0)
+    assert found < 1e-3 * plain
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.array([1.0, 10.0, 5.0]), np.array([1e-12, 1e-12, 1e-12])),
+    (np.array([0.0, 10.0]), np.array([1e-12, 1e-12])),
+    (np.array([1.0, 10.0]), np.array([1e-12, np.nan])),
+    (np.array([1.0, 10.0]), np.array([1e-12])),
+])
+def test_garbled_noise_density_fails(frequency, density):
+    with pytest.raises(model.ModelError):
+        model.weighted_variance(frequency, density, *model.phase_edges(), order=1)
+
+
 def test_thermal_noise_of_the_capacitors_alone():
     fit = ideal()
     sigma = model.noise_sigma(fit, CURRENT)
     thermal = model.BOLTZMANN * 300.15
-    expected = fit.gain() * math.sqrt(4 * 2 * thermal / fit.ca + 4 * 4 * thermal / fit.cs)
+    expected = fit.gain() * math.sqrt(4 * 2 * thermal / fit.ca + 4 * 2 * thermal / fit.cs)
     assert sigma == pytest.approx(expected, rel=1e-6)
 
 
@@ -274,3 +344,50 @@ def test_noise_spectra_on_other_frequencies_fail(tmp_path):
     assert list(frequency) == [1, 10] and list(density) == [2e-12, 1e-12]
     with pytest.raises(modelbench.BenchError, match="frequencies"):
         modelbench.noise_density(str(tmp_path), "other.txt", frequency)
+
+
+# --- settling and readout terms ------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_share_follows_the_phase_difference(sign):
+    fit = replace(ideal(), settling_cathodic=np.array([0.0, sign * 2e-5]), settling_anodic=np.array([0.0, 0.0]))
+    # a cathodic phase copied 2e-5 more reads as 2e-5 of the pulse charge more imbalance
+    assert share(fit, "settling") == pytest.approx(sign * 2e-5 * 100, rel=1e-3)
+    assert share(fit, "settling", 15e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_readout_residue_adds_to_every_record(sign):
+    fit = replace(ideal(), readout=np.array([sign * 1e-4, sign * 1e-3]))
+    # 1 mV at 160 mV/nC against four pulse charges of 75 nC
+    assert share(fit, "readout") == pytest.approx(sign * 1e-3 / 0.160e9 / 300e-9 * 100, rel=1e-6)
+    assert model.gain(fit) == pytest.approx(model.gain(ideal()), rel=1e-9)
+
+
+TOP = """
+.subckt meter VDD VDDD VSS SNKD SNKG CLK RSTN CATH ANOD OUTP OUTN VALID
+Xsink       SNKD SNKG VXS GCS VREFX PARK PARKB VDD VSS              sink
+Xamp_sink   GCS VREFX VXS IAMPS PARK VDD VSS                        rcamp
+Xcopy       ICPY SNKG VXS VXC GCC VREFX PARK PARKB VDD VSS          copy
+Xcopywell   VXC VDD VSS                                             copywell
+Xamp_copy   GCC VXS VXC IAMPC PARK VDD VSS                          rcamp
+Xintegrator ICPY CA CB VRST RTA RTAB RTB RTBB PARK PARKB RST RSTB VDD VSS  integrator
+Xcapbank    CA CB VSS                                               capbank
+Xfollow_a   CA FA IFOLA VDD VSS                                     follower
+CWICPY      ICPY   VSS    50f
+CWFA        FA     VSS    50f
+.ends meter
+"""
+
+
+def test_readout_cell_drops_the_front_end():
+    found = modelbench.readout_cell(TOP)
+    assert ".subckt readout VDD VDDD VSS CA CB CLK RSTN CATH ANOD OUTP OUTN VALID" in found
+    assert "Xfollow_a" in found and "CWFA" in found and found.rstrip().endswith(".ends readout")
+    for name in ("Xsink", "Xcopy", "Xintegrator", "Xcapbank", "CWICPY"):
+        assert name not in found
+
+
+def test_readout_cell_without_a_front_end_cell_fails():
+    with pytest.raises(modelbench.BenchError, match="capbank"):
+        modelbench.readout_cell(TOP.replace("Xcapbank    CA CB VSS                                               capbank\n", ""))

@@ -1,0 +1,63 @@
+model_edges: phase-start settling of the sink and copy loops, for the model
+* ------------------------------------------------------------------------------
+* model_edges.sp  sink and copy through one balanced pair
+* ------------------------------------------------------------------------------
+
+* Run by nakim/modelbench.py in the run folder beside header.spice,
+* cells.spice and meter.spice (for the sequencer's view).  The bench
+* stimulator drives the sink through its bridge and electrode, and the
+* sequencer parks and releases the loops as in the top cell.  ICPY is held
+* in the middle of its ramp, so the copy's charge of each phase against the
+* DC ratio at the phase's SNKD is what the loops lose or gain at the phase
+* edges.  The sequencer's co-simulation runs once a deck, so the bench runs
+* the deck once for each current, which edges_current.spice sets.
+
+.include header.spice
+.include cells.spice
+.include meter.spice
+.include stimulator.inc
+.include dac.inc
+.include edges_current.spice
+
+.csparam tstop = {tfirst + tphase + tgap + tphase + 3*tperiod}
+
+* --- one balanced pair ---------------------------------------------------------------
+Vimbalance  imbalance    0          0
+
+* --- sink and copy as in the top cell ------------------------------------------------
+Xreference  VBP VDD 0                                               reference
+Xbias       VBP IAMPS IAMPC IFOLA IFOLB IOTA VREFX VOCM VRST VDD 0  bias
+Xsink       snkd snkg VXS GCS VREFX PARK PARKB VDD 0                sink
+Xamp_sink   GCS VREFX VXS IAMPS PARK VDD 0                          rcamp
+Xcopy       ICPY snkg VXS VXC GCC VREFX PARK PARKB VDD 0            copy
+Xcopywell   VXC VDD 0                                               copywell
+Xamp_copy   GCC VXS VXC IAMPC PARK VDD 0                            rcamp
+Xsequencer  clk rstn cath anod QRTA QRTB QPARK LRST LSMPD LSMPX LAZ LCI LTRF LARS VALID vddd 0  sequencer
+Xnonoverlap QRTA QRTB QPARK LRTA LRTB LPARK vddd 0                  nonoverlap
+Xshift_park LPARK PARK PARKB vddd vdd 0                             levelshift
+
+CWVXS       VXS    0      50f
+CWGCS       GCS    0      20f
+CWGCC       GCC    0      20f
+CWREFX      VREFX  0      100f
+CWIAMPS     IAMPS  0      50f
+CWIAMPC     IAMPC  0      50f
+CWPARK      PARK   0      30f
+CWPARKB     PARKB  0      30f
+
+* --- copy output held in the middle of its ramp ---------------------------------------
+* Half of a phase's fall at the design ratio and 50 pF, below VRST.
+Bmiddle     middle       0          v = v(vrst) - v(amplitude) * {tphase} * 1e-3 / (2 * 50p)
+VCP         middle       ICPY       0
+
+.save i(vel) i(vcp) v(snkd) v(cath) v(anod)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 1u $&tstop uic
+wrdata edges.txt i(vel) i(vcp) v(snkd) v(cath) v(anod)
+.endc
+
+.end
