@@ -43,13 +43,11 @@ runs on the design as committed.
      - Every hand-over is break-before-make by at least half a clock in the
        sequencer, with stdcell non-overlap logic and RC delays between the
        routes and the park.
-     - ``chain`` and ``scale`` benches, and the ``nonoverlap`` bench with row
+     - ``chain`` bench, and the ``nonoverlap`` bench with row
        ``break_before_make`` at the switch gates, at every corner (now). The
        ``logic`` bench checks at every clock that exactly one of RTA, RTB
        and PARK is high and that autozero, sampling and transfer never
-       overlap or share an edge (now). Through the first 1.5 clocks of a
-       discard the strobes may share an edge; that record is already reset,
-       and the bench skips the rule there and says so.
+       overlap or share an edge, discards included (now, E5 of section 4).
    * - R3
      - After RSTN or a discard the first record integrates from undefined CA
        and CB and reads about 25 % low.
@@ -278,8 +276,8 @@ that exists and runs; *later* marks an item that stands in
      - medium
      - The protection cascodes of D1 keep the SNKD step off MCS, and both
        phase starts now begin from the same parked state.
-     - ``linearity`` bench's balanced record, row ``balanced_150u`` (within
-       0.01 %), every corner (now).
+     - ``chain`` bench's balanced record at 150 uA, row ``balanced_150u``
+       (within 0.01 %), every corner (now).
    * - D5
      - After RSTN or a discard the capacitor reset lasts one clock, and CA and
        CB start the first phase 15 to 89 mV short of VRST.
@@ -355,3 +353,139 @@ that exists and runs; *later* marks an item that stands in
      - The review table, the pending list and the README say what was run;
        ``.ci/run`` installs what it uses; ``make chain`` builds what it needs.
      - This table, ``signoff/pending`` and the README's run table (now).
+
+4 Findings of the review of the drawn core, the model and the logic
+===================================================================
+
+The signed-off design with its drawn copy, integrator and capacitor bank, its
+model, sequencer bench and flow was reviewed with a clean-clone run of the
+whole CI, chain runs at five crossings and reruns of the layout, logic, flow
+and model benches. The table below gives each finding with its severity, the
+repair now in the design, and the test or run that covers it, in the same
+terms as section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Only the first record after reset starts from the hold's preset of
+       the accumulator, so the residual row judges no later record.
+     - medium
+     - After its fourth pair every record enters the hold at E+6, so every
+       record starts from the same preset, released at E+16.
+     - The ``logic`` bench checks the preset before every record (now).
+       ``make record-pair`` read the second balanced record at 15 uA within
+       0.00038 % of four pulse charges of the first at every corner (core
+       extracted, now).
+   * - E2
+     - The model's noise integral samples the record's window at ten points
+       a decade and reads a flat density 1.47 times too high.
+     - medium
+     - The densities are integrated against the record's weighting on a
+       2 Hz linear grid to 100 kHz with the density interpolated in log-log,
+       and a band average above. A ``.noise`` of FA - FB on the real bias
+       showed the follower noise counted twice (its density already holds
+       the switches' kT/Cs), so the sampling term is now that density at the
+       four signed sampling instants, with 2 kT/Cs a pair for the transfer.
+     - ``tests/test_model.py``: a white density S gives S times 2 ms, a 1/f
+       density its time-domain closed form, each within 1 % (now). The
+       stretch row's figure moved from 0.57 to 0.66 at typical (model).
+   * - E3
+     - The model's error budget holds almost none of the transistors'
+       balanced readings.
+     - medium
+     - The model has terms for the settling of the phase starts and the
+       readout residue, with block decks for each, but the model bench does
+       not fit them yet.
+     - Later (``signoff/pending``, ``error-budget``).
+   * - E4
+     - The hold release with a flag already high is never exercised.
+     - medium
+     - Directed cases with a flag rising after 8, 9 and 10 quiet clocks,
+       after RSTN, after a discard and after a record.
+     - ``logic`` bench (now); mutant ``release_with_flag`` of ``make
+       mutants`` is killed (doc/mutants.md, now).
+   * - E5
+     - On a discard SMPD rises and CI opens while TRF is still high.
+     - medium
+     - The hold is entered in a fixed order: TRF falls first, CI opens at
+       the next falling edge, AZ and ARS rise after it and SMPD last. The
+       testbench's exemptions after a discard are gone.
+     - ``logic`` bench at every edge (now); mutants ``ci_opens_in_transfer``
+       and ``smpd_at_discard`` are killed (now).
+   * - E6
+     - A phase at E+7 cuts VALID to 24 us.
+     - low
+     - A finished record gets exactly one clock of VALID, and the hold does
+       not cut it.
+     - ``logic`` bench at every strobe (now).
+   * - E7
+     - The 1:1000 match of sink and copy exists only in the schematic.
+     - medium-high
+     - The sink array with the copy unit at its centre is to be drawn.
+     - Later (``signoff/pending``, ``sink-copy-array``).
+   * - E8
+     - The copy well's ring tie is checked by nothing.
+     - medium
+     - The ring is to be tied at several points and the kit-LVS stand-in to
+       check its net.
+     - Later (``signoff/pending``, ``copy-ring-check``).
+   * - E9
+     - The lines from the bank to the integrator are not drawn.
+     - medium
+     - The assembled core is to be drawn.
+     - Later (``signoff/pending``, ``assembled-core``).
+   * - E10
+     - The matching rows check only the symmetry of the drawing.
+     - low
+     - The rows ``capacitor_match`` and ``route_injection_match`` say so in
+       their text. The straps' coupling of CA to CB is not changed yet.
+     - Row texts (now); strap feed later (``signoff/pending``,
+       ``assembled-core``).
+   * - E11
+     - The sink's compliance is not watched.
+     - medium
+     - The overvoltage bench prints the lowest VXS - VREFX in each phase.
+     - Row ``sink_regulation`` at standing ±1 %, every corner (now). Runs at
+       other standing imbalances found the sink in regulation up to ±3 % at
+       every corner (schematic with the copy extracted). No chain record
+       runs from the ±1 % steady state (``signoff/pending``,
+       ``steady-state-record``).
+   * - E12
+     - The sink loop's margin is taken at one drain level.
+     - low
+     - Each sink and copy loop is taken at SNKD 1.0 and 3.5 V, and each row
+       reads the worse.
+     - Rows ``pm_sink_*`` and ``pm_copy_*`` (now).
+   * - E13
+     - The level shifters have no defined state while VDDD is low.
+     - low-medium
+     - The VDD-domain detector ``por`` holds every shifter at its line's
+       reset level while VDDD is under about 0.6 V.
+     - Row ``supply_order``, VDD before VDDD, every corner (now).
+   * - E14
+     - The datasheet names a machine path, and the layout plot has no scale
+       bar and does not tell CA from CB.
+     - low
+     - The datasheet's generator names its run by label only. The layout
+       plot draws every cell at one scale with a 100 um bar, insets of the
+       copy and the integrator at 12 times with 10 um bars, and CA's units
+       apart from CB's, found from their top-plate nets.
+     - ``tests/test_datasheet.py`` (now); doc/layout.png (now).
+   * - E15
+     - CI's 55 records do not fit 120 minutes on a slow 2-core machine.
+     - medium
+     - The chain bench simulates each distinct record once a corner, seven
+       in all, and gives the linearity, flatness and balanced rows; the
+       linearity and scale benches are withdrawn. ``make tolerance`` also
+       runs looser settings; the cheapest within 0.0005 % of four pulse
+       charges, reltol 2e-4, stopped a record with a timestep too small
+       (Nakim design failures, 4.10), so reltol stays at 1e-4.
+     - ``make records`` counts 43 records from the configuration, and a test
+       holds the count at 45 or fewer (now). README run table (now).

@@ -270,7 +270,12 @@ and Icarus for the sequencer (section 6).
    of the overvoltage bench follow VDD), so each shifter follows a defined
    input as VDD rises. The deck of sample 6 then ran through its 8.15 ms, as
    did the deck of sample 1 of the earlier run, and the whole ``signoff run``
-   with xtrtol 4 (clean clone, commit 625dd3a) met every built row.
+   with xtrtol 4 (clean clone, commit 625dd3a) met every built row. Later
+   the shifters gained a hold: while VDDD is under about 0.6 V the VDD-domain
+   detector ``por`` holds every shifter at its line's level in the
+   sequencer's reset. The supply-order bench (VDD up at 10 us, VDDD from 50
+   to 55 us) read a largest distance from the reset state of 3.30 V before
+   the hold and 0.19 to 0.34 mV after it at the three corners (schematic).
 
 4.7 Stability bench without an operating point at ss, 0 C, 3.6 V
    ``make crossings`` on the design with the OTA and supply fixes stopped the
@@ -329,6 +334,22 @@ and Icarus for the sequencer (section 6).
    fault's second simulation of it at every corner are most of the rise;
    a record's time points follow the clock edges and its CPU is spent in
    the devices, and no further fix was found.
+
+4.10 Looser reltol stopped a record
+   ``make tolerance`` ran the residual deck at reltol 2e-4, which moved the
+   balanced record by 0.00014 % of four pulse charges and took 0.90 of the
+   CPU, and the chain bench's seven records ran through at it at the three
+   corners (``signoff sim``, 21.6 min a corner). With the level shifters'
+   power-on hold added (4.6), the model bench's +1 % record at typical
+   stopped at 7.151 ms, the anodic start of its fourth pair, with a timestep
+   too small in the inner diode of the sink's well. The same folder run
+   again stopped at the same point, so the stop is not chance. The same deck
+   ran through at reltol 1e-4, and at 2e-4 with the hold's input tied to
+   VSS. Cause: the sink well's diode at the bridge reversal sits at the edge
+   of what the step control resolves (4.5), and the looser tolerance with
+   the hold's small change of loading tipped it over. Fix: reltol stays at
+   1e-4, under which every record of the sign-off has run; the record count
+   fell from 55 to 43 through the chain bench alone.
 
 5 Drawn core
 ============

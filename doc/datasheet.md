@@ -67,12 +67,23 @@ and the bridge rail are those of the testbenches.
 | clock | 20 kHz |
 | electrode | RS = 10 kOhm in series with CW = 100 nF, CW shunted by RW = 1 MOhm |
 | H-bridge rail | 3.6 V |
+| standing imbalance, sink in regulation | -3 to +3 % at 150 uA |
+| supply order | either |
 
 The phase flags change 1 us after a rising CLK edge. A pair is one cathodic
 and one anodic phase in either order, and a record is four pairs. Imbalance
 is the cathodic charge less the anodic charge of a pair over its cathodic
 charge, and the pulse charge is the charge of one phase. A record's reading
 in percent is the reading divided by the gain and by four pulse charges.
+
+The sink stays in regulation, with VXS within 2 mV of VREFX, while the
+electrode carries a standing imbalance of up to ±3 % at 150 uA, at every
+corner (overvoltage bench outside CI, schematic with the copy extracted). At
+±4 % it leaves regulation at one or more corners, and the copy then no longer
+follows the stimulus. VDD and VDDD may rise in either order: while VDDD is
+below about 0.6 V the meter holds its controls in the reset state (parked,
+capacitors in reset, routes, sampling and transfer open), and RSTN must stay
+low until VDDD is within its range.
 
 ## 5 Record timing
 
@@ -88,7 +99,7 @@ until clock E or the next flag. The table below gives the schedule at 20 kHz.
 | E+3 | autozero opens, then sampling opens |
 | E+4 | transfer to Ci, with the input plates of Cs shorted together |
 | E+6 to E+16 | CA and CB are reset to VRST |
-| after the fourth transfer | VALID is high for one clock, and the accumulator is reset before the next record's first transfer |
+| E+6 to E+16 after the fourth pair | the hold: VALID is high for exactly one clock from E+6.5, then the accumulator is preset (reset, autozero and sampling of VOCM) as after RSTN, so every record starts from the same state |
 
 The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
 Routing follows the polarity of the flag, so a pair that starts with its
@@ -112,12 +123,14 @@ Any of the following discards the record:
 - a second phase of the same polarity in one pair,
 - an interphase longer than 2 clocks,
 - a phase longer than 10 clocks,
-- a new phase before E+17.
+- a new phase before E+17 after the first, second or third pair.
 
-No VALID is given for a discarded record, and a discard seen while VALID is
-high ends it at that falling clock edge. CA, CB and the accumulator are
+No VALID is given for a discarded record. CA, CB and the accumulator are
 reset and held in reset until both flags have been low for ten clocks, as
-after RSTN, and the next pair then starts a new record. A phase longer than
+after RSTN, and the next pair then starts a new record. A phase that starts
+before E+17 after a record's fourth pair falls into that record's hold: the
+record keeps its full clock of VALID, the phase is not routed, and the hold
+waits for ten quiet clocks again. A phase longer than
 10 clocks at 150 uA would drive CA below the range of its follower.
 
 ## 8 Results
