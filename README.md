@@ -36,25 +36,29 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 The table below gives every row of the specification, with the rows that the
 design adds for itself. Every figure comes from one run of
 `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-23, commit b90ea9b), through the bench named in the last
+`.ci/run`, 2026-12-23, commit 4de03a8), through the bench named in the last
 column. In that run the copy, the integrator switches and the capacitor bank
 are simulated from the netlists that Magic extracted from their drawn layout
-(section 5), and every other block from its schematic; the view column says
+(section 5), and every other block from its schematic. The view column says
 which blocks a row's bench holds: "core extracted" for the whole meter with all
 three drawn cells extracted, "copy extracted" for a bench of the sink stage or
 the loops that holds the drawn copy, and "schematic" for a bench with no drawn
 cell. The model rows compare the model with a record on the extracted core
 (section 3), the logic rows come from the RTL in Icarus and the flow rows from
 the routed sequencer (section 4). signoff's own table says "met on the
-schematic" for every analog row, as each bench also holds schematic cells. The start-up row gives the supply ramps of
-1 us, 10 us and 1 ms in that order, and the overvoltage rows the standing
-imbalances -5, -1, +1 and +5 %. Every row was met, and the run ended
-`SIGNOFF PASS` with its three planted faults caught: a ring on the sink's
-drain (`sink_ring_on_drain`, row snkd_drain_source), the follower outputs
-crossed at the accumulator (`meter_followers_crossed`, row model_agreement,
-which read 199.7 to 200.0 % under it) and an ABAB order in the sequencer
-(`sequencer_abab_order`, row logic_failures). The layout's planted fault is
-caught in signoff/capbank.toml, which also passed. The stretch row
+schematic" for every analog row, as each bench also holds schematic cells.
+The start-up row gives the supply ramps of 1 us, 10 us and 1 ms in that
+order, the overvoltage rows the standing imbalances -5, -1, +1 and +5 %, and
+the regulation row -1 and +1 %. The chain bench simulates each distinct
+record of the transfer rows once a corner: +1 % and -1 % at 150 uA (the
+gain), then -0.5, 0 and +0.5 % at 150 uA (with the first two, the line and
+the balanced record), then +1 % and -1 % at 15 uA (the flatness). Every row
+was met, and the run ended `SIGNOFF PASS` with its three planted faults
+caught: a ring on the sink's drain (`sink_ring_on_drain`, row
+snkd_drain_source), the follower outputs crossed at the accumulator
+(`meter_followers_crossed`, row model_agreement) and an ABAB order in the
+sequencer (`sequencer_abab_order`, row logic_failures). The layout's planted
+fault is caught in signoff/capbank.toml, which also passed. The stretch row
 resolution_0p01pct, which gates nothing, was not met; it stands in
 `signoff/pending` with its figures.
 
@@ -67,47 +71,48 @@ margin is in degrees.
 |---|---|---|---|---|---|---|
 | copy_ratio_15u | at most 0.1 % | 6.8e-05 | 4.76e-05 | 8.84e-05 | copy extracted | ratio |
 | copy_ratio_150u | at most 0.1 % | 5.62e-06 | 3.78e-06 | 7.59e-06 | copy extracted | ratio |
-| linearity_150u | at most 2 % of the 1% reading | 0.0245 | 0.0577 | 0.0195 | core extracted | linearity |
-| gain_flatness | at most 5 % | 0.0928 | 0.212 | 0.0359 | core extracted | scale |
-| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0040, sigma 0.0021, mean and three sigma from -0.0022 to 0.0102 (16 samples) |  |  | core extracted | residual |
-| pm_sink_15u | at least 50 degree | 79 | 81.6 | 76.8 | copy extracted | stability |
-| pm_sink_150u | at least 50 degree | 80.2 | 83.7 | 67.8 | copy extracted | stability |
+| linearity_150u | at most 2 % of the 1% reading | 0.0113 | 0.069 | 0.0268 | core extracted | chain |
+| gain_flatness | at most 5 % | 0.0591 | 0.142 | 0.066 | core extracted | chain |
+| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0039, sigma 0.0021, mean and three sigma from -0.0024 to 0.0102 (16 samples) |  |  | core extracted | residual |
+| pm_sink_15u | at least 50 degree | 76.6 | 79.5 | 74.5 | copy extracted | stability |
+| pm_sink_150u | at least 50 degree | 69.1 | 76.2 | 62.9 | copy extracted | stability |
 | pm_copy_15u | at least 50 degree | 81.3 | 84.3 | 75.7 | copy extracted | stability |
 | pm_copy_150u | at least 50 degree | 87.4 | 88.5 | 85.2 | copy extracted | stability |
 | pm_accumulator | at least 50 degree | 90.5 | 90.6 | 90.6 | copy extracted | stability |
 | pm_common_mode | at least 50 degree | 95 | 94.4 | 95.7 | copy extracted | stability |
 | reference_startup | at most 50 us | 0.482, 0.023, 0 | 0.463, 0.0552, 0 | 0.496, 0, 0 | schematic | startup |
-| supply_power | at most 130 uW | 69.6 |  |  | core extracted | power |
+| supply_power | at most 130 uW | 71.2 |  |  | core extracted | power |
 | function_typical | 140 to 195 mV/nC | 163 |  |  | core extracted | chain |
 | function_corners | 110 to 230 mV/nC | 163 | 148 | 181 | core extracted | chain |
-| output_common_mode | at most 50 mV | 1.84 | 1.83 | 2.23 | core extracted | chain |
-| valid_strobe | 2 to 2 strobes | 2 | 2 | 2 | core extracted | chain |
-| model_agreement | at most 5 % | 0.0334 | 0.00518 | 0.258 | model against core extracted | model |
-| resolution_0p01pct (stretch) | at least 1 | 0.57 | 0.543 | 0.612 | model | model |
+| output_common_mode | at most 50 mV | 1.82 | 1.87 | 2.24 | core extracted | chain |
+| valid_strobe | 7 to 7 strobes | 7 | 7 | 7 | core extracted | chain |
+| model_agreement | at most 5 % | 0.029 | 0.0194 | 0.251 | model against core extracted | model |
+| resolution_0p01pct (stretch) | at least 1 | 0.656 | 0.624 | 0.705 | model | model |
 | logic_failures | at most 0 checks | 0 |  |  | RTL in Icarus | logic |
-| logic_checks | at least 100 checks | 374739 |  |  | RTL in Icarus | logic |
+| logic_checks | at least 100 checks | 471449 |  |  | RTL in Icarus | logic |
 | logic_unknown_after_reset | at most 0 outputs | 0 |  |  | RTL in Icarus | logic |
 | flow_setup_slow | at least 0 ns | 23498 |  |  | routed sequencer | flow |
-| flow_hold_slow | at least 0 ns | 0.400 |  |  | routed sequencer | flow |
+| flow_hold_slow | at least 0 ns | 0.402 |  |  | routed sequencer | flow |
 | flow_setup_fast | at least 0 ns | 23499 |  |  | routed sequencer | flow |
-| flow_hold_fast | at least 0 ns | 0.131 |  |  | routed sequencer | flow |
+| flow_hold_fast | at least 0 ns | 0.138 |  |  | routed sequencer | flow |
 | flow_routing | at most 0 violations | 0 |  |  | routed sequencer | flow |
 | clamp_offset_charge | at most 0.01 % of pulse charge | -4.5e-12 | 5.82e-11 | -9.48e-11 | copy extracted | clamp_offset |
 | park_before_phase | at most 10 mV | 1e-07 | 1e-07 | 2e-07 | core extracted | chain |
-| break_before_make | at least 1 ns | 3.9 | 6.02 | 2.34 | core extracted | nonoverlap |
+| break_before_make | at least 1 ns | 3.91 | 6.05 | 2.35 | core extracted | nonoverlap |
 | snkd_drain_source | at most 3.3 V | 2.43, 2.15, 2.15, 2.62 | 2.81, 1.86, 1.93, 2.99 | 2.3, 2.47, 2.48, 2.27 | copy extracted | overvoltage |
 | snkd_drain_gate | at most 3.3 V | 2.01, 2.14, 2.14, 2.14 | 2.11, 1.81, 1.81, 2.3 | 2.36, 2.51, 2.52, 2.52 | copy extracted | overvoltage |
 | parked_charge | at most 0.001 % of pulse charge | 0.000158 | 0.000136 | 0.000192 | copy extracted | clamp_offset |
-| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.00327 | 0.00514 | 0.00295 | core extracted | linearity |
-| transfer_common_mode | at most 50 mV | 8.75 | 11 | 5.37 | core extracted | chain |
-| reset_before_record | at most 1 mV | 0.188 | 0.142 | 0.249 | core extracted | chain |
+| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.00374 | 0.0054 | 0.00254 | core extracted | chain |
+| transfer_common_mode | at most 50 mV | 8.71 | 11.1 | 5.35 | core extracted | chain |
+| reset_before_record | at most 1 mV | 0.189 | 0.142 | 0.249 | core extracted | chain |
 | pm_autozero | at least 50 degree | 101 | 101 | 100 | copy extracted | stability |
+| sink_regulation | at least -100 mV | 0.0814, -0.123 | 0.00307, -0.0688 | 0.0867, 0.0446 | copy extracted | overvoltage |
+| supply_order | at most 0.3 V | 0.000245 | 0.000337 | 0.000186 | core extracted | supply_order |
 
-The residual's spread is a tenth of the 0.0194 % sigma that the run on commit
-625dd3a gave. Between the two runs the cells changed only in the OTA's
-common-mode reach (Nakim design failures, 4.8), and the whole-chain decks
-moved to KLU; that run's per-sample figures were not kept, so which change
-narrowed the spread is not known.
+The stability rows give the worse of the two drain levels, SNKD at 1.0 V and
+at 3.5 V. In that run the sink loops were 2 to 15 degrees worse at 1.0 V,
+and the copy loops' margins at the two levels differed by less than
+0.03 degree.
 
 The plot below shows the first record of the chain bench at typical from the
 same run (copy, integrator and capacitor bank extracted, others schematic),
@@ -145,10 +150,10 @@ table below gives each term with the block simulation that sets it.
 The bench then simulates the +1 % record at 150 uA on the whole meter and
 compares the model's reading, given the phase charges of that record, with
 the transistors'. In the run of section 2 they read 457.7 and 457.8 mV at
-typical, 402.3 and 402.3 mV at slow and 523.6 and 525.0 mV at fast, within
-0.26 % (row model_agreement, at most 5 %). The model carries no term for the
-settling of the sink and copy loops at the phase edges; rows balanced_150u
-and residual_15u hold that on transistors.
+typical, 402.3 and 402.3 mV at slow and 523.6 and 524.9 mV at fast, within
+0.26 % (row model_agreement, at most 5 %). The model's terms for the settling
+of the sink and copy loops at the phase edges are not fitted yet (below);
+rows balanced_150u and residual_15u hold that on transistors.
 
 The extracted bank couples CA and CB: in the run of section 2 the plate that
 is not routed follows the other one's fall by 0.68 % at typical (0.61 to
@@ -168,9 +173,9 @@ the record's signs. That density already holds the switches' kT/Cs, so only
 the transfer's 2 kT/Cs a pair is added, with the kT/C of the capacitor
 resets. In a run of the model bench at typical
 (`signoff sim`, before the sign-off run of section 2) the estimated sigma of
-a record is 0.028 % of four pulse charges at 15 uA and 0.015 % at 150 uA, so
-a 0.01 % imbalance at 150 uA reads 0.66 times the noise, and the stretch row
-is not met. The OTA's own noise is not in the estimate.
+a record is 0.028 % of four pulse charges at 15 uA and 0.015 % at 150 uA. In
+the run of section 2 a 0.01 % imbalance at 150 uA reads 0.66 (typical), 0.62
+(slow) and 0.70 (fast) times the noise, so the stretch row is not met. The OTA's own noise is not in the estimate.
 
 The model also carries terms for the settling of the sink and copy loops at
 the phase starts and for the accumulator's readout residue, with their block
@@ -331,6 +336,32 @@ the count of the configuration as committed.
 | model, one record at each corner | 3 |
 | planted fault `meter_followers_crossed`, the model bench again at each corner | 3 |
 | all | 43 |
+
+The table below gives the times of the clean-clone `.ci/run` of section 2
+(commit 4de03a8, empty HOME, CI=true, this machine's 8 cores with nothing
+else running) beside the last run with the 55 records of the former
+linearity and scale benches (commit b90ea9b). The times of single runs are the
+spans between a run folder's deck or command and its log.
+
+| run | b90ea9b (55 records) | 4de03a8 (43 records) |
+|---|---|---|
+| whole `.ci/run`, wall | 42.6 min | 42.4 min |
+| the same, CPU of all its processes | 268 core-min | 238 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min |
+| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min |
+| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) |
+| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) |
+| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) |
+| model (block decks and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min |
+| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min |
+
+The fewer records cut the CPU time by about a ninth, but the chain bench's
+seven records in one transient now set the spec check's length, so the wall
+time on 8 cores hardly moved: the aim of about 30 minutes is still missed
+(`signoff/pending`, `ci-time`). By the CPU time halved, a run on 2 cores
+would take about 119 minutes, within CI's 120 by a minute on this machine; no
+run on 2 cores was made, and machines here differ by up to 2.6 times in CPU
+time.
 
 ## 8 Interface rule
 
