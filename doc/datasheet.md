@@ -101,7 +101,9 @@ until clock E or the next flag. The table below gives the schedule at 20 kHz.
 | E+6 to E+16 | CA and CB are reset to VRST |
 | E+6 to E+16 after the fourth pair | the hold: VALID is high for exactly one clock from E+6.5, then the accumulator is preset (reset, autozero and sampling of VOCM) as after RSTN, so every record starts from the same state |
 
-The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
+The reading stands on OUTP and OUTN while VALID is high and for one clock
+after, and the preset of the hold then clears it, so the next stage must
+sample it during VALID. The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
 Routing follows the polarity of the flag, so a pair that starts with its
 anodic phase reads with the right sign. The plot below shows the first record
 after reset at +1 % imbalance and 150 uA.
