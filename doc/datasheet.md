@@ -103,7 +103,10 @@ until clock E or the next flag. The table below gives the schedule at 20 kHz.
 
 The reading stands on OUTP and OUTN while VALID is high and for one clock
 after, and the preset of the hold then clears it, so the next stage must
-sample it during VALID. The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
+sample it during VALID (chain bench at typical, clean-clone CI on 4de03a8,
+core extracted).
+
+The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
 Routing follows the polarity of the flag, so a pair that starts with its
 anodic phase reads with the right sign. The plot below shows the first record
 after reset at +1 % imbalance and 150 uA.
