@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from nakim import post
+from test_loop import write_complex
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NGSPICE = shutil.which("ngspice")
@@ -103,21 +104,11 @@ def phase_margin(gain, first, second):
     return 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
 
 
-def write_complex(path, columns, frequency=FREQUENCY):
-    with open(path, "w") as handle:
-        handle.write("frequency " + " ".join(f"{name} {name}" for name in columns) + "\n")
-        for index, value in enumerate(frequency):
-            parts = [f"{value:.12e}"]
-            for gain in columns.values():
-                parts += [f"{gain[index].real:.12e}", f"{gain[index].imag:.12e}"]
-            handle.write(" ".join(parts) + "\n")
-
-
 def stability_folder(folder, loops):
     (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
-    write_complex(folder / "stability.txt", {f"lg_{name}": gain for name, gain in loops.items()})
+    write_complex(folder / "stability.txt", FREQUENCY, {f"lg_{name}": gain for name, gain in loops.items()})
     for name in post.SWINGS:
-        write_complex(folder / f"ota_{name}.txt", {"gain": [complex(1e4)]}, [1.0])
+        write_complex(folder / f"ota_{name}.txt", [1.0], {"gain": [complex(1e4)]})
 
 
 @pytest.mark.parametrize("low_second, high_second", [(3.89e5, 1.5e5), (1.5e5, 3.89e5)])
