@@ -78,7 +78,8 @@ in percent is the reading divided by the gain and by four pulse charges.
 
 The sink stays in regulation, with VXS within 2 mV of VREFX, while the
 electrode carries a standing imbalance of up to ±3 % at 150 uA, at every
-corner (overvoltage bench outside CI, schematic with the copy extracted). At
+corner (overvoltage bench at standing imbalances of 2 to 5 %, run outside CI
+on the design of commit 16552c5, schematic with the copy extracted). At
 ±4 % it leaves regulation at one or more corners, and the copy then no longer
 follows the stimulus. VDD and VDDD may rise in either order: while VDDD is
 below about 0.6 V the meter holds its controls in the reset state (parked,
