@@ -162,20 +162,28 @@ mismatch: setup seq layout $(OFFSET_METER)
 MODEL_FITS   ?= build/signoff/nakim/spec/model
 MODEL_LABEL  ?=
 MODEL_SPREAD := $(BUILD)/model/spread
+MODEL_BUDGET := $(BUILD)/budget
 
-.PHONY: model-spread model-records
+.PHONY: model-spread budget-check model-records
 
 # The model's block fits over 30 mismatch samples at typical
 model-spread: setup seq layout
 	$(SIGNOFF) sim $(CROSSINGS) model_spread --corner typical --samples 30 \
 	    --out $(MODEL_SPREAD) -j $(JOBS)
 
-# Linearity to +-5 %, gain in ten steps, the balanced residual over 1000 draws and
-# 1000 pairs on one electrode, through the model fitted in MODEL_FITS and the
-# spread of make model-spread, into build/model and doc/model_records.md
+# The model's budget, readout residue fitted, beside balanced transistor records
+# at 15 and 150 uA, at the three sign-off corners
+budget-check: setup seq layout
+	$(SIGNOFF) sim $(CROSSINGS) budget_check --corner typical,slow,fast --samples 0 \
+	    --out $(MODEL_BUDGET) -j 3
+
+# Linearity to +-5 %, gain in ten steps, the balanced residual over 1000 draws,
+# 1000 pairs on one electrode and the budget check, through the model fitted in
+# MODEL_FITS, the spread of make model-spread and the run of make budget-check,
+# into build/model and doc/model_records.md
 model-records:
-	$(PYTHON) -m nakim.longrecords $(MODEL_FITS) $(MODEL_SPREAD)/spec/model_spread $(BUILD)/model \
-	    doc/model_records.md "$(MODEL_LABEL)"
+	$(PYTHON) -m nakim.longrecords $(MODEL_FITS) $(MODEL_SPREAD)/spec/model_spread \
+	    $(MODEL_BUDGET)/spec/budget_check $(BUILD)/model doc/model_records.md "$(MODEL_LABEL)"
 
 # --- sequencer mutants and record pair, outside CI -------------------------------
 

@@ -19,8 +19,6 @@ model_edges: phase-start settling of the sink and copy loops, for the model
 .include dac.inc
 .include edges_current.spice
 
-.csparam tstop = {tfirst + tphase + tgap + tphase + 3*tperiod}
-
 * --- one balanced pair ---------------------------------------------------------------
 Vimbalance  imbalance    0          0
 
@@ -34,7 +32,8 @@ Xcopywell   VXC VDD 0                                               copywell
 Xamp_copy   GCC VXS VXC IAMPC PARK VDD 0                            rcamp
 Xsequencer  clk rstn cath anod QRTA QRTB QPARK LRST LSMPD LSMPX LAZ LCI LTRF LARS VALID vddd 0  sequencer
 Xnonoverlap QRTA QRTB QPARK LRTA LRTB LPARK vddd 0                  nonoverlap
-Xshift_park LPARK PARK PARKB vddd vdd 0                             levelshift
+Xshift_park LPARK PARK PARKB vddd vdd 0 POR vdd 0                   levelshift
+Xpor        vddd POR vdd 0                                          por
 
 CWVXS       VXS    0      50f
 CWGCS       GCS    0      20f
@@ -50,14 +49,16 @@ CWPARKB     PARKB  0      30f
 Bmiddle     middle       0          v = v(vrst) - v(amplitude) * {tphase} * 1e-3 / (2 * 50p)
 VCP         middle       ICPY       0
 
-.save i(vel) i(vcp) v(snkd) v(cath) v(anod)
+.save i(vel) i(vcp) v(snkd) v(middle) v(cath) v(anod)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1u $&tstop uic
-wrdata edges.txt i(vel) i(vcp) v(snkd) v(cath) v(anod)
+* The pair ends at tfirst + 2 tphase + tgap, 1.651 ms; 40 us after it the
+* anodic window closes.
+tran 1u 1.8m uic
+wrdata edges.txt i(vel) i(vcp) v(snkd) v(middle) v(cath) v(anod)
 .endc
 
 .end

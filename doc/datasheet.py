@@ -491,9 +491,11 @@ def budget_section(label, budget):
 The table below gives the error terms of the model at typical from the run {label}, each as a signed share
 of the record's four pulse charges in percent, for a balanced record at 15 uA and at 150 uA. A term that the
 alternated order cancels reads zero. The two sides match at a corner, so the mismatch terms read zero
-there as well; the model's records draw them over mismatch (doc/model_records.md, section 3). The model
-carries no term for the settling of the sink and copy loops at the phase edges, which rows balanced_150u
-and residual_15u hold on transistors. The figures are the model's, not the transistors'.""")
+there as well; the model's records draw them over mismatch (doc/model_records.md, section 3). The
+settling of the sink and copy loops at the phase edges is fitted from a transient of one balanced pair at
+each corner. The accumulator's readout residue is fitted only by make budget-check, whose run sets the
+budget beside balanced transistor records (doc/model_records.md, section 5), so it is not in this table.
+The figures are the model's, not the transistors'.""")
     table = markdown_table(["term", "15 uA (%)", "150 uA (%)"], budget_lines(budget))
     return f"{intro}\n\n{table}\n\n![Error budget from the model](datasheet/budget.png)\n"
 

@@ -23,7 +23,7 @@ RECORD     = 8e-3
 VALID_LAG  = 7.4e-3
 
 # Record decks that a command bench runs itself
-RECORD_DECKS = {"model": ["benches/model_record.sp"]}
+RECORD_DECKS = {"model": ["benches/model_record.sp", "benches/model_edges.sp"]}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # longrecords.py  records too long for CI, through the model
 # ------------------------------------------------------------------------------
-"""`python3 -m nakim.longrecords FITS SPREAD OUT DOC [LABEL]`, from `make model-records`.
+"""`python3 -m nakim.longrecords FITS SPREAD BUDGET OUT DOC [LABEL]`, from `make model-records`.
 
 FITS is the model bench's folder of a sign-off run (one fit.json for each
 corner), SPREAD the folder of the block spread run over mismatch (one
-fit.json for each sample).  The records go to OUT as JSON and to DOC as the
-recorded results, which name the fits' run by LABEL.
+fit.json for each sample) and BUDGET the folder of make budget-check (one
+budget.json for each corner).  The records go to OUT as JSON and to DOC as
+the recorded results, which name the fits' run by LABEL.
 """
 
 import glob
@@ -42,11 +43,39 @@ def load_fit(path):
     return model.fit_from_dict(values)
 
 
+CORNERS = ("typical", "slow", "fast")
+
+
+def load_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from error
+
+
 def corner_fits(folder):
     fits = {}
-    for corner in ("typical", "slow", "fast"):
+    for corner in CORNERS:
         fits[corner] = load_fit(os.path.join(folder, corner, "fit.json"))
     return fits
+
+
+def budgets(folder):
+    """The budget check's figures at each corner, each current's budget, transistor figure and ratio."""
+    found = {}
+    for corner in CORNERS:
+        values = load_json(os.path.join(folder, corner, "budget.json"))
+        if values.get("corner") != corner:
+            raise RecordError(f"{folder}/{corner}/budget.json is not of corner {corner}")
+        for label in ("15u", "150u"):
+            for key in (f"budget_{label}_settling_pct", f"budget_{label}_readout_pct", f"budget_{label}_total_pct",
+                        f"transistors_{label}_pct", f"ratio_{label}"):
+                value = values.get(key)
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise RecordError(f"{folder}/{corner}/budget.json has no number {key}")
+        found[corner] = values
+    return found
 
 
 def spread(folder):
@@ -55,13 +84,15 @@ def spread(folder):
     CA and CB are weighed on two instances of the bank, so CB / CA - 1
     spreads as the difference of two plates.  One follower is swept in
     each sample, so the difference of two followers spreads by sqrt(2)
-    times one.
+    times one.  The settling shares of both phases come from one sink and
+    copy in each sample, so their difference spreads as it is.
     """
     paths = sorted(glob.glob(os.path.join(folder, "*", "fit.json")))
     if len(paths) < 10:
         raise RecordError(f"{folder}: {len(paths)} samples, at least 10 needed")
     fits = [load_fit(path) for path in paths]
     capacitor = np.array([fit.cb / fit.ca - 1 for fit in fits])
+    settling = np.array([fit.settling_anodic - fit.settling_cathodic for fit in fits])
     level = np.array([model.follower(fit, fit.vrst - 0.75, "A") for fit in fits])
     slope = np.array([model.follower_slope(fit) for fit in fits])
     return {
@@ -69,6 +100,8 @@ def spread(folder):
         "capacitor": float(np.std(capacitor, ddof=1)),
         "follower_offset": float(np.std(level, ddof=1) * math.sqrt(2)),
         "follower_gain": float(np.std(slope / np.mean(slope), ddof=1) * math.sqrt(2)),
+        "settling_15u": float(np.std(settling[:, 0], ddof=1)),
+        "settling_150u": float(np.std(settling[:, 1], ddof=1)),
     }
 
 
@@ -119,7 +152,8 @@ def residual_draws(fit, sigmas, count=DRAWS, seed=SEED):
             mismatch = model.Mismatch(
                 capacitor=generator.normal(0, sigmas["capacitor"]),
                 follower_gain=generator.normal(0, sigmas["follower_gain"]),
-                follower_offset=generator.normal(0, sigmas["follower_offset"]))
+                follower_offset=generator.normal(0, sigmas["follower_offset"]),
+                settling=generator.normal(0, sigmas[f"settling_{label}"]))
             seen = model.reading(fit, pairs, current, mismatch) / per_coulomb
             values.append((seen - model.net_charge(pairs, fit)) / pulse * 100)
         found[label] = values
@@ -147,7 +181,7 @@ def summary(values):
 
 # --- recorded results ---------------------------------------------------------
 
-def document(fits_folder, spread_folder, sigmas, results, label=""):
+def document(fits_folder, spread_folder, sigmas, results, budget_check, label=""):
     lines = [
         "# Nakim model records",
         "",
@@ -179,10 +213,11 @@ def document(fits_folder, spread_folder, sigmas, results, label=""):
               f"{sigmas['capacitor']:.3g}, of the follower gain difference {sigmas['follower_gain']:.3g}, of the "
               f"follower offset difference {sigmas['follower_offset'] * 1e3:.3g} mV. The copy is one device for "
               "both phases, so it adds no phase-to-phase term. The residual is given below in % of four pulse "
-              "charges, at the typical fit's own gain. These terms cancel over the alternated order, so the "
-              "draws hardly spread; the spread of the transistor residual bench over its mismatch samples "
-              "comes from what the model does not carry, such as mismatch of the accumulator's switch charge "
-              "and the settling of the loops at the phase edges.", "",
+              "charges, at the typical fit's own gain. The settling share of the anodic phase less that of the "
+              f"cathodic one was drawn too, with the sigma of the same samples: {sigmas['settling_15u'] * 1e6:.3g} "
+              f"ppm at 15 uA and {sigmas['settling_150u'] * 1e6:.3g} ppm at 150 uA. Capacitor and follower "
+              "mismatch cancel over the alternated order, so the spread of the draws is the settling's. "
+              "Mismatch of the accumulator's switch charge is not carried by the model.", "",
               "| amplitude | mean | sigma | mean - 3 sigma | mean + 3 sigma |", "|---|---|---|---|---|"]
     for label, values in results["residual"].items():
         mean, sigma, low, high = summary(values)
@@ -196,16 +231,33 @@ def document(fits_folder, spread_folder, sigmas, results, label=""):
     for found in results["steady"]:
         lines.append(f"| {found['imbalance_pct']:g} | {found['error_pct'][0]:.3g} | {found['error_pct'][-1]:.3g} "
                      f"| {found['wall_v'][-1]:.3g} |")
+    lines += ["", "## 5 Error budget against the transistors", "",
+              "make budget-check ran the model bench with its readout residue fitted (benches/model_readout.sp) "
+              "and two balanced transistor records (benches/model_balanced.sp, 150 uA and then 15 uA) at each "
+              "corner, from the schematic with the drawn cells extracted. The table below gives the budget's "
+              "shares and the transistor record's error in % of four pulse charges, both turned into charge at "
+              "the gain of the ideal equation; other terms is the total less the two named shares. The "
+              "budget holds the transistors when its total is within a factor of 2 of them.", "",
+              "| corner | amplitude | settling | readout | other terms | total | transistors | ratio | "
+              "within a factor of 2 |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, values in budget_check.items():
+        for label in ("15u", "150u"):
+            settling, readout, total = (values[f"budget_{label}_{term}_pct"] for term in ("settling", "readout", "total"))
+            ratio = values[f"ratio_{label}"]
+            lines.append(f"| {corner} | {label}A | {settling:.3g} | {readout:.3g} | {total - settling - readout:.3g} "
+                         f"| {total:.3g} | {values[f'transistors_{label}_pct']:.3g} | {ratio:.3g} "
+                         f"| {'yes' if 0.5 <= ratio <= 2 else 'no'} |")
     return "\n".join(lines) + "\n"
 
 
 def main(arguments):
-    if len(arguments) not in (4, 5):
-        raise RecordError("usage: python3 -m nakim.longrecords FITS SPREAD OUT DOC [LABEL]")
-    fits_folder, spread_folder, out, doc = arguments[:4]
-    label = arguments[4] if len(arguments) == 5 else ""
+    if len(arguments) not in (5, 6):
+        raise RecordError("usage: python3 -m nakim.longrecords FITS SPREAD BUDGET OUT DOC [LABEL]")
+    fits_folder, spread_folder, budget_folder, out, doc = arguments[:5]
+    label = arguments[5] if len(arguments) == 6 else ""
     fits = corner_fits(fits_folder)
     sigmas = spread(spread_folder)
+    budget_check = budgets(budget_folder)
     typical = fits["typical"]
     results = {
         "linearity": {corner: linearity(fit) for corner, fit in fits.items()},
@@ -221,13 +273,13 @@ def main(arguments):
         "gain.json": {"amplitude_ua": results["gain"]["typical"]["amplitude_ua"],
                       "gain_mv_per_nc": results["gain"]["typical"]["gain_mv_per_nc"]},
         "residual.json": results["residual"],
-        "records.json": {**results, "sigmas": sigmas},
+        "records.json": {**results, "sigmas": sigmas, "budget_check": budget_check},
     }
     for name, content in files.items():
         with open(os.path.join(out, name), "w") as handle:
             json.dump(content, handle)
     with open(doc, "w") as handle:
-        handle.write(document(fits_folder, spread_folder, sigmas, results, label))
+        handle.write(document(fits_folder, spread_folder, sigmas, results, budget_check, label))
 
 
 if __name__ == "__main__":

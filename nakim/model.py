@@ -101,6 +101,7 @@ class Mismatch:
     follower_gain: float = 0.0     # g_B / g_A - 1
     follower_offset: float = 0.0   # F_B - F_A at equal inputs (V)
     copy_ratio: float = 0.0        # anodic against cathodic copy ratio - 1
+    settling: float = 0.0          # anodic settling share less the corner's, at the record's current
 
 
 NO_MISMATCH = Mismatch()
@@ -174,11 +175,12 @@ def settling(fit, cathodic, current, terms=TERMS):
 
     s = Q_cp / (r(V) h Q) - 1, from the edges transient: the sink and copy
     with their loop amplifiers on the bias cell, parked and released by the
-    sequencer, carry the second of two balanced pairs from the bench
-    stimulator's DAC, bridge and electrode, with ICPY held in the middle of
-    its ramp.  Q_cp is the copy's charge of the phase, Q the electrode's,
-    r(V) the DC ratio at the phase's mean SNKD and h the output factor at
-    the held level.  Taken at 15 and 150 uA for each kind of phase.
+    sequencer, carry one balanced pair from the bench stimulator's DAC,
+    bridge and electrode, with ICPY held in the middle of its ramp
+    (benches/model_edges.sp).  Q_cp is the copy's charge of the phase, Q
+    the electrode's, r(V) the DC ratio at the phase's mean SNKD and h the
+    output factor at the held level.  Taken at 15 and 150 uA for each kind
+    of phase.
     """
     if "settling" not in terms:
         return 0.0
@@ -256,8 +258,10 @@ def readout_residue(fit, current, terms=TERMS):
     V_acc is the reading of a record on the readout alone (reference, bias,
     followers, accumulator, OTA, sequencer and level shifters) with both
     plates held on one source at the level a balanced pair leaves them, at
-    15 and 150 uA.  It holds the charge of the sampling, transfer,
-    autozero and reset switches and the OTA offset that the autozero leaves.
+    15 and 150 uA (benches/model_readout.sp).  It holds the charge of the
+    sampling, transfer, autozero and reset switches and the OTA offset that
+    the autozero leaves.  Only make budget-check fits it; elsewhere it is
+    zero and left out of the printed budget.
     """
     return by_current(fit.readout, current) if "readout" in terms else 0.0
 
@@ -327,8 +331,9 @@ def pair_difference(fit, pair, order, current, mismatch=NO_MISMATCH, terms=TERMS
     cathodic_on = "A" if order == 0 else "B"
     anodic_on = "B" if order == 0 else "A"
     ratio_error = mismatch.copy_ratio if "copy_ratio" in terms else 0.0
+    spread = mismatch.settling if "settling" in terms else 0.0
     phases = [(pair.cathodic, cathodic_on, 0.0, settling(fit, True, current, terms)),
-              (pair.anodic, anodic_on, ratio_error, settling(fit, False, current, terms))]
+              (pair.anodic, anodic_on, ratio_error, settling(fit, False, current, terms) + spread)]
     if not pair.cathodic_first:
         phases.reverse()
     fall = {side: reset_step(fit, terms) / sizes[side] for side in sizes}
@@ -385,23 +390,26 @@ def gain(fit, current=150e-6, imbalance=0.01, terms=TERMS):
 
 # --- error budget -------------------------------------------------------------
 
-def budget(fit, current, mismatch=NO_MISMATCH, imbalance=0.0):
+def budget(fit, current, mismatch=NO_MISMATCH, imbalance=0.0, terms=TERMS):
     """Each term's signed share of a balanced record, in % of four pulse charges.
 
     A term's share is the reading with that term alone, turned into charge
-    with the record's own gain, less the electrode's net charge; "total"
-    takes every term at once.  The parked sink's share is charge that the
-    electrode takes and the meter never sees.
+    at the gain of the ideal equation, less the electrode's net charge;
+    "total" takes all of the given terms at once.  The parked sink's share
+    is charge that the electrode takes and the meter never sees.
     """
+    unknown = set(terms) - set(TERMS)
+    if unknown:
+        raise ModelError(f"no term {', '.join(sorted(unknown))}")
     pairs, _ = record_pairs(current, imbalance)
     pulse = PAIRS * current * PHASE
     per_coulomb = gain(fit, current, terms=())
     shares = {}
-    for term in TERMS:
+    for term in terms:
         seen = reading(fit, pairs, current, mismatch, terms=(term,)) / per_coulomb
         shares[term] = (seen - net_charge(pairs, fit, terms=(term,))) / pulse * 100
-    seen = reading(fit, pairs, current, mismatch) / per_coulomb
-    shares["total"] = (seen - net_charge(pairs, fit)) / pulse * 100
+    seen = reading(fit, pairs, current, mismatch, terms=terms) / per_coulomb
+    shares["total"] = (seen - net_charge(pairs, fit, terms=terms)) / pulse * 100
     return shares
 
 

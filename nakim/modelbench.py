@@ -5,10 +5,19 @@
 
 signoff runs it once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and the corner's values set.  It simulates the blocks in
-benches/model_blocks.sp, model_hold.sp and model_switch.sp, fits the model's terms,
-simulates the +1 % record at 150 uA in benches/model_record.sp, and prints
-the agreement, the noise estimate and the error budget.  Every figure is
-also written to model.json in the run folder.
+benches/model_blocks.sp, model_hold.sp, model_switch.sp and, once for each
+current, model_edges.sp, fits the model's terms, simulates the +1 % record
+at 150 uA in benches/model_record.sp, and prints the agreement, the noise
+estimate and the error budget.  Every figure is also written to model.json
+in the run folder.
+
+With --blocks it stops after the fits.  With --budget (make budget-check)
+it fits the readout residue too, from benches/model_readout.sp once for
+each current, and sets the budget beside the balanced transistor records
+of benches/model_balanced.sp.  The sign-off run leaves the readout deck
+out: it is a whole record at each current, which CI's count of records
+has no room for, so there the readout term is not fitted and the budget
+is printed without it.
 """
 
 import json
@@ -18,6 +27,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -30,6 +40,11 @@ CELLS = os.path.join(ROOT, "cells")
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 TWO_PI = 2 * math.pi
 WEIGH_FREQUENCY = 10e3
+DECKS = ("model_blocks.sp", "model_hold.sp", "model_switch.sp", "model_edges.sp", "model_record.sp",
+         "model_readout.sp", "model_balanced.sp")
+CURRENTS = (("15u", 15e-6), ("150u", 150e-6))
+# The sign-off run fits every term but the readout residue
+SIGNOFF_TERMS = tuple(term for term in model.TERMS if term != "readout")
 
 
 class BenchError(Exception):
@@ -144,16 +159,17 @@ def prepare(folder, header, netlist, pdk_root):
             shutil.copyfile(source, target)
     with open(netlist) as handle:
         text = handle.read()
+    top = top_cell(text, pdk_root)
     files = {
         ".spiceinit": spiceinit(pdk_root),
         "sizes.spice": capacitor_sizes(text),
-        "meter.spice": top_cell(text, pdk_root),
+        "meter.spice": top,
+        "readout.spice": readout_cell(top),
     }
     for name, content in files.items():
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(content)
-    decks = ("model_blocks.sp", "model_hold.sp", "model_switch.sp", "model_record.sp")
-    for name in ("dac.inc", "stimulator.inc") + decks:
+    for name in ("dac.inc", "stimulator.inc") + DECKS:
         shutil.copyfile(os.path.join(BENCHES, name), os.path.join(folder, name))
 
 
@@ -170,6 +186,19 @@ def simulate(folder, deck, outputs):
     for name in outputs:
         if not os.path.isfile(os.path.join(folder, name)):
             raise BenchError(f"ngspice {deck} wrote no {name}")
+
+
+def simulate_at(folder, deck, output, include, line, label):
+    """One deck run for one current: the line goes to the deck's include file,
+    and the table and log are kept under the current's label."""
+    with open(os.path.join(folder, include), "w") as handle:
+        handle.write(line + "\n")
+    simulate(folder, deck, [output])
+    stem = output.replace(".txt", "")
+    os.replace(os.path.join(folder, output), os.path.join(folder, f"{stem}_{label}.txt"))
+    log = deck.replace(".sp", "")
+    os.replace(os.path.join(folder, f"{log}.log"), os.path.join(folder, f"{log}_{label}.log"))
+    return f"{stem}_{label}"
 
 
 # --- fits ---------------------------------------------------------------------
@@ -261,6 +290,59 @@ def fit_blocks(folder, corner, temperature):
     )
 
 
+EDGES = {"time": "time", "i(vel)": "iel", "i(vcp)": "icp", "v(snkd)": "snkd", "v(middle)": "middle",
+         "v(cath)": "cath", "v(anod)": "anod"}
+
+
+def settling_shares(table, fit, current, vddd):
+    """Settling share s of the cathodic and the anodic phase of the edges transient.
+
+    s = Q_cp / (r(V) h(V_mid) Q) - 1, with Q_cp the copy's charge and Q the
+    electrode's through the phase's window, V the mean SNKD while its flag
+    is high and V_mid the mean of the held copy output.
+    """
+    time = table["time"]
+    windows = records.phase_windows(table, vddd, 1)
+    flags = {"cath": [], "anod": []}
+    for flag in flags:
+        rises = measure.rising_edges(time, table[flag], vddd / 2)
+        falls = measure.falling_edges(time, table[flag], vddd / 2)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+            raise BenchError(f"the edges transient needs one {flag} phase, it has {len(rises)}")
+        flags[flag] = (rises[0], falls[0])
+    shares = []
+    for (start, stop), flag in zip(windows, ("cath", "anod")):
+        rise, fall = flags[flag]
+        if not start < rise < fall < stop:
+            raise BenchError(f"the {flag} phase lies outside its window")
+        electrode = abs(measure.integrate(time, table["iel"], start, stop))
+        copied = abs(measure.integrate(time, table["icp"], start, stop))
+        drain = measure.integrate(time, table["snkd"], rise, fall) / (fall - rise)
+        middle = measure.integrate(time, table["middle"], rise, fall) / (fall - rise)
+        if electrode <= 0 or copied <= 0:
+            raise BenchError(f"the {flag} phase carries no charge")
+        expected = model.copy_ratio(fit, drain, current) * model.output_factor(fit, middle, current) * electrode
+        shares.append(copied / expected - 1)
+    return shares
+
+
+def fit_settling(folder, fit, vddd):
+    """The fit with the settling shares of the edges runs at 15 and 150 uA."""
+    cathodic, anodic = [], []
+    for label, current in CURRENTS:
+        table = post.table_of(folder, f"edges_{label}", EDGES)
+        first, second = settling_shares(table, fit, current, vddd)
+        cathodic.append(first)
+        anodic.append(second)
+    return replace(fit, settling_cathodic=np.array(cathodic), settling_anodic=np.array(anodic))
+
+
+def plate_level(fit, current):
+    """Level that one balanced pair leaves on both plates, VRST - Q_copy / C."""
+    phase = model.Phase(current * model.PHASE, 2.25)
+    return fit.vrst - model.copied_charge(fit, phase, current, fit.ca) / fit.ca
+
+
 # --- record -------------------------------------------------------------------
 
 def record_pairs(table, vddd):
@@ -306,7 +388,7 @@ def figures(fit, simulated, pairs):
     }
     budgets = {}
     for label, current in (("15u", 15e-6), ("150u", 150e-6)):
-        budgets[label] = model.budget(fit, current)
+        budgets[label] = model.budget(fit, current, terms=SIGNOFF_TERMS)
         for term, share in budgets[label].items():
             found[f"budget_{label}_{term}_pct"] = share
         scale = model.gain(fit, current) * model.PAIRS * current * model.PHASE / fit.gain() / 100
@@ -324,6 +406,40 @@ def sampled_over_thermal(fit):
     return variance / (2 * model.BOLTZMANN * (fit.temperature + 273.15) / fit.cs)
 
 
+def fit_readout(folder, fit, vddd):
+    """The fit with the readout residue of a record on held plates at 15 and 150 uA."""
+    residue = []
+    for label, current in CURRENTS:
+        simulate_at(folder, "model_readout.sp", "readout.txt", "plate.spice",
+                    f".param plate={plate_level(fit, current):.6f}", label)
+        (record,), _ = post.run(folder, f"readout_{label}", 1, vddd)
+        residue.append(record.reading)
+    return replace(fit, readout=np.array(residue))
+
+
+def budget_figures(fit, balanced):
+    """The budget at 15 and 150 uA beside the balanced transistor records, in % of four pulse charges.
+
+    A transistor record's reading is turned into charge at the gain of the
+    ideal equation, as the budget's shares are, so the two compare term
+    for term.  ratio is the budget's total over the transistors' figure.
+    """
+    found = {}
+    for label, current in CURRENTS:
+        record = balanced[label]
+        if abs(record.pulse_charge / (current * model.PHASE) - 1) > 0.2:
+            raise BenchError(f"the balanced record meant for {label}A carries "
+                             f"{record.pulse_charge * 1e9:.4g} nC a pulse")
+        for term, share in model.budget(fit, current).items():
+            found[f"budget_{label}_{term}_pct"] = share
+        transistors = measure.charge_error_pct(record, model.gain(fit, current, terms=()))
+        found[f"transistors_{label}_pct"] = transistors
+        if transistors == 0:
+            raise BenchError(f"the balanced transistor record at {label}A reads exactly zero")
+        found[f"ratio_{label}"] = found[f"budget_{label}_total_pct"] / transistors
+    return found
+
+
 def block_figures(fit):
     """Figures of the block fits alone, which the mismatch spread run prints."""
     level = fit.vrst - 0.75
@@ -336,6 +452,10 @@ def block_figures(fit):
         "copy_ratio_15u": model.copy_ratio(fit, 2.25, 15e-6),
         "copy_ratio_150u": model.copy_ratio(fit, 2.25, 150e-6),
         "coupling_pct": fit.coupling * 100,
+        "settling_15u_cathodic_ppm": fit.settling_cathodic[0] * 1e6,
+        "settling_15u_anodic_ppm": fit.settling_anodic[0] * 1e6,
+        "settling_150u_cathodic_ppm": fit.settling_cathodic[1] * 1e6,
+        "settling_150u_anodic_ppm": fit.settling_anodic[1] * 1e6,
     }
 
 
@@ -352,9 +472,12 @@ def show(found):
         print(f"{name} = {value:.6g}")
 
 
+MODES = {(): "record", ("--blocks",): "blocks", ("--budget",): "budget"}
+
+
 def main(arguments):
-    blocks_only = arguments == ["--blocks"]
-    if arguments and not blocks_only:
+    mode = MODES.get(tuple(arguments))
+    if mode is None:
         raise BenchError(f"unknown arguments {arguments}")
     folder = setting("DIR")
     corner = setting("CORNER")
@@ -370,9 +493,22 @@ def main(arguments):
     simulate(folder, "model_hold.sp", ["hold.txt"])
     simulate(folder, "model_switch.sp", ["switch.txt"])
     fit = fit_blocks(folder, corner, temperature)
+    for label, current in CURRENTS:
+        simulate_at(folder, "model_edges.sp", "edges.txt", "edges_current.spice",
+                    f"Vamplitude  amplitude    0          {current:.6g}", label)
+    fit = fit_settling(folder, fit, vddd)
+    if mode == "budget":
+        fit = fit_readout(folder, fit, vddd)
     write_json(folder, "fit.json", model.fit_to_dict(fit))
-    if blocks_only:
+    if mode == "blocks":
         show(block_figures(fit))
+        return
+    if mode == "budget":
+        simulate(folder, "model_balanced.sp", ["balanced.txt"])
+        balanced, _ = post.run(folder, "balanced", 2, vddd)
+        found = budget_figures(fit, dict(zip(("150u", "15u"), balanced)))
+        write_json(folder, "budget.json", {"corner": corner, **found})
+        show(found)
         return
 
     simulate(folder, "model_record.sp", ["record.txt"])

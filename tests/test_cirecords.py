@@ -65,6 +65,7 @@ def project(tmp_path, long="56.15m", short="8.15m", config=CONFIG):
     (tmp_path / "benches" / "long.sp").write_text(deck(long))
     (tmp_path / "benches" / "short.sp").write_text(deck(short))
     (tmp_path / "benches" / "model_record.sp").write_text(deck("8.15m"))
+    (tmp_path / "benches" / "model_edges.sp").write_text(deck("1.8m"))
     (tmp_path / "run.toml").write_text(config)
     return cirecords.load("run.toml", str(tmp_path))
 

@@ -391,3 +391,69 @@ def test_readout_cell_drops_the_front_end():
 def test_readout_cell_without_a_front_end_cell_fails():
     with pytest.raises(modelbench.BenchError, match="capbank"):
         modelbench.readout_cell(TOP.replace("Xcapbank    CA CB VSS                                               capbank\n", ""))
+
+
+# --- settling and readout fits -------------------------------------------------
+
+def edges_table(cathodic, anodic, current=CURRENT, phases=("cath", "anod")):
+    """An edges transient of one pair on an ideal copy whose phases copy (1 + s) of the ratio."""
+    time = np.arange(0.0, 1.8e-3 + 0.5e-6, 0.5e-6)
+    flags = {"cath": (601e-6, 1101e-6), "anod": (1151e-6, 1651e-6)}
+    table = {"time": time, "snkd": np.full_like(time, 2.25), "middle": np.full_like(time, 2.0),
+             "iel": np.zeros_like(time), "icp": np.zeros_like(time)}
+    for flag, (start, stop) in flags.items():
+        high = (time >= start) & (time < stop)
+        table[flag] = np.where(high & (flag in phases), 1.2, 0.0)
+        share = cathodic if flag == "cath" else anodic
+        table["iel"] += np.where(high, current if flag == "anod" else -current, 0.0)
+        table["icp"] -= np.where(high, 1e-3 * (1 + share) * current, 0.0)
+    return table
+
+
+@pytest.mark.parametrize("first, second", [(3e-5, -1e-5), (-1e-5, 3e-5)])
+def test_settling_shares_known_answer(first, second):
+    found = modelbench.settling_shares(edges_table(first, second), ideal(), CURRENT, 1.2)
+    assert found == pytest.approx([first, second], abs=1e-9)
+
+
+def test_settling_shares_without_an_anodic_phase_fail():
+    with pytest.raises(Exception, match="anod"):
+        modelbench.settling_shares(edges_table(0.0, 0.0, phases=("cath",)), ideal(), CURRENT, 1.2)
+
+
+def test_plate_level_of_a_balanced_pair():
+    # 1e-3 x 75 nC on 50 pF: 1.5 V under VRST
+    assert modelbench.plate_level(ideal(), CURRENT) == pytest.approx(2.76 - 1.5, rel=1e-9)
+
+
+def record_of(error_pct, current):
+    """A balanced record whose reading is error_pct of four pulse charges at the ideal gain."""
+    pulse = current * model.PHASE
+    reading = error_pct / 100 * 4 * pulse * model.gain(ideal(), current, terms=())
+    return modelbench.measure.Record(reading=reading, common_mode=1.65, strobes=1, net_charge=0.0,
+                                     pulse_charge=pulse)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_budget_against_transistors_known_answer(sign):
+    fit = replace(ideal(), settling_cathodic=np.array([sign * 2e-5, sign * 4e-5]))
+    found = modelbench.budget_figures(fit, {"15u": record_of(sign * 0.004, 15e-6),
+                                            "150u": record_of(sign * 0.002, CURRENT)})
+    # the budget reads s_c Q: 0.002 % at 15 uA, 0.004 % at 150 uA
+    assert found["budget_15u_settling_pct"] == pytest.approx(sign * 0.002, rel=1e-3)
+    assert found["transistors_15u_pct"] == pytest.approx(sign * 0.004, rel=1e-9)
+    assert found["ratio_15u"] == pytest.approx(0.5, rel=1e-3)
+    assert found["ratio_150u"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_budget_against_a_record_of_another_current_fails():
+    with pytest.raises(modelbench.BenchError, match="15uA"):
+        modelbench.budget_figures(ideal(), {"15u": record_of(0.001, CURRENT), "150u": record_of(0.001, CURRENT)})
+
+
+def test_budget_without_the_readout_term_leaves_it_out():
+    terms = modelbench.SIGNOFF_TERMS
+    found = model.budget(replace(ideal(), readout=np.array([1e-3, 1e-3])), CURRENT, terms=terms)
+    assert "readout" not in found and found["total"] == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(model.ModelError, match="nokind"):
+        model.budget(ideal(), CURRENT, terms=("nokind",))
