@@ -6,10 +6,10 @@ model_edges: phase-start settling of the sink and copy loops, for the model
 * Run by nakim/modelbench.py in the run folder beside header.spice,
 * cells.spice and meter.spice (for the sequencer's view).  The bench
 * stimulator drives the sink through its bridge and electrode, and the
-* sequencer parks and releases the loops as in the top cell.  ICPY is held
-* in the middle of its ramp, so the copy's charge of each phase against the
-* DC ratio at the phase's SNKD is what the loops lose or gain at the phase
-* edges.  The sequencer's co-simulation runs once a deck, so the bench runs
+* sequencer parks and releases the loops as in the top cell.  An ideal
+* source moves ICPY down each phase's ramp, so the copy's charge of each
+* phase against the DC ratio at the phase's SNKD and the output factor over
+* the ramp is what the loops lose or gain at the phase edges.  The sequencer's co-simulation runs once a deck, so the bench runs
 * the deck once for each current, which edges_current.spice sets.
 
 .include header.spice
@@ -44,12 +44,16 @@ CWIAMPC     IAMPC  0      50f
 CWPARK      PARK   0      30f
 CWPARKB     PARKB  0      30f
 
-* --- copy output held in the middle of its ramp ---------------------------------------
-* Half of a phase's fall at the design ratio and 50 pF, below VRST.
-Bmiddle     middle       0          v = v(vrst) - v(amplitude) * {tphase} * 1e-3 / (2 * 50p)
-VCP         middle       ICPY       0
+* --- copy output on the plate's ramp ----------------------------------------------------
+* ICPY falls through each phase as its plate does at the design ratio and
+* 50 pF, and is back at VRST 21 us after the flag falls, as park leaves it.
+Vramp       ramp         0          pwl(0 0 {tfirst} 0 {tfirst+tphase} 1 {tfirst+tphase+20u} 1
++                                       {tfirst+tphase+21u} 0 {tfirst+tphase+tgap} 0 {tfirst+2*tphase+tgap} 1
++                                       {tfirst+2*tphase+tgap+20u} 1 {tfirst+2*tphase+tgap+21u} 0)
+Blevel      level        0          v = v(vrst) - v(amplitude) * {tphase} * 1e-3 / 50p * v(ramp)
+VCP         level        ICPY       0
 
-.save i(vel) i(vcp) v(snkd) v(middle) v(cath) v(anod)
+.save i(vel) i(vcp) v(snkd) v(level) v(cath) v(anod)
 
 .control
 set wr_singlescale
@@ -58,7 +62,7 @@ set numdgt=12
 * The pair ends at tfirst + 2 tphase + tgap, 1.651 ms; 40 us after it the
 * anodic window closes.
 tran 1u 1.8m uic
-wrdata edges.txt i(vel) i(vcp) v(snkd) v(middle) v(cath) v(anod)
+wrdata edges.txt i(vel) i(vcp) v(snkd) v(level) v(cath) v(anod)
 .endc
 
 .end

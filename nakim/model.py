@@ -210,7 +210,9 @@ def injection(fit, level, terms=TERMS):
     route opens, at the phase's end level, taken on the line through the
     runs at 150 and 15 nA.  It holds the charge that ICPY's
     own capacitance gives up as it follows the plate down, since park
-    recharges ICPY from VRST.
+    recharges ICPY from VRST; the level is the plate's own end, so a plate
+    that starts under VRST (coupled down by the pair's other phase) gets
+    ICPY's share of that start too.
     """
     if "injection" not in terms:
         return 0.0
@@ -340,7 +342,8 @@ def pair_difference(fit, pair, order, current, mismatch=NO_MISMATCH, terms=TERMS
     share = coupling(fit, terms)
     for index, (phase, side, error, start) in enumerate(phases):
         taken = copied_charge(fit, phase, current, sizes[side], error, terms, start)
-        end = fit.vrst - taken / sizes[side]
+        # The second phase's plate starts under VRST by what the first coupled into it
+        end = fit.vrst - fall[side] - taken / sizes[side]
         taken += injection(fit, end, terms)
         held = SAMPLE_AFTER + (PHASE + GAP if index == 0 else 0.0)
         taken += leaked_charge(fit, end, held, terms)

@@ -290,16 +290,17 @@ def fit_blocks(folder, corner, temperature):
     )
 
 
-EDGES = {"time": "time", "i(vel)": "iel", "i(vcp)": "icp", "v(snkd)": "snkd", "v(middle)": "middle",
+EDGES = {"time": "time", "i(vel)": "iel", "i(vcp)": "icp", "v(snkd)": "snkd", "v(level)": "level",
          "v(cath)": "cath", "v(anod)": "anod"}
 
 
 def settling_shares(table, fit, current, vddd):
     """Settling share s of the cathodic and the anodic phase of the edges transient.
 
-    s = Q_cp / (r(V) h(V_mid) Q) - 1, with Q_cp the copy's charge and Q the
+    s = Q_cp / (r(V) <h> Q) - 1, with Q_cp the copy's charge and Q the
     electrode's through the phase's window, V the mean SNKD while its flag
-    is high and V_mid the mean of the held copy output.
+    is high and <h> the mean output factor over the copy output's ramp in
+    that time.
     """
     time = table["time"]
     windows = records.phase_windows(table, vddd, 1)
@@ -318,10 +319,11 @@ def settling_shares(table, fit, current, vddd):
         electrode = abs(measure.integrate(time, table["iel"], start, stop))
         copied = abs(measure.integrate(time, table["icp"], start, stop))
         drain = measure.integrate(time, table["snkd"], rise, fall) / (fall - rise)
-        middle = measure.integrate(time, table["middle"], rise, fall) / (fall - rise)
+        factor = np.array([model.output_factor(fit, level, current) for level in table["level"]])
+        output = measure.integrate(time, factor, rise, fall) / (fall - rise)
         if electrode <= 0 or copied <= 0:
             raise BenchError(f"the {flag} phase carries no charge")
-        expected = model.copy_ratio(fit, drain, current) * model.output_factor(fit, middle, current) * electrode
+        expected = model.copy_ratio(fit, drain, current) * output * electrode
         shares.append(copied / expected - 1)
     return shares
 

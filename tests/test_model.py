@@ -399,7 +399,7 @@ def edges_table(cathodic, anodic, current=CURRENT, phases=("cath", "anod")):
     """An edges transient of one pair on an ideal copy whose phases copy (1 + s) of the ratio."""
     time = np.arange(0.0, 1.8e-3 + 0.5e-6, 0.5e-6)
     flags = {"cath": (601e-6, 1101e-6), "anod": (1151e-6, 1651e-6)}
-    table = {"time": time, "snkd": np.full_like(time, 2.25), "middle": np.full_like(time, 2.0),
+    table = {"time": time, "snkd": np.full_like(time, 2.25), "level": np.full_like(time, 2.0),
              "iel": np.zeros_like(time), "icp": np.zeros_like(time)}
     for flag, (start, stop) in flags.items():
         high = (time >= start) & (time < stop)
@@ -457,3 +457,14 @@ def test_budget_without_the_readout_term_leaves_it_out():
     assert "readout" not in found and found["total"] == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(model.ModelError, match="nokind"):
         model.budget(ideal(), CURRENT, terms=("nokind",))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_second_phase_injection_at_its_coupled_start(sign):
+    slope = sign * 50e-15
+    fit = replace(ideal(), coupling=0.01, injection_level=np.array([0.0, 3.6]),
+                  injection=np.array([-1e-13, -1e-13 + slope * 3.6]))
+    # the second phase's plate starts 1 % of 1.5 V under VRST, and ICPY's
+    # 50 fF gives up 0.75 fC more on it: 1e-5 of a 75 pC copy, 0.001 %
+    assert model.budget(fit, CURRENT)["total"] == pytest.approx(sign * 0.001, rel=0.03)
+    assert model.budget(replace(fit, coupling=0.0), CURRENT)["total"] == pytest.approx(0.0, abs=1e-9)
