@@ -319,8 +319,11 @@ def settling_shares(table, fit, current, vddd):
         electrode = abs(measure.integrate(time, table["iel"], start, stop))
         copied = abs(measure.integrate(time, table["icp"], start, stop))
         drain = measure.integrate(time, table["snkd"], rise, fall) / (fall - rise)
-        factor = np.array([model.output_factor(fit, level, current) for level in table["level"]])
-        output = measure.integrate(time, factor, rise, fall) / (fall - rise)
+        inside = (time >= rise) & (time <= fall)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"the {flag} phase holds too few points")
+        factor = [model.output_factor(fit, level, current) for level in table["level"][inside]]
+        output = float(np.trapezoid(factor, time[inside]) / (time[inside][-1] - time[inside][0]))
         if electrode <= 0 or copied <= 0:
             raise BenchError(f"the {flag} phase carries no charge")
         expected = model.copy_ratio(fit, drain, current) * output * electrode

@@ -399,7 +399,10 @@ def edges_table(cathodic, anodic, current=CURRENT, phases=("cath", "anod")):
     """An edges transient of one pair on an ideal copy whose phases copy (1 + s) of the ratio."""
     time = np.arange(0.0, 1.8e-3 + 0.5e-6, 0.5e-6)
     flags = {"cath": (601e-6, 1101e-6), "anod": (1151e-6, 1651e-6)}
-    table = {"time": time, "snkd": np.full_like(time, 2.25), "level": np.full_like(time, 2.0),
+    # the copy output sits under the output sweep before the phases, as it
+    # does while VDD ramps
+    level = np.where(time < 600e-6, -1.0, 2.0)
+    table = {"time": time, "snkd": np.full_like(time, 2.25), "level": level,
              "iel": np.zeros_like(time), "icp": np.zeros_like(time)}
     for flag, (start, stop) in flags.items():
         high = (time >= start) & (time < stop)
