@@ -89,6 +89,41 @@ def read_post_log(path):
     return figures
 
 
+def deck_prints(folder):
+    """{name: [values]} that a deck prints itself: the `name = number` lines of its run.log.
+
+    Every other line of that log is ngspice's own, so it is passed over; a
+    figure that signoff read from the log is checked against values.csv.
+    """
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        return {}
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def run_figures(folder):
+    """The figures of one run: its figure log, with what its deck printed."""
+    figures = read_post_log(figure_log(folder))
+    for name, values in deck_prints(folder).items():
+        figures.setdefault(name, values)
+    return figures
+
+
 def figure_of(figures, name, path):
     if name not in figures:
         raise DatasheetError(f"{path}: no figure {name}")
@@ -213,8 +248,7 @@ def row_figures(run, row, corner):
     bench_folder = os.path.join(run, "spec", bench)
     values = []
     for folder in corner_folders(bench_folder, corner, row):
-        path = figure_log(folder)
-        values.extend(figure_of(read_post_log(path), name, path))
+        values.extend(figure_of(run_figures(folder), name, folder))
     return values
 
 
@@ -283,7 +317,7 @@ def results(run, config, values, without_model=False):
 
 
 def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), width=78)
+    return textwrap.fill(" ".join(text.split()), width=78, break_on_hyphens=False)
 
 
 def markdown_table(header, lines):

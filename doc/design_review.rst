@@ -400,10 +400,27 @@ terms as section 3.
      - The model's error budget holds almost none of the transistors'
        balanced readings.
      - medium
-     - The model has terms for the settling of the phase starts and the
-       readout residue, with block decks for each, but the model bench does
-       not fit them yet.
-     - Later (``signoff/pending``, ``error-budget``).
+     - The model bench fits the settling of the sink and copy loops at the
+       phase edges from a transient of one balanced pair at each corner and
+       current (benches/model_edges.sp). The readout residue is fitted from
+       a record on the readout alone (benches/model_readout.sp), by
+       ``make budget-check`` only, since CI's count of records has no room
+       for it; it reads below 0.0001 %. The route charge is taken at the
+       plate's own end, which a plate coupled down by the pair's first
+       phase lowers. The 1000 mismatch draws of
+       ``make model-records`` now draw the settling difference of the two
+       phases.
+     - ``make budget-check``: the budget's total against balanced
+       transistor records at 15 and 150 uA at each corner, on 058f3af:
+       within a factor of 2 at four of six points (ratios 0.72 to 1.69),
+       missed at slow 150 uA (0.48; the gap lies between the copy's
+       current and the plate step, not located further) and fast 15 uA
+       (2.61; the readout of the real plates, which the readout deck on an
+       ideal source does not see). Schematic with the drawn cells
+       extracted; doc/model_records.md, section 5, and README section 3.
+       ``tests/test_model.py`` and ``tests/test_longrecords.py`` hold the
+       fits' known answers (now). Open: ``signoff/pending``,
+       ``error-budget``.
    * - E4
      - The hold release with a flag already high is never exercised.
      - medium

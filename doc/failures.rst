@@ -430,3 +430,18 @@ and Icarus for the sequencer (section 6).
    linearity from -1 to +1 % read 0.026 to 0.028 % of the full reading at both
    currents and almost nothing at 47 uA. The charge is now taken on the line
    through the two levels, and the same records read 0.0004 % or less.
+
+6.6 Budget without the phase edges
+   The model's budget of a balanced record held +0.00017 % of four pulse
+   charges at 15 uA against about 0.002 to 0.004 % on transistors. The
+   copy's charge of a phase, taken through one pair with an ideal source on
+   ICPY, showed the loops losing 0.11 % of a phase at 15 uA and 0.34 % at
+   150 uA at typical, with the cathodic phase keeping 18 to 19 ppm more
+   than the anodic one; the model had no such term. With it, the budget at
+   150 uA still held only half of the transistors, and a record that saved
+   the plates showed the second phase's plate starting about 9 mV under
+   VRST, pulled there by the bank's CA-to-CB coupling, while the model took
+   the route charge at an end level counted from VRST. The settling term is
+   now fitted at each corner (benches/model_edges.sp, with ICPY moved down
+   the plate's ramp), and the route charge is taken at the plate's own end.
+   The remaining misses of ``make budget-check`` are in README section 3.

@@ -229,3 +229,14 @@ def test_command_bench_figures_come_from_its_log(tmp_path):
     assert datasheet.read_post_log(path) == {"failures": [0.0], "checks": [120.0]}
     (tmp_path / "post.log").write_text("checks = 7\n")
     assert datasheet.figure_log(str(tmp_path)).endswith("post.log")
+
+
+def test_figures_that_the_deck_prints_come_from_its_run_log(tmp_path):
+    (tmp_path / "post.log").write_text("vds_max_v = 2.15\n")
+    (tmp_path / "run.log").write_text("Circuit: overvoltage\ncompliance_mv = 0.0814\nnote = text\n"
+                                      "vds_max_v = 9\n")
+    figures = datasheet.run_figures(str(tmp_path))
+    assert figures == {"vds_max_v": [2.15], "compliance_mv": [0.0814]}
+    (tmp_path / "run.log").write_text("Circuit: overvoltage\n")
+    with pytest.raises(DatasheetError, match="no figure compliance_mv"):
+        datasheet.figure_of(datasheet.run_figures(str(tmp_path)), "compliance_mv", str(tmp_path))

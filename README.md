@@ -36,7 +36,7 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 The table below gives every row of the specification, with the rows that the
 design adds for itself. Every figure comes from one run of
 `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-23, commit 4de03a8), through the bench named in the last
+`.ci/run`, 2026-12-23, commit 058f3af), through the bench named in the last
 column. In that run the copy, the integrator switches and the capacitor bank
 are simulated from the netlists that Magic extracted from their drawn layout
 (section 5), and every other block from its schematic. The view column says
@@ -86,8 +86,8 @@ margin is in degrees.
 | function_corners | 110 to 230 mV/nC | 163 | 148 | 181 | core extracted | chain |
 | output_common_mode | at most 50 mV | 1.82 | 1.87 | 2.24 | core extracted | chain |
 | valid_strobe | 7 to 7 strobes | 7 | 7 | 7 | core extracted | chain |
-| model_agreement | at most 5 % | 0.029 | 0.0194 | 0.251 | model against core extracted | model |
-| resolution_0p01pct (stretch) | at least 1 | 0.656 | 0.624 | 0.705 | model | model |
+| model_agreement | at most 5 % | 0.112 | 0.233 | 0.126 | model against core extracted | model |
+| resolution_0p01pct (stretch) | at least 1 | 0.654 | 0.621 | 0.704 | model | model |
 | logic_failures | at most 0 checks | 0 |  |  | RTL in Icarus | logic |
 | logic_checks | at least 100 checks | 471449 |  |  | RTL in Icarus | logic |
 | logic_unknown_after_reset | at most 0 outputs | 0 |  |  | RTL in Icarus | logic |
@@ -145,24 +145,27 @@ table below gives each term with the block simulation that sets it.
 | route and reset charge, CA to CB coupling | transient of one phase into CA from an ideal copy stand-in of 150 nA and of 15 nA |
 | leakage of CA and CB | DC sweep of the held plates with the integrator's switches open |
 | parked sink | operating point of the parked sink and copy with SNKD on the 3.6 V rail |
+| settling at the phase edges | transient of one balanced pair through the sink and copy, parked and released by the sequencer, with ICPY held in the middle of its ramp, at 15 and at 150 uA (benches/model_edges.sp) |
+| readout residue | a record on the readout alone with both plates held at the level a balanced pair leaves them, at 15 and at 150 uA (benches/model_readout.sp; `make budget-check` only) |
 | noise | `.noise` of the copy's error current (copy less a thousandth of the sink, 1/f included) and of a follower on Cs, with kT/C of the resets and transfers |
 
 The bench then simulates the +1 % record at 150 uA on the whole meter and
 compares the model's reading, given the phase charges of that record, with
-the transistors'. In the run of section 2 they read 457.7 and 457.8 mV at
-typical, 402.3 and 402.3 mV at slow and 523.6 and 524.9 mV at fast, within
-0.26 % (row model_agreement, at most 5 %). The model's terms for the settling
-of the sink and copy loops at the phase edges are not fitted yet (below);
-rows balanced_150u and residual_15u hold that on transistors.
+the transistors'. In the run of section 2 they read 457.3 and 457.8 mV at
+typical, 401.3 and 402.3 mV at slow and 524.3 and 524.9 mV at fast, within
+0.23 % (row model_agreement, at most 5 %).
 
 The extracted bank couples CA and CB: in the run of section 2 the plate that
 is not routed follows the other one's fall by 0.68 % at typical (0.61 to
 0.75 % over the corners, from the switch transient). This lowers the gain by that share and cancels in
 a balanced record. In a balanced record at typical, every term of the model
-together leaves +0.00017 % of four pulse charges at 15 uA and +0.000013 % at
-150 uA, nearly all of it charge that the parked sink draws between phases and
-the meter never sees. The terms of capacitor and follower mismatch, injection,
-coupling and output impedance cancel over the alternated order.
+that the sign-off run fits leaves +0.0026 % of four pulse charges at 15 uA
+and +0.0025 % at 150 uA: the settling at the phase edges +0.0018 and
++0.0019 %, the route charge at the coupled start of each pair's second phase
+about +0.0006 %, and charge that the parked sink draws between phases and the
+meter never sees +0.00016 and +0.000016 %. Alone, the terms of capacitor and
+follower mismatch, injection, coupling and output impedance cancel over the
+alternated order.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The copy's error current from `.noise` is
@@ -174,24 +177,87 @@ the transfer's 2 kT/Cs a pair is added, with the kT/C of the capacitor
 resets. In a run of the model bench at typical
 (`signoff sim`, before the sign-off run of section 2) the estimated sigma of
 a record is 0.028 % of four pulse charges at 15 uA and 0.015 % at 150 uA. In
-the run of section 2 a 0.01 % imbalance at 150 uA reads 0.66 (typical), 0.62
+the run of section 2 a 0.01 % imbalance at 150 uA reads 0.65 (typical), 0.62
 (slow) and 0.70 (fast) times the noise, so the stretch row is not met. The OTA's own noise is not in the estimate.
 
-The model also carries terms for the settling of the sink and copy loops at
-the phase starts and for the accumulator's readout residue, with their block
-decks (benches/model_edges.sp, benches/model_readout.sp), but the model bench
-does not run those decks yet, so both terms read zero (`signoff/pending`,
-`error-budget`).
+The settling term is the share of a phase's charge that the copy gains or
+loses against the sink while the loops start and stop, beyond what the DC
+ratio and the output factor over the phase's ramp give. In the edges
+transient at typical (run of `make budget-check` on 058f3af, below) the copy
+loses 0.11 % of a phase at 15 uA and 0.34 % at 150 uA, nearly alike in both
+phases: the cathodic phase keeps 18 ppm (15 uA) and 19 ppm (150 uA) more than
+the anodic one, which is what a balanced record reads. The common part lowers
+the gain at 150 uA more than at 15 uA. With the term, the model's gain (run
+of section 2) is 163.39 mV/nC at 15 uA and 163.15 at 150 uA at typical,
+148.67 and 148.42 at slow and 181.20 and 180.97 at fast, against 163.29 and
+163.20, 148.57 and 148.36, and 181.28 and 181.16 from the chain bench's
+records of the same run: within 0.1 % at each, falling from 15 to 150 uA by
+0.13 to 0.17 % against the transistors' 0.06 to 0.14 %. Without it the model
+gave 163.58 and 163.72, 149.14 and 149.22, and 181.06 and 181.31, a change
+with amplitude of the wrong sign at every corner.
+
+The injection of the route and park switches is now taken at the plate's own
+end level. The extracted bank couples the pair's first phase into the other
+plate (0.68 % at typical), so the second phase's plate starts about 9 mV
+under VRST at 150 uA; ICPY, parked at VRST, gives up its 49 fF's share of
+that as the route closes, which reads as about 6 ppm of the phase more
+imbalance. The model first took that level from VRST, and missed it.
+
+`make budget-check` (outside CI) runs the model bench with the readout
+residue fitted too, and two balanced transistor records (150 uA, then 15 uA,
+benches/model_balanced.sp) at each sign-off corner, and sets the budget's
+total beside the transistors'. Both are turned into charge at the gain of the
+ideal equation. doc/model_records.md, section 5, records the run on 058f3af,
+from the schematic with the drawn cells extracted; the table below gives its
+figures in % of four pulse charges. Other terms is the total less the
+settling and readout shares; at a corner it is the route charge taken at the
+coupled start and the parked sink.
+
+| corner | amplitude | settling | readout | other terms | total | transistors | ratio |
+|---|---|---|---|---|---|---|---|
+| typical | 15 uA | 0.0018 | 0.00003 | 0.00081 | 0.0026 | 0.0020 | 1.30 |
+| typical | 150 uA | 0.0019 | 0.0000003 | 0.00065 | 0.0026 | 0.0035 | 0.72 |
+| slow | 15 uA | 0.0015 | -0.00008 | 0.00068 | 0.0021 | 0.0013 | 1.69 |
+| slow | 150 uA | 0.0022 | -0.000004 | 0.00054 | 0.0028 | 0.0057 | 0.48 |
+| fast | 15 uA | 0.0014 | -0.00004 | 0.00046 | 0.0018 | 0.0007 | 2.61 |
+| fast | 150 uA | 0.0022 | 0.000008 | 0.00041 | 0.0027 | 0.0030 | 0.88 |
+
+The budget holds the transistors within a factor of 2 at four of the six
+points and misses two, whose causes were looked for with extra records of
+the same run folders that saved the plates (one balanced record from reset,
+read by the plate steps of each phase against the electrode's charge):
+
+- slow, 150 uA (ratio 0.48): the plates alone carry 0.0055 % of the
+  transistors' 0.0057 %, so the miss lies in the front end, not the readout.
+  The copy's own current in the edges transient gives 0.0022 % and the
+  route charge at the coupled start about 0.0005 %; the remaining 0.0027 %
+  lies between the copy's drain current and the plate step, in the route's
+  hand-over at the phase edges, and is not located further. Typical at 150
+  uA shows the same gap, smaller (plates 0.0034 %, budget 0.0026 %).
+- fast, 15 uA (ratio 2.61): the plates carry 0.0021 %, close to the budget's
+  0.0018 %, but the record reads 0.0007 %, the same in a first record after
+  reset (0.0007 %) as after a 150 uA record. The readout of the real plates
+  takes about -0.0014 % that the readout deck, with both plates on one ideal
+  source, does not see (-0.00004 %).
+
+The readout residue (switch charge and autozero residue of the accumulator,
+plates on an ideal source) is below 0.0001 % at every corner and current.
 
 Records too long for CI run through the model. `make model-spread` runs the
 model's block decks over 30 mismatch samples at typical, and `make
 model-records` then gives the linearity from -5 to +5 % at 15, 47 and 150 uA,
 the gain against amplitude in ten steps, the balanced residual over 1000
-mismatch draws at 15 and 150 uA, and 1000 pairs with the electrode carried to
-its steady state, in doc/model_records.md (model, fits of the run of section
-2). Over the ten amplitudes the gain changes by 0.07 to 0.15 %, and the
-deviation from a line over -5 to +5 % at 150 uA is at most 0.0027 % of the 5 %
-reading.
+mismatch draws at 15 and 150 uA, 1000 pairs with the electrode carried to
+its steady state and the budget check's table, in doc/model_records.md
+(model; fits of the run of `make budget-check` on 058f3af, which are those of
+the model bench with the readout residue added, and `make model-spread` on
+the same commit). Over the ten amplitudes the gain falls by 0.13 to 0.17 %
+from 15 to 150 uA, and the deviation from a line over -5 to +5 % at 150 uA is
+at most 0.0027 % of the 5 % reading. The 1000 draws now spread with the
+settling difference of the two phases over the mismatch samples (13 ppm at
+15 uA, 28 ppm at 150 uA): the residual at 15 uA has a mean of 0.0027 % and a
+sigma of 0.0013 %, against a mean of 0.0039 % and a sigma of 0.0021 % over
+the transistor residual bench's 16 samples in the run of section 2.
 
 ## 4 Sequencer
 
@@ -338,30 +404,35 @@ the count of the configuration as committed.
 | all | 43 |
 
 The table below gives the times of the clean-clone `.ci/run` of section 2
-(commit 4de03a8, empty HOME, CI=true, this machine's 8 cores with nothing
-else running) beside the last run with the 55 records of the former
-linearity and scale benches (commit b90ea9b). The times of single runs are the
-spans between a run folder's deck or command and its log.
+(commit 058f3af, empty HOME, CI=true, this machine's 8 cores; two ngspice runs
+outside CI shared the machine for its first five minutes) beside the run on
+4de03a8, before the model bench's edges transients, and the last run with the
+55 records of the former linearity and scale benches (commit b90ea9b). The
+times of single runs are the spans between a run folder's deck or command and
+its log.
 
-| run | b90ea9b (55 records) | 4de03a8 (43 records) |
-|---|---|---|
-| whole `.ci/run`, wall | 42.6 min | 42.4 min |
-| the same, CPU of all its processes | 268 core-min | 238 core-min |
-| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min |
-| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min |
-| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) |
-| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) |
-| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) |
-| model (block decks and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min |
-| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min |
+| run | b90ea9b (55 records) | 4de03a8 (43 records) | 058f3af (43 records) |
+|---|---|---|---|
+| whole `.ci/run`, wall | 42.6 min | 42.4 min | 55.2 min |
+| the same, CPU of all its processes | 268 core-min | 238 core-min | 271 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min | 135 min |
+| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min | 36.9 min |
+| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) | 16.2 min (three faults) |
+| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) | 35.8 to 36.8 min (7 records) |
+| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) | 8.9 min (model, typical and slow) |
+| model (block decks, edges and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min | 8.6 to 8.9 min |
+| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min | 5.0 to 5.6 min |
 
 The fewer records cut the CPU time by about a ninth, but the chain bench's
-seven records in one transient now set the spec check's length, so the wall
-time on 8 cores hardly moved: the aim of about 30 minutes is still missed
-(`signoff/pending`, `ci-time`). By the CPU time halved, a run on 2 cores
-would take about 119 minutes, within CI's 120 by a minute on this machine; no
-run on 2 cores was made, and machines here differ by up to 2.6 times in CPU
-time.
+seven records in one transient set the spec check's length, so the wall time
+on 8 cores hardly moved: the aim of about 30 minutes is still missed
+(`signoff/pending`, `ci-time`). The model bench's two edges transients add
+about 1.4 min of one core a corner, 8 core-min a run with the planted fault's
+rerun; the run on 058f3af also ran every record slower (the chain by a
+ninth), and its faults waited for two model runs before the third. By its
+CPU time halved, a run on 2 cores would take about 135 minutes, over CI's 120;
+the run on 4de03a8 gave 119 and a run on eae94e8 (the same work) 99. No run on
+2 cores was made, and machines here differ by up to 2.6 times in CPU time.
 
 ## 8 Interface rule
 
@@ -395,7 +466,10 @@ The repository is laid out as below.
 over one record, `make logic` runs its testbench and `make flow` its stock
 flow. `make crossings` and `make mismatch` run the longer sweeps outside CI
 and write doc/crossings.md and doc/mismatch.md, both from the design as
-committed, and `make model-spread` and `make model-records` write
-doc/model_records.md (section 3). `make datasheet RUN=... LABEL=...` draws
-doc/datasheet.md's generated sections and its curves from a named sign-off
-run; it needs matplotlib, which CI does not install.
+committed, and `make model-spread`, `make budget-check` and then `make
+model-records` write doc/model_records.md (section 3). `make datasheet RUN=...
+LABEL=...` draws doc/datasheet.md's generated sections and its curves from a
+named sign-off run and the model records in build/model; it needs matplotlib,
+which CI does not install. The datasheet now comes from the clean-clone run of
+section 2 on 058f3af, with the model records of `make budget-check` and `make
+model-spread` on the same commit.
