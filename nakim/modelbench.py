@@ -198,7 +198,6 @@ def simulate_at(folder, deck, output, include, line, label):
     os.replace(os.path.join(folder, output), os.path.join(folder, f"{stem}_{label}.txt"))
     log = deck.replace(".sp", "")
     os.replace(os.path.join(folder, f"{log}.log"), os.path.join(folder, f"{log}_{label}.log"))
-    return f"{stem}_{label}"
 
 
 # --- fits ---------------------------------------------------------------------
@@ -303,19 +302,14 @@ def settling_shares(table, fit, current, vddd):
     that time.
     """
     time = table["time"]
-    windows = records.phase_windows(table, vddd, 1)
-    flags = {"cath": [], "anod": []}
-    for flag in flags:
+    shares = []
+    for flag in ("cath", "anod"):
         rises = measure.rising_edges(time, table[flag], vddd / 2)
         falls = measure.falling_edges(time, table[flag], vddd / 2)
         if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
             raise BenchError(f"the edges transient needs one {flag} phase, it has {len(rises)}")
-        flags[flag] = (rises[0], falls[0])
-    shares = []
-    for (start, stop), flag in zip(windows, ("cath", "anod")):
-        rise, fall = flags[flag]
-        if not start < rise < fall < stop:
-            raise BenchError(f"the {flag} phase lies outside its window")
+        rise, fall = rises[0], falls[0]
+        start, stop = rise - records.LEAD, fall + records.HOLD
         electrode = abs(measure.integrate(time, table["iel"], start, stop))
         copied = abs(measure.integrate(time, table["icp"], start, stop))
         drain = measure.integrate(time, table["snkd"], rise, fall) / (fall - rise)
@@ -392,7 +386,7 @@ def figures(fit, simulated, pairs):
         "coupling_pct": fit.coupling * 100,
     }
     budgets = {}
-    for label, current in (("15u", 15e-6), ("150u", 150e-6)):
+    for label, current in CURRENTS:
         budgets[label] = model.budget(fit, current, terms=SIGNOFF_TERMS)
         for term, share in budgets[label].items():
             found[f"budget_{label}_{term}_pct"] = share
