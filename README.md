@@ -211,7 +211,7 @@ ideal equation. doc/model_records.md, section 5, records the run on 058f3af,
 from the schematic with the drawn cells extracted; the table below gives its
 figures in % of four pulse charges. Other terms is the total less the
 settling and readout shares; at a corner it is the route charge taken at the
-coupled start and the parked sink.
+coupled start, the parked sink and the leakage of the held plate.
 
 | corner | amplitude | settling | readout | other terms | total | transistors | ratio |
 |---|---|---|---|---|---|---|---|
@@ -231,8 +231,9 @@ read by the plate steps of each phase against the electrode's charge):
   transistors' 0.0057 %, so the miss lies in the front end, not the readout.
   The copy's own current in the edges transient gives 0.0022 % and the
   route charge at the coupled start about 0.0005 %; the remaining 0.0027 %
-  lies between the copy's drain current and the plate step, in the route's
-  hand-over at the phase edges, and is not located further. Typical at 150
+  lies between the copy's drain current and the plate step (the route and
+  park switches and the ICPY node at the phase edges) and is not located
+  further. Typical at 150
   uA shows the same gap, smaller (plates 0.0034 %, budget 0.0026 %).
 - fast, 15 uA (ratio 2.61): the plates carry 0.0021 %, close to the budget's
   0.0018 %, but the record reads 0.0007 %, the same in a first record after
