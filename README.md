@@ -407,22 +407,25 @@ the count of the configuration as committed.
 The table below gives the times of the clean-clone `.ci/run` of section 2
 (commit 058f3af, empty HOME, CI=true, this machine's 8 cores; two ngspice runs
 outside CI shared the machine for its first five minutes) beside the run on
-4de03a8, before the model bench's edges transients, and the last run with the
-55 records of the former linearity and scale benches (commit b90ea9b). The
+4de03a8, before the model bench's edges transients, the last run with the
+55 records of the former linearity and scale benches (commit b90ea9b), and a
+second clean-clone run on a775aab, alone on the machine. Its code differs
+from 058f3af in the datasheet generator and in how the model bench finds the
+edges windows, and it gave the same verdicts and figures. The
 times of single runs are the spans between a run folder's deck or command and
 its log.
 
-| run | b90ea9b (55 records) | 4de03a8 (43 records) | 058f3af (43 records) |
-|---|---|---|---|
-| whole `.ci/run`, wall | 42.6 min | 42.4 min | 55.2 min |
-| the same, CPU of all its processes | 268 core-min | 238 core-min | 271 core-min |
-| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min | 135 min |
-| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min | 36.9 min |
-| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) | 16.2 min (three faults) |
-| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) | 35.8 to 36.8 min (7 records) |
-| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) | 8.9 min (model, typical and slow) |
-| model (block decks, edges and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min | 8.6 to 8.9 min |
-| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min | 5.0 to 5.6 min |
+| run | b90ea9b (55 records) | 4de03a8 (43 records) | 058f3af (43 records) | a775aab (43 records) |
+|---|---|---|---|---|
+| whole `.ci/run`, wall | 42.6 min | 42.4 min | 55.2 min | 46.0 min |
+| the same, CPU of all its processes | 268 core-min | 238 core-min | 271 core-min | 246 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min | 135 min | 123 min |
+| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min | 36.9 min | 33.0 min |
+| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) | 16.2 min (three faults) | 11.0 min (three faults) |
+| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) | 35.8 to 36.8 min (7 records) | 32.0 to 32.9 min (7 records) |
+| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) | 8.9 min (model, typical and slow) | 7.6 min (model, typical) |
+| model (block decks, edges and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min | 8.6 to 8.9 min | 7.1 to 7.6 min |
+| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min | 5.0 to 5.6 min | 4.6 to 5.8 min |
 
 The fewer records cut the CPU time by about a ninth, but the chain bench's
 seven records in one transient set the spec check's length, so the wall time
@@ -431,9 +434,10 @@ on 8 cores hardly moved: the aim of about 30 minutes is still missed
 about 1.4 min of one core a corner, 8 core-min a run with the planted fault's
 rerun; the run on 058f3af also ran every record slower (the chain by a
 ninth), and its faults waited for two model runs before the third. By its
-CPU time halved, a run on 2 cores would take about 135 minutes, over CI's 120;
-the run on 4de03a8 gave 119 and a run on eae94e8 (the same work) 99. No run on
-2 cores was made, and machines here differ by up to 2.6 times in CPU time.
+CPU time halved, a run on 2 cores would take about 135 minutes (058f3af) or
+123 minutes (a775aab, alone), both over CI's 120; the run on 4de03a8 gave 119
+and a run on eae94e8 (the same work before the edges transients) 99. No run
+on 2 cores was made, and machines here differ by up to 2.6 times in CPU time.
 
 ## 8 Interface rule
 
