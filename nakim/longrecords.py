@@ -34,24 +34,19 @@ class RecordError(Exception):
 
 # --- inputs -------------------------------------------------------------------
 
-def load_fit(path):
-    try:
-        with open(path) as handle:
-            values = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}") from error
-    return model.fit_from_dict(values)
-
-
-CORNERS = ("typical", "slow", "fast")
-
-
 def load_json(path):
     try:
         with open(path) as handle:
             return json.load(handle)
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: {error}") from error
+
+
+def load_fit(path):
+    return model.fit_from_dict(load_json(path))
+
+
+CORNERS = ("typical", "slow", "fast")
 
 
 def corner_fits(folder):

@@ -173,13 +173,13 @@ def output_factor(fit, level, current, terms=TERMS):
 def settling(fit, cathodic, current, terms=TERMS):
     """Share s of a phase's copied charge that the sink and copy loops add at its edges.
 
-    s = Q_cp / (r(V) h Q) - 1, from the edges transient: the sink and copy
+    s = Q_cp / (r(V) <h> Q) - 1, from the edges transient: the sink and copy
     with their loop amplifiers on the bias cell, parked and released by the
     sequencer, carry one balanced pair from the bench stimulator's DAC,
-    bridge and electrode, with ICPY held in the middle of its ramp
+    bridge and electrode, with ICPY moved down each phase's ramp
     (benches/model_edges.sp).  Q_cp is the copy's charge of the phase, Q
-    the electrode's, r(V) the DC ratio at the phase's mean SNKD and h the
-    output factor at the held level.  Taken at 15 and 150 uA for each kind
+    the electrode's, r(V) the DC ratio at the phase's mean SNKD and <h> the
+    mean output factor over the ramp.  Taken at 15 and 150 uA for each kind
     of phase.
     """
     if "settling" not in terms:
