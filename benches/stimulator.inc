@@ -13,11 +13,10 @@
 .param trecord   = 8m
 
 * --- solver ---------------------------------------------------------------------
-* Every deck on this stimulator starts from power-up and seeks no operating
-* point, so KLU serves.  It takes about 8 % less CPU than Sparse 1.3 on a
-* record (make tolerance); the stability bench's operating point does not
-* converge with it.
-.option klu
+* Sparse 1.3, ngspice's default.  KLU took about 8 % less CPU on a record
+* (make tolerance), but its Newton iterations depend on the order of the
+* instances: the same extracted copy in Magic's order took 6.6 times as many.
+.option sparse
 
 * --- supplies -------------------------------------------------------------------
 * Every run starts from power-up (tran uic), because the whole meter has no

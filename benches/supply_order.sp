@@ -20,9 +20,6 @@ Xmeter vdd vddd 0 snkd snkg clk rstn cath anod outp outn valid meter
 .param tphase    = 500u
 .param tstop     = {tfirst + 150u}
 
-* --- solver -------------------------------------------------------------------
-* The run starts from power-up and seeks no operating point, so KLU serves.
-.option klu
 .option method=gear
 
 * --- supplies -----------------------------------------------------------------

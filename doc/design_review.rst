@@ -74,7 +74,8 @@ runs on the design as committed.
      - A 2 um by 2 um copy unit moves the reading per nC by 6.7 % at three
        sigma between 15 and 150 uA.
      - medium
-     - Units of 10 um / 1 um in weak inversion at both ends of the range.
+     - Units of 10 um / 1 um in weak inversion at both ends of the range,
+       since lengthened to 10 um / 4 um against the copy's 1/f noise (D2).
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
        then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
        mean and 0.72 % at three sigma (doc/mismatch.md, now). The ``model``
@@ -255,12 +256,14 @@ that exists and runs; *later* marks an item that stands in
      - The copy's 1/f noise is missing from the noise budget, and one
        10 um / 1 um unit adds about 0.015 % of pulse charge a record.
      - medium-high
-     - Not changed here. The copy and sink units keep their size, so no row
-       moves, and the model must carry the 1/f term from ``.noise``.
+     - The sink, copy and DAC stand-in units are 10 um / 4 um, four times
+       the gate area, chosen from three units of that area in the model's
+       block deck (Nakim design failures, 1.8). The model carries the 1/f
+       term from ``.noise``.
      - ``model`` bench: the copy's error current from ``.noise`` (1/f
        included) weighted by the record's phase windows, printed at every
-       corner with the stretch row (now). The stretch row is not met and
-       stands in ``signoff/pending`` (``resolution-stretch``).
+       corner with the stretch row (now). With the longer units the stretch
+       row is met at every corner (README section 2).
    * - D3
      - With both cascode gates and sources on VREFX between phases, the
        parked sink passes 0.014 % of a 15 uA pulse for each gap at 70 C,

@@ -65,6 +65,18 @@ and Icarus for the sequencer (section 6).
    at 70 C. Both cascode gates now park on VSS, below their clamped sources,
    and the parked charge is at most 0.0002 % (row ``parked_charge``).
 
+1.8 Copy 1/f noise above the stretch row
+   With sink and copy units of 10 um / 1 um, the copy's flicker noise set
+   the estimated sigma of a record at 150 uA to 0.0151 % of four pulse
+   charges at typical, against 0.0020 % from every other source, and a
+   0.01 % imbalance read 0.65 times the noise (stretch row
+   ``resolution_0p01pct``). Three units of four times the gate area were
+   compared in the model's block deck at typical (benches/model_blocks.sp,
+   the copy from its schematic, where the 10 um / 1 um unit read 0.66):
+   20 um / 2 um read 1.18, four parallel copy units against 4000 sink units
+   1.14, and 10 um / 4 um 1.33. The sink, the copy and the DAC stand-in of
+   the benches now use 10 um / 4 um units, and the drawn copy follows.
+
 2 Reference, bias, level shifters and sequencer
 ================================================
 
@@ -311,29 +323,29 @@ and Icarus for the sequencer (section 6).
    stability bench).
 
 4.9 Whole run above CI's time
-   The clean-clone ``.ci/run`` on commit 625dd3a took 36.7 min on 8 cores
-   and 253 min of CPU, above the 30 minutes that CI should take and, halved,
-   above CI's 120 minutes on 2 cores. Cause: the whole-chain records on
-   transistors; a perf profile of one residual record put about 60 % of its
-   CPU in the PSP model's evaluation, and the clock edges gave about 30 % of
-   its time points. Fix: the decks on the bench stimulator solve with KLU
-   (benches/stimulator.inc); on residual sample 1 alone KLU took 200 s of
-   CPU against 232 s for Sparse 1.3. At xtrtol 7 it took 209 s, but that
-   setting stops the linearity bench (4.5). Clock edges of 1 us in place of
-   10 ns saved 6.5 % and were not taken. The run on commit b99b075 took
+   The clean-clone ``.ci/run`` on commit 625dd3a took 36.7 min on 8 cores and
+   253 min of CPU, above the 30 minutes that CI should take and, halved, above
+   CI's 120 minutes on 2 cores. Cause: the whole-chain records on transistors;
+   a perf profile of one residual record put about 60 % of its CPU in the PSP
+   model's evaluation, and the clock edges gave about 30 % of its time points.
+   Fix: the decks on the bench stimulator solved with KLU
+   (benches/stimulator.inc, until 4.11); on residual sample 1 alone KLU took
+   200 s of CPU against 232 s for Sparse 1.3. At xtrtol 7 it took 209 s, but
+   that setting stops the linearity bench (4.5). Clock edges of 1 us in place
+   of 10 ns saved 6.5 % and were not taken. The run on commit b99b075 took
    28.2 min and 194 min of CPU. That fall is larger than the solver's share;
    the run on 625dd3a shared its last 8 minutes with ``make tolerance``, and
-   the rest of the difference was not traced. A second clean-clone run of
-   the same design (commit d6ef563) took 34.2 min and 238 min of CPU with
-   the same figures, so the machine's speed alone moves the cost by a fifth,
-   and the 2-core estimate ranges from 97 to 119 min. With the model, logic
-   and flow benches and their two faults (commit b90ea9b) the run took
-   42.6 min and 268 min of CPU (46.5 min and 296 min on commit 3d2e73d, with
-   the same figures), so it misses both limits again and stands in
-   ``signoff/pending`` as ``ci-time``. The model bench's own record and its
-   fault's second simulation of it at every corner are most of the rise;
-   a record's time points follow the clock edges and its CPU is spent in
-   the devices, and no further fix was found.
+   the rest of the difference was not traced. A second clean-clone run of the
+   same design (commit d6ef563) took 34.2 min and 238 min of CPU with the same
+   figures, so the machine's speed alone moves the cost by a fifth, and the
+   2-core estimate ranges from 97 to 119 min. With the model, logic and flow
+   benches and their two faults (commit b90ea9b) the run took 42.6 min and 268
+   min of CPU (46.5 min and 296 min on commit 3d2e73d, with the same figures),
+   so it misses both limits again and stands in ``signoff/pending`` as
+   ``ci-time``. The model bench's own record and its fault's second simulation
+   of it at every corner are most of the rise; a record's time points follow
+   the clock edges and its CPU is spent in the devices, and no further fix was
+   found.
 
 4.10 Looser reltol stopped a record
    ``make tolerance`` ran the residual deck at reltol 2e-4, which moved the
@@ -350,6 +362,20 @@ and Icarus for the sequencer (section 6).
    the hold's small change of loading tipped it over. Fix: reltol stays at
    1e-4, under which every record of the sign-off has run; the record count
    fell from 55 to 43 through the chain bench alone.
+
+4.11 KLU slowed by the order of the copy's devices
+   Once the copy was drawn with the 10 um / 4 um unit (1.8), every deck on
+   the bench stimulator ran many times slower: the power bench had not
+   finished after 15 minutes against 48 s before, and the model bench's
+   record passed its 20 minutes. Over the first 2 us of the power bench KLU
+   took 4530 Newton iterations against 688. The new device was not the
+   cause: the former extracted copy with only its unit's length changed took
+   688, and so did the new netlist with its devices put back in the former
+   order, while the new order with the former wiring capacitance took 3982.
+   Under Sparse 1.3 both orders took 688 iterations, and the whole power
+   bench took 44 s on the new copy and 45 s on the former one. Fix: the
+   decks on the bench stimulator and the supply-order bench solve with
+   Sparse 1.3.
 
 5 Drawn core
 ============

@@ -103,9 +103,13 @@ def tap(cell, x, y, width, height, kind):
     return middle
 
 
+UNIT_LENGTH = 4.0             # sink unit gate length (um), as cells/sink.sp
+
+
 def draw_copy(layout):
     cell = layout.create_cell("copy")
     drops = {}
+    shift = UNIT_LENGTH - 1.0
 
     def column(net, x, y, width=0.16):
         """Metal1 from (x, y) up or down to the net's track, and its via."""
@@ -118,18 +122,18 @@ def draw_copy(layout):
     # ntap1 PCells as devices that no schematic holds.
 
     # MCPY, one sink unit, next to the SNKG entry
-    place(cell, device(layout, "nmosHV", w="10u", l="1u", ng=1), 0, 0)
+    place(cell, device(layout, "nmosHV", w="10u", l=f"{UNIT_LENGTH:g}u", ng=1), 0, 0)
     x = tap(cell, -1.6, 0, 1.0, 1.0, "p")
     rect(cell, METAL1, -0.7, 0.2, 0.23, 0.8)
     column("VSS", x, 0.5, 0.3)
-    column("VXC", 1.53, 10.0)
-    x, y = gate_contact(cell, 0.34, 1.34, 0, down=True)
+    column("VXC", UNIT_LENGTH + 0.53, 10.0)
+    x, y = gate_contact(cell, 0.34, UNIT_LENGTH + 0.34, 0, down=True)
     rect(cell, METAL1, -2.2, -1.1, x + 0.13, -0.8)
     rect(cell, METAL1, x - 0.13, -1.1, x + 0.13, y)
     label(cell, METAL1, "SNKG", -2.0, -0.95)
 
     # MCC in its isolated p-well, bulk tied to VXC
-    well_x, well_y = 3.65, -0.62
+    well_x, well_y = 3.65 + shift, -0.62
     place(cell, device(layout, "isolbox", l="7u", w="8u", cont_ring="nil"), well_x, well_y)
     tap(cell, well_x + 0.62, 0, 1.0, 1.0, "p")
     mcc_x = well_x + 2.2
@@ -149,36 +153,36 @@ def draw_copy(layout):
 
     # Clamps, a matched pair side by side in the same orientation
     switch = device(layout, "nmosHV", w="1u", l="0.5u", ng=1)
-    for x0, drain in ((12.0, "VXS"), (14.0, "VXC")):
+    for x0, drain in ((12.0 + shift, "VXS"), (14.0 + shift, "VXC")):
         place(cell, switch, x0, 0)
         column("VREFX", x0 + 0.15, 1.0)
         column(drain, x0 + 1.03, 1.0)
         x, y = gate_contact(cell, x0 + 0.34, x0 + 0.84, 0, down=True)
         column("PARK", x, y, 0.26)
-    rect(cell, THICKOX, 11.73, -0.52, 15.45, 1.52)
+    rect(cell, THICKOX, 11.73 + shift, -0.52, 15.45 + shift, 1.52)
 
-    x = tap(cell, 16.0, 0, 1.0, 1.0, "p")
+    x = tap(cell, 16.0 + shift, 0, 1.0, 1.0, "p")
     column("VSS", x, 0.5, 0.3)
 
     # Cascode gate switch and park device
-    for x0, kind, source, drain, gate in ((17.6, "nmosHV", "VSS", "GC", "PARK"),
-                                          (19.6, "nmosHV", "GC", "GCC", "PARKB"),
-                                          (22.2, "pmosHV", "GC", "GCC", "PARK")):
+    for x0, kind, source, drain, gate in ((17.6 + shift, "nmosHV", "VSS", "GC", "PARK"),
+                                          (19.6 + shift, "nmosHV", "GC", "GCC", "PARKB"),
+                                          (22.2 + shift, "pmosHV", "GC", "GCC", "PARK")):
         place(cell, device(layout, kind, w="1u", l="0.5u", ng=1), x0, 0)
         column(source, x0 + 0.15, 1.0)
         column(drain, x0 + 1.03, 1.0)
         x, y = gate_contact(cell, x0 + 0.34, x0 + 0.84, 0, down=True)
         column(gate, x, y, 0.26)
-    rect(cell, THICKOX, 17.33, -0.62, 24.0, 1.62)
+    rect(cell, THICKOX, 17.33 + shift, -0.62, 24.0 + shift, 1.62)
 
     # The well tie stays out of the thick oxide, where NW.e1 would ask for
     # 0.62 um of NWell around it.
-    rect(cell, NWELL, 23.5, -0.62, 24.5, 1.62)
-    x = tap(cell, 24.4, 0, 1.0, 1.0, "n")
+    rect(cell, NWELL, 23.5 + shift, -0.62, 24.5 + shift, 1.62)
+    x = tap(cell, 24.4 + shift, 0, 1.0, 1.0, "n")
     column("VDD", x, 0.5, 0.3)
 
     # Compensation capacitor, top plate GC, bottom plate VSS
-    plate_x, plate_y = 29.0, 1.0
+    plate_x, plate_y = 29.0 + shift, 1.0
     place(cell, device(layout, "cmim", w="14u", l="14u"), plate_x, plate_y)
     stack_x = plate_x - 1.8
     via_stack(cell, stack_x, TRACK["GC"], "Metal2", "TopMetal1")

@@ -354,19 +354,24 @@ figure.
 The simulator runs with gear integration, reltol = 1e-4 and xtrtol = 4
 (signoff/nakim.toml); ngspice's log reports the last as an override of trtol
 once XSPICE devices are present. At 7 a five-record deck stopped at a phase
-start with a timestep too small (Nakim design failures, 4.5). Every deck on
-the bench stimulator (benches/stimulator.inc) solves with KLU. The stability
-bench stays on Sparse 1.3, because its operating point does not converge
-with KLU.
+start with a timestep too small (Nakim design failures, 4.5). Every deck
+solves with Sparse 1.3, ngspice's default. The decks on the bench stimulator
+(benches/stimulator.inc) once used KLU, which took 0.92 of the CPU in the
+table below, but its Newton iterations depend on the order of the netlist's
+instances: once the copy was drawn with its 10 um / 4 um unit, Magic's new
+order made KLU take 6.6 times as many over the start of the power bench,
+while Sparse 1.3 took the same number in either order (Nakim design
+failures, 4.11).
 
 The settings come from `make tolerance` (benches/tolerance.sh), which runs
 the residual deck at typical with no mismatch (a balanced record at 15 uA,
 copy, integrator and capacitor bank extracted) side by side under each
 setting of the table below. The run that chose reltol was made while the
-configuration held reltol = 1e-4, on the design before the power-on hold and
-the sequencer's hold after every record, with eight other processes on the
-machine's 8 cores. The table gives what each read and its CPU time as a ratio
-to the configuration of that run.
+configuration held reltol = 1e-4 and KLU, on the design before the power-on
+hold and the sequencer's hold after every record, with eight other processes
+on the machine's 8 cores. The table gives what each read and its CPU time as
+a ratio to the configuration of that run. Since then the script runs KLU as
+its variant, as Sparse 1.3 is configured.
 
 | run | residual of the balanced record, % of four pulse charges | change | CPU | CPU ratio |
 |---|---|---|---|---|
