@@ -53,7 +53,9 @@ Rw          electrode    snkd       1meg
 + v(xmeter.az) v(xmeter.azb) v(xmeter.ci) v(xmeter.cib) v(xmeter.trf) v(xmeter.trfb)
 + v(xmeter.ars) v(xmeter.arsb)
 
-.tran 1u {tstop} uic
+* Steps of at most 0.1 us: with ngspice's own step control the slow corner
+* stopped in the VDD ramp with a timestep too small in the sink well's diode.
+.tran 1u {tstop} 0 0.1u uic
 
 .control
 set wr_singlescale

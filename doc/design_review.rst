@@ -14,8 +14,10 @@ designed, by reviewers who worked concrete cases through it. The table below
 gives each finding with its severity, the fix that the design carries, and the
 test or run that covers it. A test marked *later* does not exist yet and its
 part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
-(doc/mismatch.md) and ``make crossings`` (doc/crossings.md) come from their
-runs on the design as committed.
+(doc/mismatch.md) come from its run on the design as committed. Those of
+``make crossings`` (doc/crossings.md) come from its run on fa17c29, with
+10 um / 1 um sink and copy units and KLU, which was not repeated on the
+10 um / 4 um units.
 
 .. list-table::
    :header-rows: 1
@@ -414,16 +416,13 @@ terms as section 3.
        ``make model-records`` now draw the settling difference of the two
        phases.
      - ``make budget-check``: the budget's total against balanced
-       transistor records at 15 and 150 uA at each corner, on 058f3af:
-       within a factor of 2 at four of six points (ratios 0.72 to 1.69),
-       missed at slow 150 uA (0.48; the gap lies between the copy's
-       current and the plate step, not located further) and fast 15 uA
-       (2.61; the readout of the real plates, which the readout deck on an
-       ideal source does not see). Schematic with the drawn cells
-       extracted; doc/model_records.md, section 5, and README section 3.
-       ``tests/test_model.py`` and ``tests/test_longrecords.py`` hold the
-       fits' known answers (now). Open: ``signoff/pending``,
-       ``error-budget``.
+       transistor records at 15 and 150 uA at each corner. On 058f3af it
+       was within a factor of 2 at four of six points and missed at slow
+       150 uA (0.48) and fast 15 uA (2.61). On the design of 62a21b2, with
+       10 um / 4 um units and Sparse 1.3, all six lie from 0.64 to 1.07.
+       Schematic with the drawn cells extracted; doc/model_records.md,
+       section 5, and README section 3. ``tests/test_model.py`` and
+       ``tests/test_longrecords.py`` hold the fits' known answers (now).
    * - E4
      - The hold release with a flag already high is never exercised.
      - medium

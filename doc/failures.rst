@@ -377,6 +377,19 @@ and Icarus for the sequencer (section 6).
    decks on the bench stimulator and the supply-order bench solve with
    Sparse 1.3.
 
+4.12 Supply-order bench stopped in the VDD ramp
+   The first clean-clone run with the 10 um / 4 um units and Sparse 1.3
+   stopped the supply-order bench at slow at 7.59 us, in the VDD ramp, with
+   a timestep too small in the inner diode of the MCS well (XWS). The same
+   deck under KLU stopped at the same point, and the former 10 um / 1 um
+   units under Sparse 1.3 stopped at 50.9 us, in the VDDD ramp, so neither
+   change alone is the cause; like 4.5, the step control loses the well's
+   diode while the supplies ramp. The deck ran through with abstol at
+   0.1 pA and with steps of at most 0.1 us. Fix: the bench takes steps of at
+   most 0.1 us (48 s of CPU against 20 s), because it resolves a 5 us ramp
+   in 50 steps whatever the well does; the three corners read 0.18 to
+   0.35 mV of state error against 0.3 V.
+
 5 Drawn core
 ============
 
@@ -470,4 +483,7 @@ and Icarus for the sequencer (section 6).
    the route charge at an end level counted from VRST. The settling term is
    now fitted at each corner (benches/model_edges.sp, with ICPY moved down
    the plate's ramp), and the route charge is taken at the plate's own end.
-   The remaining misses of ``make budget-check`` are in README section 3.
+   Two points of ``make budget-check`` still missed the factor of 2. They
+   closed once the units were 10 um / 4 um and the decks solved with
+   Sparse 1.3 (1.8 and 4.11); which change closed them is in README
+   section 3.

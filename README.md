@@ -174,11 +174,14 @@ noise of FA - FB, tracked on Cs through the sampling switches with the
 followers on their bias mirrors, is taken at the four sampling instants with
 the record's signs. That density already holds the switches' kT/Cs, so only
 the transfer's 2 kT/Cs a pair is added, with the kT/C of the capacitor
-resets. In a run of the model bench at typical
-(`signoff sim`, before the sign-off run of section 2) the estimated sigma of
-a record is 0.028 % of four pulse charges at 15 uA and 0.015 % at 150 uA. In
-the run of section 2 a 0.01 % imbalance at 150 uA reads 0.65 (typical), 0.62
-(slow) and 0.70 (fast) times the noise, so the stretch row is not met. The OTA's own noise is not in the estimate.
+resets. In the run of section 2 the estimated sigma of a record at typical
+is 0.024 % of four pulse charges at 15 uA and 0.0075 % at 150 uA, and a
+0.01 % imbalance at 150 uA reads 1.33 (typical), 1.28 (slow) and 1.39 (fast)
+times the noise, so the stretch row is met. At 150 uA the copy's 1/f noise
+is still the largest source, 0.0072 % at typical, and it set the sink and
+copy units at 10 um / 4 um: with 10 um / 1 um units the same imbalance read
+0.65 to 0.70 times the noise (Nakim design failures, 1.8). The OTA's own
+noise is not in the estimate.
 
 The settling term is the share of a phase's charge that the copy gains or
 loses against the sink while the loops start and stop, beyond what the DC
@@ -207,42 +210,31 @@ imbalance. The model first took that level from VRST, and missed it.
 residue fitted too, and two balanced transistor records (150 uA, then 15 uA,
 benches/model_balanced.sp) at each sign-off corner, and sets the budget's
 total beside the transistors'. Both are turned into charge at the gain of the
-ideal equation. doc/model_records.md, section 5, records the run on 058f3af,
-from the schematic with the drawn cells extracted; the table below gives its
-figures in % of four pulse charges. Other terms is the total less the
-settling and readout shares; at a corner it is the route charge taken at the
-coupled start, the parked sink and the leakage of the held plate.
+ideal equation. doc/model_records.md, section 5, records the run on the
+design of 62a21b2, from the schematic with the drawn cells extracted; the
+table below gives its figures in % of four pulse charges. Other terms is the
+total less the settling and readout shares; at a corner it is the route
+charge taken at the coupled start, the parked sink and the leakage of the
+held plate.
 
 | corner | amplitude | settling | readout | other terms | total | transistors | ratio |
 |---|---|---|---|---|---|---|---|
-| typical | 15 uA | 0.0018 | 0.00003 | 0.00081 | 0.0026 | 0.0020 | 1.30 |
-| typical | 150 uA | 0.0019 | 0.0000003 | 0.00065 | 0.0026 | 0.0035 | 0.72 |
-| slow | 15 uA | 0.0015 | -0.00008 | 0.00068 | 0.0021 | 0.0013 | 1.69 |
-| slow | 150 uA | 0.0022 | -0.000004 | 0.00054 | 0.0028 | 0.0057 | 0.48 |
-| fast | 15 uA | 0.0014 | -0.00004 | 0.00046 | 0.0018 | 0.0007 | 2.61 |
-| fast | 150 uA | 0.0022 | 0.000008 | 0.00041 | 0.0027 | 0.0030 | 0.88 |
+| typical | 15 uA | 0.0012 | -0.0000002 | 0.00081 | 0.0020 | 0.0020 | 1.04 |
+| typical | 150 uA | 0.0002 | 0.00000002 | 0.00066 | 0.00086 | 0.0012 | 0.74 |
+| slow | 15 uA | -0.0020 | 0.00000007 | 0.00070 | -0.0013 | -0.0020 | 0.64 |
+| slow | 150 uA | 0.0009 | 0.00000003 | 0.00055 | 0.0015 | 0.0017 | 0.84 |
+| fast | 15 uA | 0.0022 | -0.0000001 | 0.00045 | 0.0026 | 0.0025 | 1.07 |
+| fast | 150 uA | 0.0006 | 0.00000004 | 0.00042 | 0.0010 | 0.0010 | 0.99 |
 
-The budget holds the transistors within a factor of 2 at four of the six
-points and misses two, whose causes were looked for with extra records of
-the same run folders that saved the plates (one balanced record from reset,
-read by the plate steps of each phase against the electrode's charge):
-
-- slow, 150 uA (ratio 0.48): the plates alone carry 0.0055 % of the
-  transistors' 0.0057 %, so the miss lies in the front end, not the readout.
-  The copy's own current in the edges transient gives 0.0022 % and the
-  route charge at the coupled start about 0.0005 %; the remaining 0.0027 %
-  lies between the copy's drain current and the plate step (the route and
-  park switches and the ICPY node at the phase edges) and is not located
-  further. Typical at 150
-  uA shows the same gap, smaller (plates 0.0034 %, budget 0.0026 %).
-- fast, 15 uA (ratio 2.61): the plates carry 0.0021 %, close to the budget's
-  0.0018 %, but the record reads 0.0007 %, the same in a first record after
-  reset (0.0007 %) as after a 150 uA record. The readout of the real plates
-  takes about -0.0014 % that the readout deck, with both plates on one ideal
-  source, does not see (-0.00004 %).
-
-The readout residue (switch charge and autozero residue of the accumulator,
-plates on an ideal source) is below 0.0001 % at every corner and current.
+The budget holds the transistors within a factor of 2 at all six points, and
+with the right sign at slow and 15 uA, where both are negative. The run on
+058f3af, with 10 um / 1 um units and the stimulator's decks on KLU, missed
+the factor at two points: at slow and 150 uA the transistors read 0.0057 %
+against a budget of 0.0028 %, and at fast and 15 uA 0.0007 % against
+0.0018 %. Both the units and the solver changed between the two runs, and
+which of them closed the misses was not separated. The readout residue
+(switch charge and autozero residue of the accumulator, plates on an ideal
+source) is below 0.000001 % at every corner and current.
 
 Records too long for CI run through the model. `make model-spread` runs the
 model's block decks over 30 mismatch samples at typical, and `make
@@ -475,8 +467,10 @@ The repository is laid out as below.
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
 over one record, `make logic` runs its testbench and `make flow` its stock
 flow. `make crossings` and `make mismatch` run the longer sweeps outside CI
-and write doc/crossings.md and doc/mismatch.md, both from the design as
-committed, and `make model-spread`, `make budget-check` and then `make
+and write doc/crossings.md and doc/mismatch.md. doc/crossings.md holds the
+run on fa17c29, with 10 um / 1 um sink and copy units and the stimulator's
+decks on KLU, and has not been rerun on the present units. `make
+model-spread`, `make budget-check` and then `make
 model-records` write doc/model_records.md (section 3). `make datasheet RUN=...
 LABEL=...` draws doc/datasheet.md's generated sections and its curves from a
 named sign-off run and the model records in build/model; it needs matplotlib,
