@@ -14,10 +14,10 @@ designed, by reviewers who worked concrete cases through it. The table below
 gives each finding with its severity, the fix that the design carries, and the
 test or run that covers it. A test marked *later* does not exist yet and its
 part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
-(doc/mismatch.md) come from its run on the design as committed. Those of
-``make crossings`` (doc/crossings.md) come from its run on fa17c29, with
-10 um / 1 um sink and copy units and KLU, which was not repeated on the
-10 um / 4 um units.
+(doc/mismatch.md) and ``make crossings`` (doc/crossings.md) come from their
+runs on 3423207 and fa17c29, with 10 um / 1 um sink and copy units and KLU.
+Neither was repeated on the 20 um / 2 um units, except the copy ratio's
+change with current (Nakim design failures, 1.8).
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
        sigma between 15 and 150 uA.
      - medium
      - Units of 10 um / 1 um in weak inversion at both ends of the range,
-       since lengthened to 10 um / 4 um against the copy's 1/f noise (D2).
+       since 20 um / 2 um against the copy's 1/f noise (D2).
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
        then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
        mean and 0.72 % at three sigma (doc/mismatch.md, now). The ``model``
@@ -126,22 +126,13 @@ part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
      - medium
      - Records spread over separate runs; faults on short benches where
        they can be; the CPU time of a record is measured.
-     - README run table. Before the model, logic and flow benches, the
-       whole ``.ci/run`` took 28.2 and 34.2 min on 8 cores and 194 and
-       238 min of CPU in two clean-clone runs with the same figures
-       (commits b99b075 and d6ef563). With them (commit b90ea9b) it took
-       42.6 min and 268 min of CPU, about 134 min on 2 cores by the CPU
-       time halved, and 46.5 min and 296 min of CPU in a further run with
-       the same figures (commit 3d2e73d); the aim of about 30 min on 8
-       cores and CI's 120 min on 2 cores are both missed
-       (``signoff/pending``, ``ci-time``). The
-       model bench adds a record at each corner, and its planted fault
-       must simulate it again at all three corners, 8.5 min after the
-       spec check. A record costs 4 to 6 min of one core, most of it in
-       evaluating the kit's devices. Chain, scale, linearity and the model
-       each simulate the +1 % record at 150 uA, as benches share no
-       results; that repetition is the largest saving left and is not
-       taken. Nakim design failures, entry 4.9, gives what else was tried.
+     - README run table. The chain bench holds each distinct record once a
+       corner and CI holds 43 records, counted by ``make records``. With
+       the stimulator's decks on KLU the clean-clone ``.ci/run`` took 28 to
+       55 min on 8 cores and 194 to 296 min of CPU as the benches grew,
+       above the aim of about 30 min once the model bench was in. On Sparse 1.3 (commit 8a01150) it took 25.6 min and 126 min
+       of CPU, about 63 min on 2 cores by the CPU time halved (Nakim design
+       failures, entries 4.9 and 4.11).
    * - R11
      - Charge that flows after the route opens is not seen.
      - medium
@@ -258,9 +249,10 @@ that exists and runs; *later* marks an item that stands in
      - The copy's 1/f noise is missing from the noise budget, and one
        10 um / 1 um unit adds about 0.015 % of pulse charge a record.
      - medium-high
-     - The sink, copy and DAC stand-in units are 10 um / 4 um, four times
-       the gate area, chosen from three units of that area in the model's
-       block deck (Nakim design failures, 1.8). The model carries the 1/f
+     - The sink, copy and DAC stand-in units are 20 um / 2 um, four times
+       the gate area, chosen from three units of that area by the model's
+       block deck and the copy ratio's change with current over mismatch
+       (Nakim design failures, 1.8). The model carries the 1/f
        term from ``.noise``.
      - ``model`` bench: the copy's error current from ``.noise`` (1/f
        included) weighted by the record's phase windows, printed at every

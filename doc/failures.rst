@@ -74,8 +74,17 @@ and Icarus for the sequencer (section 6).
    compared in the model's block deck at typical (benches/model_blocks.sp,
    the copy from its schematic, where the 10 um / 1 um unit read 0.66):
    20 um / 2 um read 1.18, four parallel copy units against 4000 sink units
-   1.14, and 10 um / 4 um 1.33. The sink, the copy and the DAC stand-in of
-   the benches now use 10 um / 4 um units, and the drawn copy follows.
+   1.14, and 10 um / 4 um 1.33. The 10 um / 4 um unit went into the design
+   first, and ``make mismatch`` then found the copy ratio's change between
+   15 and 150 uA at -2.1 % at three sigma over 30 samples (row
+   ``copy_ratio_change``, at most 1 %), against 0.79 % with the 10 um / 1 um
+   unit: the longer unit runs nearer moderate inversion at 150 uA, so the
+   same threshold mismatch moves its current differently at the two ends.
+   On the schematic copy the same bench read 1.78 % for 10 um / 4 um,
+   0.96 % for 10 um / 1 um and 0.58 % for 20 um / 2 um, which keeps the
+   unit's W/L in weak inversion and has four times the area. The sink, the
+   copy and the DAC stand-in of the benches now use 20 um / 2 um units, and
+   the drawn copy follows.
 
 2 Reference, bias, level shifters and sequencer
 ================================================
@@ -345,7 +354,7 @@ and Icarus for the sequencer (section 6).
    ``ci-time``. The model bench's own record and its fault's second simulation
    of it at every corner are most of the rise; a record's time points follow
    the clock edges and its CPU is spent in the devices, and no further fix was
-   found.
+   found until 4.11, where Sparse 1.3 halved every record.
 
 4.10 Looser reltol stopped a record
    ``make tolerance`` ran the residual deck at reltol 2e-4, which moved the
@@ -375,7 +384,9 @@ and Icarus for the sequencer (section 6).
    Under Sparse 1.3 both orders took 688 iterations, and the whole power
    bench took 44 s on the new copy and 45 s on the former one. Fix: the
    decks on the bench stimulator and the supply-order bench solve with
-   Sparse 1.3.
+   Sparse 1.3. Every record then took half its time: the clean-clone
+   ``.ci/run`` on 8a01150 took 25.6 min and 126 min of CPU, against 46.0 min
+   and 246 min on a775aab.
 
 4.12 Supply-order bench stopped in the VDD ramp
    The first clean-clone run with the 10 um / 4 um units and Sparse 1.3
@@ -484,6 +495,6 @@ and Icarus for the sequencer (section 6).
    now fitted at each corner (benches/model_edges.sp, with ICPY moved down
    the plate's ramp), and the route charge is taken at the plate's own end.
    Two points of ``make budget-check`` still missed the factor of 2. They
-   closed once the units were 10 um / 4 um and the decks solved with
+   closed once the units were longer and the decks solved with
    Sparse 1.3 (1.8 and 4.11); which change closed them is in README
    section 3.

@@ -36,7 +36,7 @@ The signal path is shown below. Every block is a hand-written SPICE cell in
 The table below gives every row of the specification, with the rows that the
 design adds for itself. Every figure comes from one run of
 `signoff run signoff/nakim.toml` on the design as committed (clean clone,
-`.ci/run`, 2026-12-23, commit 058f3af), through the bench named in the last
+`.ci/run`, 2026-12-23, commit 8a01150), through the bench named in the last
 column. In that run the copy, the integrator switches and the capacitor bank
 are simulated from the netlists that Magic extracted from their drawn layout
 (section 5), and every other block from its schematic. The view column says
@@ -59,35 +59,34 @@ snkd_drain_source), the follower outputs crossed at the accumulator
 (`meter_followers_crossed`, row model_agreement) and an ABAB order in the
 sequencer (`sequencer_abab_order`, row logic_failures). The layout's planted
 fault is caught in signoff/capbank.toml, which also passed. The stretch row
-resolution_0p01pct, which gates nothing, was not met; it stands in
-`signoff/pending` with its figures.
+resolution_0p01pct, which gates nothing, was met at every corner.
 
 At typical the first record after reset (+1 % at 150 uA) reads
-+457.8 mV, the next record (-1 %) reads -471.9 mV, and the gain is
++471.8 mV, the next record (-1 %) reads -486.9 mV, and the gain is
 163.2 mV/nC. A limit in percent gives a figure in percent, and a phase
 margin is in degrees.
 
 | row | limit | typical | slow | fast | view | bench |
 |---|---|---|---|---|---|---|
-| copy_ratio_15u | at most 0.1 % | 6.8e-05 | 4.76e-05 | 8.84e-05 | copy extracted | ratio |
-| copy_ratio_150u | at most 0.1 % | 5.62e-06 | 3.78e-06 | 7.59e-06 | copy extracted | ratio |
-| linearity_150u | at most 2 % of the 1% reading | 0.0113 | 0.069 | 0.0268 | core extracted | chain |
-| gain_flatness | at most 5 % | 0.0591 | 0.142 | 0.066 | core extracted | chain |
-| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0039, sigma 0.0021, mean and three sigma from -0.0024 to 0.0102 (16 samples) |  |  | core extracted | residual |
-| pm_sink_15u | at least 50 degree | 76.6 | 79.5 | 74.5 | copy extracted | stability |
-| pm_sink_150u | at least 50 degree | 69.1 | 76.2 | 62.9 | copy extracted | stability |
-| pm_copy_15u | at least 50 degree | 81.3 | 84.3 | 75.7 | copy extracted | stability |
-| pm_copy_150u | at least 50 degree | 87.4 | 88.5 | 85.2 | copy extracted | stability |
+| copy_ratio_15u | at most 0.1 % | 6.68e-05 | 4.58e-05 | 8.87e-05 | copy extracted | ratio |
+| copy_ratio_150u | at most 0.1 % | 5.44e-06 | 3.56e-06 | 7.46e-06 | copy extracted | ratio |
+| linearity_150u | at most 2 % of the 1% reading | 0.0468 | 0.00426 | 0.0259 | core extracted | chain |
+| gain_flatness | at most 5 % | 0.225 | 0.0382 | 0.214 | core extracted | chain |
+| residual_15u | -0.1 to 0.1 % of pulse charge | mean 0.0021, sigma 0.0021, mean and three sigma from -0.0041 to 0.0083 (16 samples) |  |  | core extracted | residual |
+| pm_sink_15u | at least 50 degree | 83.4 | 83.8 | 82.9 | copy extracted | stability |
+| pm_sink_150u | at least 50 degree | 76.7 | 79.6 | 75.8 | copy extracted | stability |
+| pm_copy_15u | at least 50 degree | 81.3 | 84.4 | 75.5 | copy extracted | stability |
+| pm_copy_150u | at least 50 degree | 87.4 | 88.5 | 85.1 | copy extracted | stability |
 | pm_accumulator | at least 50 degree | 90.5 | 90.6 | 90.6 | copy extracted | stability |
 | pm_common_mode | at least 50 degree | 95 | 94.4 | 95.7 | copy extracted | stability |
 | reference_startup | at most 50 us | 0.482, 0.023, 0 | 0.463, 0.0552, 0 | 0.496, 0, 0 | schematic | startup |
 | supply_power | at most 130 uW | 71.2 |  |  | core extracted | power |
 | function_typical | 140 to 195 mV/nC | 163 |  |  | core extracted | chain |
 | function_corners | 110 to 230 mV/nC | 163 | 148 | 181 | core extracted | chain |
-| output_common_mode | at most 50 mV | 1.82 | 1.87 | 2.24 | core extracted | chain |
+| output_common_mode | at most 50 mV | 1.82 | 1.86 | 2.25 | core extracted | chain |
 | valid_strobe | 7 to 7 strobes | 7 | 7 | 7 | core extracted | chain |
-| model_agreement | at most 5 % | 0.112 | 0.233 | 0.126 | model against core extracted | model |
-| resolution_0p01pct (stretch) | at least 1 | 0.654 | 0.621 | 0.704 | model | model |
+| model_agreement | at most 5 % | 0.0629 | 0.0379 | 0.0773 | model against core extracted | model |
+| resolution_0p01pct (stretch) | at least 1 | 1.33 | 1.28 | 1.39 | model | model |
 | logic_failures | at most 0 checks | 0 |  |  | RTL in Icarus | logic |
 | logic_checks | at least 100 checks | 471449 |  |  | RTL in Icarus | logic |
 | logic_unknown_after_reset | at most 0 outputs | 0 |  |  | RTL in Icarus | logic |
@@ -96,23 +95,23 @@ margin is in degrees.
 | flow_setup_fast | at least 0 ns | 23499 |  |  | routed sequencer | flow |
 | flow_hold_fast | at least 0 ns | 0.138 |  |  | routed sequencer | flow |
 | flow_routing | at most 0 violations | 0 |  |  | routed sequencer | flow |
-| clamp_offset_charge | at most 0.01 % of pulse charge | -4.5e-12 | 5.82e-11 | -9.48e-11 | copy extracted | clamp_offset |
+| clamp_offset_charge | at most 0.01 % of pulse charge | -1.9e-10 | -7.68e-11 | 1.32e-10 | copy extracted | clamp_offset |
 | park_before_phase | at most 10 mV | 1e-07 | 1e-07 | 2e-07 | core extracted | chain |
 | break_before_make | at least 1 ns | 3.91 | 6.05 | 2.35 | core extracted | nonoverlap |
-| snkd_drain_source | at most 3.3 V | 2.43, 2.15, 2.15, 2.62 | 2.81, 1.86, 1.93, 2.99 | 2.3, 2.47, 2.48, 2.27 | copy extracted | overvoltage |
-| snkd_drain_gate | at most 3.3 V | 2.01, 2.14, 2.14, 2.14 | 2.11, 1.81, 1.81, 2.3 | 2.36, 2.51, 2.52, 2.52 | copy extracted | overvoltage |
+| snkd_drain_source | at most 3.3 V | 2.52, 2.15, 2.15, 2.74 | 2.88, 1.86, 1.98, 3.09 | 2.29, 2.47, 2.48, 2.4 | copy extracted | overvoltage |
+| snkd_drain_gate | at most 3.3 V | 2.01, 2.14, 2.14, 2.14 | 2.19, 1.81, 1.81, 2.41 | 2.36, 2.51, 2.52, 2.52 | copy extracted | overvoltage |
 | parked_charge | at most 0.001 % of pulse charge | 0.000158 | 0.000136 | 0.000192 | copy extracted | clamp_offset |
-| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.00374 | 0.0054 | 0.00254 | core extracted | chain |
-| transfer_common_mode | at most 50 mV | 8.71 | 11.1 | 5.35 | core extracted | chain |
-| reset_before_record | at most 1 mV | 0.189 | 0.142 | 0.249 | core extracted | chain |
+| balanced_150u | -0.01 to 0.01 % of four pulse charges | 0.000492 | 0.0019 | 0.000593 | core extracted | chain |
+| transfer_common_mode | at most 50 mV | 8.7 | 11.1 | 5.35 | core extracted | chain |
+| reset_before_record | at most 1 mV | 0.189 | 0.142 | 0.25 | core extracted | chain |
 | pm_autozero | at least 50 degree | 101 | 101 | 100 | copy extracted | stability |
-| sink_regulation | at least -100 mV | 0.0814, -0.123 | 0.00307, -0.0688 | 0.0867, 0.0446 | copy extracted | overvoltage |
-| supply_order | at most 0.3 V | 0.000245 | 0.000337 | 0.000186 | core extracted | supply_order |
+| sink_regulation | at least -100 mV | 0.0455, -0.151 | -0.005, -0.167 | 0.0818, 0.0407 | copy extracted | overvoltage |
+| supply_order | at most 0.3 V | 0.000245 | 0.000345 | 0.000184 | core extracted | supply_order |
 
 The stability rows give the worse of the two drain levels, SNKD at 1.0 V and
-at 3.5 V. In that run the sink loops were 2 to 15 degrees worse at 1.0 V,
+at 3.5 V. In that run the sink loops were 1 to 8 degrees worse at 1.0 V,
 and the copy loops' margins at the two levels differed by less than
-0.03 degree.
+0.02 degree.
 
 The plot below shows the first record of the chain bench at typical from the
 same run (copy, integrator and capacitor bank extracted, others schematic),
@@ -151,19 +150,19 @@ table below gives each term with the block simulation that sets it.
 
 The bench then simulates the +1 % record at 150 uA on the whole meter and
 compares the model's reading, given the phase charges of that record, with
-the transistors'. In the run of section 2 they read 457.3 and 457.8 mV at
-typical, 401.3 and 402.3 mV at slow and 524.3 and 524.9 mV at fast, within
-0.23 % (row model_agreement, at most 5 %).
+the transistors'. In the run of section 2 they read 471.5 and 471.8 mV at
+typical, 420.7 and 420.6 mV at slow and 533.7 and 534.1 mV at fast, within
+0.08 % (row model_agreement, at most 5 %).
 
 The extracted bank couples CA and CB: in the run of section 2 the plate that
 is not routed follows the other one's fall by 0.68 % at typical (0.61 to
-0.75 % over the corners, from the switch transient). This lowers the gain by that share and cancels in
-a balanced record. In a balanced record at typical, every term of the model
-that the sign-off run fits leaves +0.0026 % of four pulse charges at 15 uA
-and +0.0025 % at 150 uA: the settling at the phase edges +0.0018 and
-+0.0019 %, the route charge at the coupled start of each pair's second phase
-about +0.0006 %, and charge that the parked sink draws between phases and the
-meter never sees +0.00016 and +0.000016 %. Alone, the terms of capacitor and
+0.75 % over the corners, from the switch transient). This lowers the gain
+by that share and cancels in a balanced record. In a balanced record at
+typical, every term of the model that the sign-off run fits leaves +0.0020 %
+of four pulse charges at 15 uA and +0.0009 % at 150 uA: the settling at the
+phase edges +0.0012 and +0.0002 %, the route charge at the coupled start of
+each pair's second phase about +0.0006 %, and charge that the parked sink
+draws between phases and the meter never sees +0.00016 and +0.000016 %. Alone, the terms of capacitor and
 follower mismatch, injection, coupling and output impedance cancel over the
 alternated order.
 
@@ -179,25 +178,27 @@ is 0.024 % of four pulse charges at 15 uA and 0.0075 % at 150 uA, and a
 0.01 % imbalance at 150 uA reads 1.33 (typical), 1.28 (slow) and 1.39 (fast)
 times the noise, so the stretch row is met. At 150 uA the copy's 1/f noise
 is still the largest source, 0.0072 % at typical, and it set the sink and
-copy units at 10 um / 4 um: with 10 um / 1 um units the same imbalance read
+copy units at 20 um / 2 um: with 10 um / 1 um units the same imbalance read
 0.65 to 0.70 times the noise (Nakim design failures, 1.8). The OTA's own
 noise is not in the estimate.
 
 The settling term is the share of a phase's charge that the copy gains or
 loses against the sink while the loops start and stop, beyond what the DC
 ratio and the output factor over the phase's ramp give. In the edges
-transient at typical (run of `make budget-check` on 058f3af, below) the copy
-loses 0.11 % of a phase at 15 uA and 0.34 % at 150 uA, nearly alike in both
-phases: the cathodic phase keeps 18 ppm (15 uA) and 19 ppm (150 uA) more than
-the anodic one, which is what a balanced record reads. The common part lowers
-the gain at 150 uA more than at 15 uA. With the term, the model's gain (run
-of section 2) is 163.39 mV/nC at 15 uA and 163.15 at 150 uA at typical,
-148.67 and 148.42 at slow and 181.20 and 180.97 at fast, against 163.29 and
-163.20, 148.57 and 148.36, and 181.28 and 181.16 from the chain bench's
-records of the same run: within 0.1 % at each, falling from 15 to 150 uA by
-0.13 to 0.17 % against the transistors' 0.06 to 0.14 %. Without it the model
-gave 163.58 and 163.72, 149.14 and 149.22, and 181.06 and 181.31, a change
-with amplitude of the wrong sign at every corner.
+transient at typical (run of section 2) the copy gains 0.07 % of a phase at
+15 uA and loses 0.35 % at 150 uA, nearly alike in both phases: the cathodic
+phase keeps 12 ppm (15 uA) and 2 ppm (150 uA) more than the anodic one,
+which is what a balanced record reads. At slow the copy loses 0.20 % at
+15 uA and 0.54 % at 150 uA. The common part lowers the gain at 150 uA more
+than at 15 uA. With the term, the model's gain (doc/model_records.md,
+section 2, on the fits of the run of section 2) is 163.69 mV/nC at 15 uA and
+163.15 at 150 uA at typical, 148.84 and 148.41 at slow and 181.19 and 181.06
+at fast, against 163.56 and 163.20, 148.35 and 148.30, and 181.60 and 181.22
+from the chain bench's records of the same run: within 0.1 % at 150 uA and
+0.33 % at 15 uA. Both fall from 15 to 150 uA, the model by 0.07 to 0.33 %
+and the transistors by 0.04 to 0.23 %. On the 10 um / 1 um units the model
+without the term gave a change with amplitude of the wrong sign at every
+corner.
 
 The injection of the route and park switches is now taken at the plate's own
 end level. The extracted bank couples the pair's first phase into the other
@@ -242,14 +243,14 @@ model-records` then gives the linearity from -5 to +5 % at 15, 47 and 150 uA,
 the gain against amplitude in ten steps, the balanced residual over 1000
 mismatch draws at 15 and 150 uA, 1000 pairs with the electrode carried to
 its steady state and the budget check's table, in doc/model_records.md
-(model; fits of the run of `make budget-check` on 058f3af, which are those of
-the model bench with the readout residue added, and `make model-spread` on
-the same commit). Over the ten amplitudes the gain falls by 0.13 to 0.17 %
-from 15 to 150 uA, and the deviation from a line over -5 to +5 % at 150 uA is
-at most 0.0027 % of the 5 % reading. The 1000 draws now spread with the
-settling difference of the two phases over the mismatch samples (13 ppm at
-15 uA, 28 ppm at 150 uA): the residual at 15 uA has a mean of 0.0027 % and a
-sigma of 0.0013 %, against a mean of 0.0039 % and a sigma of 0.0021 % over
+(model; fits of the run of section 2, the spread of `make model-spread` and
+the budget check's run, both on the design of 62a21b2). Over the ten
+amplitudes the gain falls by 0.07 to 0.33 % from 15 to 150 uA, and the
+deviation from a line over -5 to +5 % at 150 uA is at most 0.0027 % of the
+5 % reading. The 1000 draws spread with the settling difference of the two
+phases over the mismatch samples (12 ppm at 15 uA, 33 ppm at 150 uA): the
+residual at 15 uA has a mean of 0.0021 % and a sigma of 0.0012 %, against a
+mean of 0.0021 % and a sigma of 0.0021 % over
 the transistor residual bench's 16 samples in the run of section 2.
 
 ## 4 Sequencer
@@ -350,7 +351,7 @@ start with a timestep too small (Nakim design failures, 4.5). Every deck
 solves with Sparse 1.3, ngspice's default. The decks on the bench stimulator
 (benches/stimulator.inc) once used KLU, which took 0.92 of the CPU in the
 table below, but its Newton iterations depend on the order of the netlist's
-instances: once the copy was drawn with its 10 um / 4 um unit, Magic's new
+instances: once the copy was drawn with a 10 um / 4 um unit, Magic's new
 order made KLU take 6.6 times as many over the start of the power bench,
 while Sparse 1.3 took the same number in either order (Nakim design
 failures, 4.11).
@@ -402,39 +403,31 @@ the count of the configuration as committed.
 | all | 43 |
 
 The table below gives the times of the clean-clone `.ci/run` of section 2
-(commit 058f3af, empty HOME, CI=true, this machine's 8 cores; two ngspice runs
-outside CI shared the machine for its first five minutes) beside the run on
-4de03a8, before the model bench's edges transients, the last run with the
-55 records of the former linearity and scale benches (commit b90ea9b), and a
-second clean-clone run on a775aab, alone on the machine. Its code differs
-from 058f3af in the datasheet generator and in how the model bench finds the
-edges windows, and it gave the same verdicts and figures. The
-times of single runs are the spans between a run folder's deck or command and
-its log.
+(commit 8a01150, empty HOME, CI=true, this machine's 8 cores, alone on the
+machine) beside two runs with the 10 um / 1 um units and the stimulator's
+decks on KLU: 058f3af (two ngspice runs outside CI shared its first five
+minutes) and a775aab (alone). The times of single runs are the spans between
+a run folder's deck or command and its log.
 
-| run | b90ea9b (55 records) | 4de03a8 (43 records) | 058f3af (43 records) | a775aab (43 records) |
-|---|---|---|---|---|
-| whole `.ci/run`, wall | 42.6 min | 42.4 min | 55.2 min | 46.0 min |
-| the same, CPU of all its processes | 268 core-min | 238 core-min | 271 core-min | 246 core-min |
-| the same on 2 cores, estimated as the CPU time halved | 134 min | 119 min | 135 min | 123 min |
-| `signoff run signoff/nakim.toml`, its spec check, wall | 33.0 min | 32.8 min | 36.9 min | 33.0 min |
-| its faults, after the spec check, wall | 8.5 min (three faults) | 7.9 min (three faults) | 16.2 min (three faults) | 11.0 min (three faults) |
-| chain, per corner, wall | 8.1 to 8.3 min (2 records) | 31.9 to 32.8 min (7 records) | 35.8 to 36.8 min (7 records) | 32.0 to 32.9 min (7 records) |
-| longest other run, wall | 24.2 min (linearity, 5 records, typical) | 6.7 min (model, slow) | 8.9 min (model, typical and slow) | 7.6 min (model, typical) |
-| model (block decks, edges and 1 record), per corner, wall | 4.9 to 6.3 min | 6.4 to 6.7 min | 8.6 to 8.9 min | 7.1 to 7.6 min |
-| one residual sample (1 record), wall | 4.0 to 5.2 min | 5.0 to 5.5 min | 5.0 to 5.6 min | 4.6 to 5.8 min |
+| run | 058f3af (KLU) | a775aab (KLU) | 8a01150 (Sparse 1.3) |
+|---|---|---|---|
+| whole `.ci/run`, wall | 55.2 min | 46.0 min | 25.6 min |
+| the same, CPU of all its processes | 271 core-min | 246 core-min | 126 core-min |
+| the same on 2 cores, estimated as the CPU time halved | 135 min | 123 min | 63 min |
+| `signoff run signoff/nakim.toml`, its spec check, wall | 36.9 min | 33.0 min | 17.2 min |
+| its faults, after the spec check, wall | 16.2 min | 11.0 min | 7.4 min |
+| chain, per corner, wall | 35.8 to 36.8 min | 32.0 to 32.9 min | 16.9 to 17.2 min |
+| model (block decks, edges and 1 record), per corner, wall | 8.6 to 8.9 min | 7.1 to 7.6 min | 3.5 min |
+| one residual sample (1 record), wall | 5.0 to 5.6 min | 4.6 to 5.8 min | 2.3 to 2.7 min |
 
-The fewer records cut the CPU time by about a ninth, but the chain bench's
-seven records in one transient set the spec check's length, so the wall time
-on 8 cores hardly moved: the aim of about 30 minutes is still missed
-(`signoff/pending`, `ci-time`). The model bench's two edges transients add
-about 1.4 min of one core a corner, 8 core-min a run with the planted fault's
-rerun; the run on 058f3af also ran every record slower (the chain by a
-ninth), and its faults waited for two model runs before the third. By its
-CPU time halved, a run on 2 cores would take about 135 minutes (058f3af) or
-123 minutes (a775aab, alone), both over CI's 120; the run on 4de03a8 gave 119
-and a run on eae94e8 (the same work before the edges transients) 99. No run
-on 2 cores was made, and machines here differ by up to 2.6 times in CPU time.
+Sparse 1.3 halved the time of every record. The chain bench at typical on
+the design of a775aab under Sparse 1.3 (`signoff sim`) took 20.4 min of CPU,
+as did the same bench on the 10 um / 4 um units run beside it, and gave the
+same verdicts as under KLU (linearity 0.012 against 0.011 %, balanced record
+0.0039 against 0.0037 %), so the gain is the solver's and not the units'. The solver study of the table above had found KLU 8 % cheaper on
+one residual record, on an earlier design. By its CPU time halved, a run on
+2 cores would now take about 63 minutes. No run on 2 cores was made, and
+machines here differ by up to 2.6 times in CPU time.
 
 ## 8 Interface rule
 
@@ -467,13 +460,13 @@ The repository is laid out as below.
 `make seq-demo` runs the sequencer alone in Icarus and prints its controls
 over one record, `make logic` runs its testbench and `make flow` its stock
 flow. `make crossings` and `make mismatch` run the longer sweeps outside CI
-and write doc/crossings.md and doc/mismatch.md. doc/crossings.md holds the
-run on fa17c29, with 10 um / 1 um sink and copy units and the stimulator's
-decks on KLU, and has not been rerun on the present units. `make
+and write doc/crossings.md and doc/mismatch.md. They hold the runs on
+fa17c29 and 3423207, with 10 um / 1 um sink and copy units and the
+stimulator's decks on KLU, and have not been rerun on the present units. `make
 model-spread`, `make budget-check` and then `make
 model-records` write doc/model_records.md (section 3). `make datasheet RUN=...
 LABEL=...` draws doc/datasheet.md's generated sections and its curves from a
 named sign-off run and the model records in build/model; it needs matplotlib,
 which CI does not install. The datasheet now comes from the clean-clone run of
-section 2 on 058f3af, with the model records of `make budget-check` and `make
-model-spread` on the same commit.
+section 2 on 8a01150, with the model records of `make budget-check` and `make
+model-spread` on the design of 62a21b2, the same cells and model decks.
