@@ -80,10 +80,12 @@ change with current (Nakim design failures, 1.8).
        since 20 um / 2 um against the copy's 1/f noise (D2).
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
        then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
-       mean and 0.72 % at three sigma (doc/mismatch.md, now). The ``model``
-       bench fits the ratio against SNKD at 15 and 150 uA at each corner,
-       and ``make model-records`` draws the gain against amplitude in ten
-       steps (doc/model_records.md, now).
+       mean and 0.72 % at three sigma (doc/mismatch.md, 10 um / 1 um
+       units). On the 20 um / 2 um units its first bench alone read -0.10 %
+       mean and -0.46 % at three sigma (``signoff sim`` on c0a23b0). The
+       ``model`` bench fits the ratio against SNKD at 15 and 150 uA at each
+       corner, and ``make model-records`` draws the gain against amplitude
+       in ten steps (doc/model_records.md, now).
    * - R6
      - VXC relaxes through the copy's leakage between phases at 70 C and the
        two phases start from different states.

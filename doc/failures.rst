@@ -84,7 +84,9 @@ and Icarus for the sequencer (section 6).
    0.96 % for 10 um / 1 um and 0.58 % for 20 um / 2 um, which keeps the
    unit's W/L in weak inversion and has four times the area. The sink, the
    copy and the DAC stand-in of the benches now use 20 um / 2 um units, and
-   the drawn copy follows.
+   the drawn copy follows; with it extracted, the change reads -0.46 % at
+   three sigma (mean -0.10 %, sigma 0.12 %, ``signoff sim`` of bench
+   ``ratio_spread`` on c0a23b0).
 
 2 Reference, bias, level shifters and sequencer
 ================================================

@@ -59,11 +59,14 @@ def label(cell, layer, text, x, y):
 # Copy
 # ==============================================================================
 
-UNIT_WIDTH = 20.0              # sink unit gate width and length (um), as cells/sink.sp
+UNIT_WIDTH = 20.0              # sink unit as cells/sink.sp: width, length (um) and fingers
 UNIT_LENGTH = 2.0
+UNIT_FINGERS = 2
+FINGER = UNIT_WIDTH / UNIT_FINGERS
+SOURCE_DRAIN = 0.38            # contacted diffusion between two gates
 
 # Top Metal2 tracks, one a net, over MCPY, and the two gate lines below the devices
-TOP = UNIT_WIDTH + 1.0
+TOP = FINGER + 1.0
 TRACK = {"VXC": TOP, "ICPY": TOP + 0.6, "VREFX": TOP + 1.2, "VXS": TOP + 1.8,
          "GC": TOP + 2.4, "GCC": TOP + 3.0, "VSS": TOP + 3.6, "VDD": TOP + 4.2,
          "PARKB": -1.3, "PARK": -1.9}
@@ -110,7 +113,8 @@ def tap(cell, x, y, width, height, kind):
 def draw_copy(layout):
     cell = layout.create_cell("copy")
     drops = {}
-    shift = UNIT_LENGTH - 1.0
+    # Everything right of MCPY moves by its growth over a one-finger 1 um unit
+    shift = UNIT_FINGERS * (UNIT_LENGTH + SOURCE_DRAIN) - (1.0 + SOURCE_DRAIN)
 
     def column(net, x, y, width=0.16):
         """Metal1 from (x, y) up or down to the net's track, and its via."""
@@ -123,14 +127,18 @@ def draw_copy(layout):
     # ntap1 PCells as devices that no schematic holds.
 
     # MCPY, one sink unit, next to the SNKG entry
-    place(cell, device(layout, "nmosHV", w=f"{UNIT_WIDTH:g}u", l=f"{UNIT_LENGTH:g}u", ng=1), 0, 0)
+    place(cell, device(layout, "nmosHV", w=f"{UNIT_WIDTH:g}u", l=f"{UNIT_LENGTH:g}u", ng=UNIT_FINGERS), 0, 0)
     x = tap(cell, -1.6, 0, 1.0, 1.0, "p")
     rect(cell, METAL1, -0.7, 0.2, 0.23, 0.8)
     column("VSS", x, 0.5, 0.3)
-    column("VXC", UNIT_LENGTH + 0.53, UNIT_WIDTH)
-    x, y = gate_contact(cell, 0.34, UNIT_LENGTH + 0.34, 0, down=True)
+    pitch = UNIT_LENGTH + SOURCE_DRAIN
+    for finger in range(UNIT_FINGERS):
+        gate = 0.34 + finger * pitch
+        diffusion = gate + UNIT_LENGTH + 0.19
+        column("VXC" if finger % 2 == 0 else "VSS", diffusion, FINGER)
+        x, y = gate_contact(cell, gate, gate + UNIT_LENGTH, 0, down=True)
+        rect(cell, METAL1, x - 0.13, -1.1, x + 0.13, y)
     rect(cell, METAL1, -2.2, -1.1, x + 0.13, -0.8)
-    rect(cell, METAL1, x - 0.13, -1.1, x + 0.13, y)
     label(cell, METAL1, "SNKG", -2.0, -0.95)
 
     # MCC in its isolated p-well, bulk tied to VXC
