@@ -19,7 +19,7 @@ RVXS   VREF   VXS    100k
 
 * --- copy gate and cascode gate -----------------------------------------------
 IUNIT  VDD    UNIT   {icopy}
-XMU    UNIT   UNIT   0      0    sg13_hv_nmos w=20u  l=2u   ng=2
+XMU    UNIT   UNIT   0      0    sg13_hv_nmos w=10u  l=4u
 RSNKG  UNIT   SNKG   10k
 IREP   VDD    REP    {icopy}
 XMR    REP    REP    VREF   VREF sg13_hv_nmos w=4u   l=1u

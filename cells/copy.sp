@@ -5,7 +5,7 @@
 .subckt copy ICPY SNKG VXS VXC GCC VREFX PARK PARKB VDD VSS
 
 * --- copy and cascode ---------------------------------------------------------
-XMCPY  VXC    SNKG   VSS    VSS  sg13_hv_nmos w=20u  l=2u   ng=2          $ one sink unit
+XMCPY  VXC    SNKG   VSS    VSS  sg13_hv_nmos w=10u  l=4u          $ one sink unit
 XMCC   ICPY   GC     VXC    VXC  sg13_hv_nmos w=4u   l=1u          $ own well (copywell), as MCS
 
 * --- cascode gate switch ------------------------------------------------------

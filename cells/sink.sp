@@ -8,7 +8,7 @@
 * MCS sits in its own p-well tied to VXS. At 3 V of drain, impact ionization
 * sends about 1% of its drain current to the bulk, and that current must
 * return through MSNK to be copied.
-XMSNK  VXS    SNKG   VSS    VSS  sg13_hv_nmos w=20u  l=2u   ng=2   m=1000 $ 40 um2 units, copy 1/f noise
+XMSNK  VXS    SNKG   VSS    VSS  sg13_hv_nmos w=10u  l=4u   m=1000 $ 40 um2 units, copy 1/f noise
 XMCS   NP     GS     VXS    VXS  sg13_hv_nmos w=10u  l=0.5u m=40   $ gate under 1.05 V at ss, 150 uA
 XWS    VXS    VDD    VSS         isolbox      w=55u  l=16u          $ MCS well
 

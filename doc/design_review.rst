@@ -16,7 +16,7 @@ test or run that covers it. A test marked *later* does not exist yet and its
 part stands in ``signoff/pending``. The figures quoted from ``make mismatch``
 (doc/mismatch.md) and ``make crossings`` (doc/crossings.md) come from their
 runs on 3423207 and fa17c29, with 10 um / 1 um sink and copy units and KLU.
-Neither was repeated on the 20 um / 2 um units, except the copy ratio's
+Neither was repeated on the 10 um / 4 um units, except the copy ratio's
 change with current (Nakim design failures, 1.8).
 
 .. list-table::
@@ -77,12 +77,14 @@ change with current (Nakim design failures, 1.8).
        sigma between 15 and 150 uA.
      - medium
      - Units of 10 um / 1 um in weak inversion at both ends of the range,
-       since 20 um / 2 um against the copy's 1/f noise (D2).
+       since 10 um / 4 um against the copy's 1/f noise (D2).
      - ``ratio`` bench (now). ``make mismatch`` runs one copy stage at 15 and
        then 150 uA over 30 mismatch samples: the ratio changes by -0.066 %
        mean and 0.72 % at three sigma (doc/mismatch.md, 10 um / 1 um
-       units). On the 20 um / 2 um units its first bench alone read -0.10 %
-       mean and -0.46 % at three sigma (``signoff sim`` on c0a23b0). The
+       units). On the 10 um / 4 um units its first bench alone read
+       -2.12 % at three sigma, sigma 0.64 % (run of ``make mismatch`` on the
+       design of 8a01150, stopped after that bench), over the 1 % of row
+       ``copy_ratio_change``: open in ``signoff/pending``. The
        ``model`` bench fits the ratio against SNKD at 15 and 150 uA at each
        corner, and ``make model-records`` draws the gain against amplitude
        in ten steps (doc/model_records.md, now).
@@ -251,7 +253,7 @@ that exists and runs; *later* marks an item that stands in
      - The copy's 1/f noise is missing from the noise budget, and one
        10 um / 1 um unit adds about 0.015 % of pulse charge a record.
      - medium-high
-     - The sink, copy and DAC stand-in units are 20 um / 2 um, four times
+     - The sink, copy and DAC stand-in units are 10 um / 4 um, four times
        the gate area, chosen from three units of that area by the model's
        block deck and the copy ratio's change with current over mismatch
        (Nakim design failures, 1.8). The model carries the 1/f

@@ -74,19 +74,25 @@ and Icarus for the sequencer (section 6).
    compared in the model's block deck at typical (benches/model_blocks.sp,
    the copy from its schematic, where the 10 um / 1 um unit read 0.66):
    20 um / 2 um read 1.18, four parallel copy units against 4000 sink units
-   1.14, and 10 um / 4 um 1.33. The 10 um / 4 um unit went into the design
-   first, and ``make mismatch`` then found the copy ratio's change between
-   15 and 150 uA at -2.1 % at three sigma over 30 samples (row
-   ``copy_ratio_change``, at most 1 %), against 0.79 % with the 10 um / 1 um
-   unit: the longer unit runs nearer moderate inversion at 150 uA, so the
-   same threshold mismatch moves its current differently at the two ends.
-   On the schematic copy the same bench read 1.78 % for 10 um / 4 um,
-   0.96 % for 10 um / 1 um and 0.58 % for 20 um / 2 um, which keeps the
-   unit's W/L in weak inversion and has four times the area. The sink, the
-   copy and the DAC stand-in of the benches now use 20 um / 2 um units, and
-   the drawn copy follows; with it extracted, the change reads -0.46 % at
-   three sigma (mean -0.10 %, sigma 0.12 %, ``signoff sim`` of bench
-   ``ratio_spread`` on c0a23b0).
+   1.14, and 10 um / 4 um 1.33. The sink, the copy and the DAC stand-in of
+   the benches now use 10 um / 4 um units, and the drawn copy follows.
+
+   That unit has a cost that stays open. ``make mismatch`` found the copy
+   ratio's change between 15 and 150 uA at -2.12 % at three sigma over 30
+   samples (sigma 0.64 %, row ``copy_ratio_change``, at most 1 %), against
+   0.79 % with the 10 um / 1 um unit: the longer unit runs nearer moderate
+   inversion at 150 uA, so the same threshold mismatch moves its current
+   differently at the two ends. On the schematic copy the same bench read
+   1.78 % for 10 um / 4 um, 0.96 % for 10 um / 1 um and 0.58 % for
+   20 um / 2 um, which keeps the unit's W/L and has four times the area.
+   The 20 um / 2 um unit, drawn and simulated as two fingers of 10 um (the
+   widest finger of the kit's model), read -0.46 % with the copy extracted,
+   but its first clean-clone run (1e4e37e) stopped the chain bench at slow
+   at 11.15 ms and the supply-order bench at fast at 7.0 us, each with a
+   timestep too small in the inner diode of the MCS well (4.5, 4.12), and
+   ``make budget-check`` held the transistors within a factor of 2 at only
+   two of six points. The design keeps 10 um / 4 um, and the ratio's change
+   stands in ``signoff/pending`` (``copy-ratio-change``).
 
 2 Reference, bias, level shifters and sequencer
 ================================================
@@ -497,6 +503,5 @@ and Icarus for the sequencer (section 6).
    now fitted at each corner (benches/model_edges.sp, with ICPY moved down
    the plate's ramp), and the route charge is taken at the plate's own end.
    Two points of ``make budget-check`` still missed the factor of 2. They
-   closed once the units were longer and the decks solved with
-   Sparse 1.3 (1.8 and 4.11); which change closed them is in README
-   section 3.
+   closed with 10 um / 4 um units and the decks on Sparse 1.3 (1.8 and
+   4.11).

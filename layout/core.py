@@ -59,16 +59,9 @@ def label(cell, layer, text, x, y):
 # Copy
 # ==============================================================================
 
-UNIT_WIDTH = 20.0              # sink unit as cells/sink.sp: width, length (um) and fingers
-UNIT_LENGTH = 2.0
-UNIT_FINGERS = 2
-FINGER = UNIT_WIDTH / UNIT_FINGERS
-SOURCE_DRAIN = 0.38            # contacted diffusion between two gates
-
-# Top Metal2 tracks, one a net, over MCPY, and the two gate lines below the devices
-TOP = FINGER + 1.0
-TRACK = {"VXC": TOP, "ICPY": TOP + 0.6, "VREFX": TOP + 1.2, "VXS": TOP + 1.8,
-         "GC": TOP + 2.4, "GCC": TOP + 3.0, "VSS": TOP + 3.6, "VDD": TOP + 4.2,
+# Top Metal2 tracks, one a net, and the two gate lines below the devices
+TRACK = {"VXC": 11.0, "ICPY": 11.6, "VREFX": 12.2, "VXS": 12.8,
+         "GC": 13.4, "GCC": 14.0, "VSS": 14.6, "VDD": 15.2,
          "PARKB": -1.3, "PARK": -1.9}
 PORTS = ["ICPY", "SNKG", "VXS", "VXC", "GCC", "VREFX", "PARK", "PARKB", "VDD", "VSS"]
 
@@ -110,11 +103,13 @@ def tap(cell, x, y, width, height, kind):
     return middle
 
 
+UNIT_LENGTH = 4.0             # sink unit gate length (um), as cells/sink.sp
+
+
 def draw_copy(layout):
     cell = layout.create_cell("copy")
     drops = {}
-    # Everything right of MCPY moves by its growth over a one-finger 1 um unit
-    shift = UNIT_FINGERS * (UNIT_LENGTH + SOURCE_DRAIN) - (1.0 + SOURCE_DRAIN)
+    shift = UNIT_LENGTH - 1.0
 
     def column(net, x, y, width=0.16):
         """Metal1 from (x, y) up or down to the net's track, and its via."""
@@ -127,18 +122,14 @@ def draw_copy(layout):
     # ntap1 PCells as devices that no schematic holds.
 
     # MCPY, one sink unit, next to the SNKG entry
-    place(cell, device(layout, "nmosHV", w=f"{UNIT_WIDTH:g}u", l=f"{UNIT_LENGTH:g}u", ng=UNIT_FINGERS), 0, 0)
+    place(cell, device(layout, "nmosHV", w="10u", l=f"{UNIT_LENGTH:g}u", ng=1), 0, 0)
     x = tap(cell, -1.6, 0, 1.0, 1.0, "p")
     rect(cell, METAL1, -0.7, 0.2, 0.23, 0.8)
     column("VSS", x, 0.5, 0.3)
-    pitch = UNIT_LENGTH + SOURCE_DRAIN
-    for finger in range(UNIT_FINGERS):
-        gate = 0.34 + finger * pitch
-        diffusion = gate + UNIT_LENGTH + 0.19
-        column("VXC" if finger % 2 == 0 else "VSS", diffusion, FINGER)
-        x, y = gate_contact(cell, gate, gate + UNIT_LENGTH, 0, down=True)
-        rect(cell, METAL1, x - 0.13, -1.1, x + 0.13, y)
+    column("VXC", UNIT_LENGTH + 0.53, 10.0)
+    x, y = gate_contact(cell, 0.34, UNIT_LENGTH + 0.34, 0, down=True)
     rect(cell, METAL1, -2.2, -1.1, x + 0.13, -0.8)
+    rect(cell, METAL1, x - 0.13, -1.1, x + 0.13, y)
     label(cell, METAL1, "SNKG", -2.0, -0.95)
 
     # MCC in its isolated p-well, bulk tied to VXC
@@ -191,7 +182,7 @@ def draw_copy(layout):
     column("VDD", x, 0.5, 0.3)
 
     # Compensation capacitor, top plate GC, bottom plate VSS
-    plate_x, plate_y = 29.0 + shift, TOP - 10.0
+    plate_x, plate_y = 29.0 + shift, 1.0
     place(cell, device(layout, "cmim", w="14u", l="14u"), plate_x, plate_y)
     stack_x = plate_x - 1.8
     via_stack(cell, stack_x, TRACK["GC"], "Metal2", "TopMetal1")

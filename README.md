@@ -178,7 +178,7 @@ is 0.024 % of four pulse charges at 15 uA and 0.0075 % at 150 uA, and a
 0.01 % imbalance at 150 uA reads 1.33 (typical), 1.28 (slow) and 1.39 (fast)
 times the noise, so the stretch row is met. At 150 uA the copy's 1/f noise
 is still the largest source, 0.0072 % at typical, and it set the sink and
-copy units at 20 um / 2 um: with 10 um / 1 um units the same imbalance read
+copy units at 10 um / 4 um: with 10 um / 1 um units the same imbalance read
 0.65 to 0.70 times the noise (Nakim design failures, 1.8). The OTA's own
 noise is not in the estimate.
 
@@ -462,7 +462,8 @@ over one record, `make logic` runs its testbench and `make flow` its stock
 flow. `make crossings` and `make mismatch` run the longer sweeps outside CI
 and write doc/crossings.md and doc/mismatch.md. They hold the runs on
 fa17c29 and 3423207, with 10 um / 1 um sink and copy units and the
-stimulator's decks on KLU, and have not been rerun on the present units. `make
+stimulator's decks on KLU, and have not been rerun on the present units,
+except the copy ratio's change (`signoff/pending`, `copy-ratio-change`). `make
 model-spread`, `make budget-check` and then `make
 model-records` write doc/model_records.md (section 3). `make datasheet RUN=...
 LABEL=...` draws doc/datasheet.md's generated sections and its curves from a
