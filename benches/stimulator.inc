@@ -13,9 +13,9 @@
 .param trecord   = 8m
 
 * --- solver ---------------------------------------------------------------------
-* Sparse 1.3, ngspice's default.  KLU took about 8 % less CPU on a record
-* (make tolerance), but its Newton iterations depend on the order of the
-* instances: the same extracted copy in Magic's order took 6.6 times as many.
+* Sparse 1.3, ngspice's default.  KLU's Newton iterations depend on the order
+* of the instances: the same extracted copy in Magic's order took 6.6 times as
+* many, and KLU ran every record twice as long as Sparse 1.3.
 .option sparse
 
 * --- supplies -------------------------------------------------------------------

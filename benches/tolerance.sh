@@ -6,8 +6,8 @@
 # .spiceinit.  ngspice then runs copies side by side, each under time(1): as
 # configured, at reltol 5e-5, 1e-4, 2e-4 and 5e-4, with the truncation
 # tolerance of the XSPICE devices at ngspice's own 1, with the largest step at
-# 0.5 us, 10 us and 20 us instead of 5 us, and with KLU in place of
-# Sparse 1.3.  The post step prints the balanced reading and the CPU time of each.
+# 0.5 us, 10 us and 20 us instead of 5 us, and with KLU in place of Sparse
+# 1.3.  The post step prints the balanced reading and the CPU time of each.
 set -euo pipefail
 out=build/tolerance
 rm -rf "$out"

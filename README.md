@@ -156,15 +156,15 @@ typical, 420.7 and 420.6 mV at slow and 533.7 and 534.1 mV at fast, within
 
 The extracted bank couples CA and CB: in the run of section 2 the plate that
 is not routed follows the other one's fall by 0.68 % at typical (0.61 to
-0.75 % over the corners, from the switch transient). This lowers the gain
-by that share and cancels in a balanced record. In a balanced record at
-typical, every term of the model that the sign-off run fits leaves +0.0020 %
-of four pulse charges at 15 uA and +0.0009 % at 150 uA: the settling at the
-phase edges +0.0012 and +0.0002 %, the route charge at the coupled start of
-each pair's second phase about +0.0006 %, and charge that the parked sink
-draws between phases and the meter never sees +0.00016 and +0.000016 %. Alone, the terms of capacitor and
-follower mismatch, injection, coupling and output impedance cancel over the
-alternated order.
+0.75 % over the corners, from the switch transient). This lowers the gain by that
+share and cancels in a balanced record. In a balanced record at typical, every
+term of the model that the sign-off run fits leaves +0.0020 % of four pulse
+charges at 15 uA and +0.0009 % at 150 uA: the settling at the phase edges
++0.0012 and +0.0002 %, the route charge at the coupled start of each pair's
+second phase about +0.0006 %, and charge that the parked sink draws between
+phases and the meter never sees +0.00016 and +0.000016 %. Alone, the terms of
+capacitor and follower mismatch, injection, coupling and output impedance
+cancel over the alternated order.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The copy's error current from `.noise` is
@@ -250,8 +250,8 @@ deviation from a line over -5 to +5 % at 150 uA is at most 0.0027 % of the
 5 % reading. The 1000 draws spread with the settling difference of the two
 phases over the mismatch samples (12 ppm at 15 uA, 33 ppm at 150 uA): the
 residual at 15 uA has a mean of 0.0021 % and a sigma of 0.0012 %, against a
-mean of 0.0021 % and a sigma of 0.0021 % over
-the transistor residual bench's 16 samples in the run of section 2.
+mean of 0.0021 % and a sigma of 0.0021 % over the transistor residual
+bench's 16 samples in the run of section 2.
 
 ## 4 Sequencer
 
