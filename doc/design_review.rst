@@ -467,11 +467,11 @@ terms as section 3.
      - The sink's compliance is not watched.
      - medium
      - The overvoltage bench prints the lowest VXS - VREFX in each phase.
-     - Row ``sink_regulation`` at standing ±1 %, every corner (now). Runs at
-       other standing imbalances found the sink in regulation up to ±3 % at
-       every corner (schematic with the copy extracted). No chain record
-       runs from the ±1 % steady state (``signoff/pending``,
-       ``steady-state-record``).
+     - Row ``sink_regulation`` at standing ±1 %, every corner (now). At
+       +3 % VXS falls more than 2 mV below VREFX at the end of the cathodic
+       phase at the fast corner (overvoltage bench on 0f90b45, schematic
+       with the copy extracted). No chain record runs from the ±1 % steady
+       state (``signoff/pending``, ``steady-state-record``).
    * - E12
      - The sink loop's margin is taken at one drain level.
      - low

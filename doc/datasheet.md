@@ -67,7 +67,7 @@ and the bridge rail are those of the testbenches.
 | clock | 20 kHz |
 | electrode | RS = 10 kOhm in series with CW = 100 nF, CW shunted by RW = 1 MOhm |
 | H-bridge rail | 3.6 V |
-| standing imbalance, sink in regulation | -3 to +3 % at 150 uA |
+| standing imbalance, sink in regulation | -1 to +1 % at 150 uA |
 | supply order | either |
 
 The phase flags change 1 us after a rising CLK edge. A pair is one cathodic
@@ -77,14 +77,14 @@ charge, and the pulse charge is the charge of one phase. A record's reading
 in percent is the reading divided by the gain and by four pulse charges.
 
 The sink stays in regulation, with VXS within 2 mV of VREFX, while the
-electrode carries a standing imbalance of up to ±3 % at 150 uA, at every
-corner (overvoltage bench at standing imbalances of 2 to 5 %, run outside CI
-on the design of commit 16552c5, schematic with the copy extracted). At
-±4 % it leaves regulation at one or more corners, and the copy then no longer
-follows the stimulus. VDD and VDDD may rise in either order: while VDDD is
-below about 0.6 V the meter holds its controls in the reset state (parked,
-capacitors in reset, routes, sampling and transfer open), and RSTN must stay
-low until VDDD is within its range.
+electrode carries a standing imbalance of up to ±1 % at 150 uA, at every
+corner (row sink_regulation). At +3 % VXS falls more than 2 mV below VREFX at
+the end of the cathodic phase at the fast corner (overvoltage bench, signoff
+sim outside CI on the design of commit 0f90b45, schematic with the copy
+extracted). VDD and VDDD may rise in either order: while VDDD is below about
+0.6 V the meter holds its controls in the reset state (parked, capacitors in
+reset, routes, sampling and transfer open), and RSTN must stay low until VDDD
+is within its range.
 
 ## 5 Record timing
 
@@ -102,10 +102,9 @@ until clock E or the next flag. The table below gives the schedule at 20 kHz.
 | E+6 to E+16 | CA and CB are reset to VRST |
 | E+6 to E+16 after the fourth pair | the hold: VALID is high for exactly one clock from E+6.5, then the accumulator is preset (reset, autozero and sampling of VOCM) as after RSTN, so every record starts from the same state |
 
-The reading stands on OUTP and OUTN while VALID is high and for one clock
-after, and the preset of the hold then clears it, so the next stage must
-sample it during VALID (chain bench at typical, clean-clone CI on 4de03a8,
-core extracted).
+The reading stands on OUTP and OUTN while VALID is high and until the next
+falling CLK edge, where CI opens and the reading is lost, so the next stage
+must sample it during VALID.
 
 The order bit over a record is 0, 1, 1, 0 and the sign is -, +, +, -.
 Routing follows the polarity of the flag, so a pair that starts with its
@@ -129,15 +128,16 @@ Any of the following discards the record:
 - a second phase of the same polarity in one pair,
 - an interphase longer than 2 clocks,
 - a phase longer than 10 clocks,
-- a new phase before E+17 after the first, second or third pair.
+- a new phase before E+17 after the first, second or third pair, or before E+6
+  after the fourth.
 
-No VALID is given for a discarded record. CA, CB and the accumulator are
-reset and held in reset until both flags have been low for ten clocks, as
-after RSTN, and the next pair then starts a new record. A phase that starts
-before E+17 after a record's fourth pair falls into that record's hold: the
-record keeps its full clock of VALID, the phase is not routed, and the hold
-waits for ten quiet clocks again. A phase longer than
-10 clocks at 150 uA would drive CA below the range of its follower.
+No VALID is given for a discarded record. CA, CB and the accumulator are reset
+and held in reset until both flags have been low for ten clocks, as after
+RSTN, and the next pair then starts a new record. A phase that starts from E+6
+to E+17 after a record's fourth pair falls into that record's hold: the record
+keeps its full clock of VALID, the phase is not routed, and the hold waits for
+ten quiet clocks again. A phase longer than 10 clocks at 150 uA would drive CA
+below the range of its follower.
 
 ## 8 Results
 
@@ -148,7 +148,9 @@ through the bench named in the last column. The view says which blocks that
 bench simulates from their extracted layout. "extracted core" holds the copy,
 the integrator switches and the capacitor bank as extracted, "extracted copy"
 holds the copy alone as extracted, and every other block is a schematic. A row
-with several figures at a corner lists them in the order of its sweep.
+with several figures at a corner lists them in the order of its sweep. The
+figures of residual_15u, like those of every record, are in % of four pulse
+charges.
 
 | row | limit | unit | typical | slow | fast | view | bench |
 |---|---|---|---|---|---|---|---|
