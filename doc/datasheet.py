@@ -514,7 +514,7 @@ comes from the run {label}, through the bench named in the last column. The view
 that bench simulates from their extracted layout. "extracted core" holds the copy, the integrator switches and
 the capacitor bank as extracted, "extracted copy" holds the copy alone as extracted, and every other block is
 a schematic. A row with several figures at a corner lists them in the order of its sweep. The figures of
-residual_15u, like those of every record, are in % of four pulse charges.""")
+residual_15u are in % of four pulse charges, as a record's reading in percent is (section 4).""")
     closing = paragraph(f"""
 At typical the +1 % record at 150 uA reads {number(chain['reading_pos_mv'])} mV, the -1 % record reads
 {number(chain['reading_neg_mv'])} mV, and the gain is {number(chain['gain_mv_per_nc'])} mV/nC.""")

@@ -64,8 +64,8 @@ resolution_0p01pct, which gates nothing, was met at every corner.
 At typical the first record after reset (+1 % at 150 uA) reads +471.8 mV, the
 next record (-1 %) reads -486.9 mV, and the gain is 163.2 mV/nC. A limit in
 percent gives a figure in percent, and a phase margin is in degrees. The
-figures of residual_15u, like those of every record, are in % of four pulse
-charges.
+figures of residual_15u are in % of four pulse charges, as a record's reading
+in percent is.
 
 | row | limit | typical | slow | fast | view | bench |
 |---|---|---|---|---|---|---|

@@ -78,13 +78,14 @@ in percent is the reading divided by the gain and by four pulse charges.
 
 The sink stays in regulation, with VXS within 2 mV of VREFX, while the
 electrode carries a standing imbalance of up to ±1 % at 150 uA, at every
-corner (row sink_regulation). At +3 % VXS falls more than 2 mV below VREFX at
-the end of the cathodic phase at the fast corner (overvoltage bench, signoff
-sim outside CI on the design of commit 0f90b45, schematic with the copy
-extracted). VDD and VDDD may rise in either order: while VDDD is below about
-0.6 V the meter holds its controls in the reset state (parked, capacitors in
-reset, routes, sampling and transfer open), and RSTN must stay low until VDDD
-is within its range.
+corner (row sink_regulation, clean-clone CI on 8a01150, schematic with the
+copy extracted). At +3 % VXS falls more than 2 mV below VREFX at the end of
+the cathodic phase at the fast corner (overvoltage bench, signoff sim outside
+CI on the design of commit 0f90b45, schematic with the copy extracted). VDD
+and VDDD may rise in either order: while VDDD is below about 0.6 V the meter
+holds its controls in the reset state (parked, capacitors in reset, routes,
+sampling and transfer open), and RSTN must stay low until VDDD is within its
+range.
 
 ## 5 Record timing
 
@@ -149,8 +150,8 @@ bench simulates from their extracted layout. "extracted core" holds the copy,
 the integrator switches and the capacitor bank as extracted, "extracted copy"
 holds the copy alone as extracted, and every other block is a schematic. A row
 with several figures at a corner lists them in the order of its sweep. The
-figures of residual_15u, like those of every record, are in % of four pulse
-charges.
+figures of residual_15u are in % of four pulse charges, as a record's reading
+in percent is (section 4).
 
 | row | limit | unit | typical | slow | fast | view | bench |
 |---|---|---|---|---|---|---|---|
